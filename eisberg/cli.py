@@ -1,0 +1,128 @@
+"""Command line: build arrays, with every input checked before anything is written."""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from eisberg import gds, netlist
+from eisberg.compile.array import compile_array
+from eisberg.primitives.bitcell import Sizes
+from eisberg.tech import CORNERS, KIT, MAX_SHAPE, MIN_LENGTH, MIN_WIDTH, NFET, PFET, SUPPLY_RANGE, TEMPERATURE_RANGE
+
+
+DEFAULT_PITCH = 8
+
+
+class InputError(ValueError):
+    """An input outside its accepted range."""
+
+
+def _shape(text):
+    try:
+        rows, columns = (int(part) for part in text.lower().split("x"))
+    except ValueError:
+        raise InputError(f"shape: '{text}' is not ROWSxCOLUMNS") from None
+    return rows, columns
+
+
+def check_inputs(args):
+    """Raise InputError naming the input, its value and the accepted range, for the first bad input."""
+    if args.kit != KIT:
+        raise InputError(f"kit: '{args.kit}' is not known; the accepted kit is {KIT}")
+    for text in args.shape:
+        rows, columns = _shape(text)
+        for what, value in (("rows", rows), ("columns", columns)):
+            if not 1 <= value <= MAX_SHAPE:
+                raise InputError(f"shape {text}: {what} {value} is outside 1 to {MAX_SHAPE}")
+        if args.pitch is not None and not 1 <= args.pitch <= rows:
+            raise InputError(f"tap pitch: {args.pitch} rows is outside 1 to {rows} (the row count of {text})")
+    for what, model, (width, length) in (("pd", NFET, args.pd), ("ax", NFET, args.ax), ("pu", PFET, args.pu)):
+        if width < MIN_WIDTH[model]:
+            raise InputError(f"{what} width: {width} um is under the kit's minimum {MIN_WIDTH[model]} um for {model}")
+        if length < MIN_LENGTH[model]:
+            raise InputError(f"{what} length: {length} um is under the kit's minimum {MIN_LENGTH[model]} um for {model}")
+        for value in (width, length):
+            if abs(value * 200 - round(value * 200)) > 1e-6:
+                raise InputError(f"{what} size: {value} um is off the 0.005 um grid")
+    if args.vdd is not None and not SUPPLY_RANGE[0] <= args.vdd <= SUPPLY_RANGE[1]:
+        raise InputError(f"supply: {args.vdd} V is outside {SUPPLY_RANGE[0]:.2f} to {SUPPLY_RANGE[1]:.2f} V")
+    if args.temp is not None and not TEMPERATURE_RANGE[0] <= args.temp <= TEMPERATURE_RANGE[1]:
+        raise InputError(f"temperature: {args.temp} C is outside {TEMPERATURE_RANGE[0]:g} to {TEMPERATURE_RANGE[1]:g} C")
+    if args.corner is not None and args.corner not in CORNERS:
+        raise InputError(f"corner: '{args.corner}' is not one of {', '.join(CORNERS)}")
+
+
+def _size(text):
+    try:
+        width, length = (float(part) for part in text.split("/"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not W/L in um") from None
+    return width, length
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="eisberg", description=__doc__)
+    top.add_argument("--kit", default=KIT)
+    top.add_argument("--out", default="build", help="folder for gds/, spice/ and mag/")
+    top.add_argument("--vdd", type=float, help="supply of the characterisation, V")
+    top.add_argument("--temp", type=float, help="temperature of the characterisation, C")
+    top.add_argument("--corner", help="process corner of the characterisation")
+    top.add_argument("--pd", type=_size, default=(0.64, 0.15), help="pull-down W/L, um")
+    top.add_argument("--ax", type=_size, default=(0.42, 0.15), help="access W/L, um")
+    top.add_argument("--pu", type=_size, default=(0.42, 0.35), help="pull-up W/L, um")
+    top.add_argument("--pitch", type=int, help=f"tap pitch in rows (default {DEFAULT_PITCH}, or the row count if fewer)")
+    top.add_argument("--mag", action="store_true", help="also write Magic views with scripts/gds2mag.tcl")
+    top.add_argument("shape", nargs="+", help="ROWSxCOLUMNS, for example 16x16")
+    return top
+
+
+def build(args):
+    """Write GDS and SPICE of each array, and Magic views when asked. Returns the top cells."""
+    out = Path(args.out)
+    sizes = Sizes.from_um(args.pd, args.ax, args.pu)
+    tops = []
+    for text in args.shape:
+        rows, columns = _shape(text)
+        pitch = args.pitch or min(DEFAULT_PITCH, rows)
+        print(f"eisberg: compiling sram_{rows}x{columns}, tap pitch {pitch} rows")
+        top = compile_array(rows, columns, pitch, sizes, storage_labels=(rows, columns) == (2, 2))
+        gds.write(top, out / "gds")
+        netlist.write(top, out / "spice")
+        tops.append(top)
+    if args.mag:
+        write_mag(tops, out)
+    return tops
+
+
+def write_mag(tops, out):
+    """Turn the GDS files into .mag files with Magic, leaves first."""
+    order = []
+    for top in tops:
+        for cell in top.children() + [top]:
+            if cell.name not in order:
+                order.append(cell.name)
+    script = Path(__file__).resolve().parent.parent / "scripts" / "gds2mag.tcl"
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    env = dict(os.environ, CELLS=" ".join(order), GDS_DIR=str((out / "gds").resolve()),
+               MAG_DIR=str((out / "mag").resolve()))
+    print(f"eisberg: writing {len(order)} Magic views")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                            env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if "GDS2MAG DONE" not in result.stdout or "Error:" in result.stdout:
+        raise RuntimeError(f"magic did not write the views:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        check_inputs(args)
+    except InputError as error:
+        print(f"eisberg: refused: {error}; nothing was written", file=sys.stderr)
+        return 2
+    build(args)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,173 @@
+"""Array compiler: bitcell rows, tap strips, a dummy ring and one dnwell under all of it.
+
+From the bottom up the array holds a dummy row, a tap strip, the bitcell rows with a tap strip
+after every `pitch` rows and after the last, and a dummy row. Each row holds an edge cell with its
+word-line strap, the bitcells, and the edge cell mirrored. Columns alternate in x and rows in y.
+"""
+from dataclasses import dataclass
+
+from eisberg.model import Cell
+from eisberg.primitives.bitcell import Frame, Sizes, bitcell
+from eisberg.primitives.periphery import OUTER_WIDTH, SUPPLY_TRACKS, TAP_HEIGHT, edge, tap, tap_end
+from eisberg.tech import RULES as R
+
+DNWELL_MARGIN = 1300
+SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
+
+
+@dataclass
+class Library:
+    """The primitive cells of one bitcell size."""
+    frame: Frame
+    bitcell: Cell
+    edge: Cell
+    edge_tie: Cell
+    tap: Cell
+    tap_end: Cell
+
+    @property
+    def wl_pad(self):
+        """x of the word-line pad in the edge cell."""
+        return self.edge.width - 240
+
+
+def library(sizes=Sizes()):
+    cell, frame = bitcell(sizes)
+    return Library(frame, cell, edge(frame), edge(frame, tied=True), tap(frame), tap_end(frame))
+
+
+def _columns(lib, columns):
+    """x of each column's bitcell in a row, and the row's width."""
+    first = lib.edge.width
+    xs = [first + c * lib.frame.width for c in range(columns)]
+    return xs, 2 * first + columns * lib.frame.width
+
+
+def _bit_line_ports(columns):
+    return [f"BL{c}" for c in range(columns)] + [f"BLB{c}" for c in range(columns)]
+
+
+def _row(lib, columns, kind):
+    """A row cell: 'active' with its word line, 'dummy' with the word line tied to VSS, or 'tap'."""
+    frame = lib.frame
+    xs, width = _columns(lib, columns)
+    height = TAP_HEIGHT if kind == "tap" else frame.height
+    ports = (["WL"] if kind == "active" else []) + _bit_line_ports(columns) + SUPPLIES
+    cell = Cell(f"sram_{kind}row{columns}{frame.sizes.tag()}", width, height, ports=ports)
+    supplies = {net: net for net in SUPPLIES}
+    end, middle = {"active": (lib.edge, lib.bitcell), "dummy": (lib.edge_tie, lib.bitcell),
+                   "tap": (lib.tap_end, lib.tap)}[kind]
+
+    # Place both ends
+    cell.add("endL", end, 0, 0, **{p: p for p in end.ports})
+    cell.add("endR", end, width - end.width, 0, flip_x=True, **{p: p for p in end.ports})
+
+    # Place the columns
+    for c, x in enumerate(xs):
+        nets = {p: supplies.get(p, p) for p in middle.ports}
+        nets.update(BL=f"BL{c}", BLB=f"BLB{c}")
+        if kind != "tap":
+            nets["WL"] = "WL" if kind == "active" else "VSS"
+        cell.add(f"bit{c}", middle, x, 0, flip_x=bool(c % 2), **nets)
+
+    # Label ports on metal, and each well piece
+    if kind == "active":
+        cell.label("met1", "WL", lib.wl_pad, frame.wl, pin=True)
+    for c, x in enumerate(xs):
+        for net, local in ((f"BL{c}", frame.n_contact), (f"BLB{c}", frame.width - frame.n_contact)):
+            flipped = frame.width - local if c % 2 else local
+            cell.label("met2", net, x + flipped, height // 2, pin=True)
+    for net, track in SUPPLY_TRACKS.items():
+        cell.label("met2", net, track, height // 2, pin=True)
+        cell.label("met2", net, width - track, height // 2, pin=True)
+    if kind != "tap":
+        for x in xs + [OUTER_WIDTH, width - OUTER_WIDTH - frame.width]:
+            cell.label("nwell", "VNW", x + frame.width // 2, height - 100)
+        cell.label("pwell", "VPW", xs[0] + frame.n0 - 60, height // 2)
+    return cell
+
+
+def nwell_columns(lib, columns):
+    """x ranges of every n-well column of a row: the edge bodies' and each bitcell's."""
+    frame = lib.frame
+    xs, width = _columns(lib, columns)
+    bodies = [OUTER_WIDTH] + xs + [width - OUTER_WIDTH - frame.width]
+    return [(x + frame.nwell, x + frame.width - frame.nwell) for x in bodies]
+
+
+def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=None):
+    """The array sram_RxC. Returns its top cell. Inputs are checked by the CLI."""
+    lib = library(sizes)
+    frame = lib.frame
+    active, dummy, taps = (_row(lib, columns, kind) for kind in ("active", "dummy", "tap"))
+    name = f"sram_{rows}x{columns}{sizes.tag()}"
+    ports = [f"WL{r}" for r in range(rows)] + _bit_line_ports(columns) + SUPPLIES
+    width = active.width
+    cell = Cell(name, width, 0, ports=ports)
+    common = {net: net for net in _bit_line_ports(columns) + SUPPLIES}
+
+    # Stack dummy row, tap strip, bitcell rows with tap strips, dummy row
+    y, wl_places = 0, {}
+    stack = [("dummyB", dummy, False)] + [("tap0", taps, False)]
+    for r in range(rows):
+        stack.append((f"row{r}", active, bool(r % 2)))
+        if (r + 1) % pitch == 0 or r == rows - 1:
+            stack.append((f"tap{r + 1}", taps, False))
+    stack.append(("dummyT", dummy, True))
+    for instance, row, flip in stack:
+        nets = dict((p, common[p]) for p in row.ports if p != "WL")
+        if row is active:
+            r = int(instance[3:])
+            nets["WL"] = f"WL{r}"
+            wl_y = y + (row.height - frame.wl if flip else frame.wl)
+            wl_places[r] = wl_y
+        cell.add(instance, row, 0, y, flip_y=flip, **nets)
+        y += row.height
+    cell.height = y
+
+    # Draw dnwell and its n-well ring on VNW
+    margin = DNWELL_MARGIN
+    outer, inner = margin + R["nwell_past_dnwell"], margin - R["nwell_inside_dnwell"]
+    cell.box("dnwell", -margin, -margin, width + margin, y + margin)
+    cell.box("nwell", -outer, -outer, width + outer, -inner)
+    cell.box("nwell", -outer, y + inner, width + outer, y + outer)
+    cell.box("nwell", -outer, -inner, -inner, y + inner)
+    cell.box("nwell", width + inner, -inner, width + outer, y + inner)
+
+    # Extend every n-well column to the ring
+    for x0, x1 in nwell_columns(lib, columns):
+        cell.box("nwell", x0, -inner, x1, 0)
+        cell.box("nwell", x0, y, x1, y + inner)
+
+    # Label the ports on metal
+    for r, wl_y in wl_places.items():
+        cell.label("met1", f"WL{r}", lib.wl_pad, wl_y, pin=True)
+    xs, _ = _columns(lib, columns)
+    top = y - dummy.height - TAP_HEIGHT // 2
+    for c, x in enumerate(xs):
+        for net, local in ((f"BL{c}", frame.n_contact), (f"BLB{c}", frame.width - frame.n_contact)):
+            cell.label("met2", net, x + (frame.width - local if c % 2 else local), top, pin=True)
+    for net, track in SUPPLY_TRACKS.items():
+        cell.label("met2", net, track, top, pin=True)
+
+    # Label the storage nodes with their schematic names
+    if storage_labels:
+        place_storage_labels(cell, lib, stack, columns)
+    return cell
+
+
+def place_storage_labels(cell, lib, stack, columns):
+    """Plain li labels on Q and QB of every bitcell, named as in the flattened schematic."""
+    frame = lib.frame
+    xs, _ = _columns(lib, columns)
+    points = {"Q": (frame.p_contact, frame.q), "QB": (frame.width - frame.p_contact, frame.q)}
+    rows = {instance.name: instance for instance in cell.instances}
+    for name, row, _flip in stack:
+        if not name.startswith("row"):
+            continue
+        placed = rows[name]
+        for c, x in enumerate(xs):
+            for node, (px, py) in points.items():
+                local_x = x + (frame.width - px if c % 2 else px)
+                gx, gy = placed.place(local_x, py)
+                cell.label("li", f"X{name}_Xbit{c}_{node}", gx, gy)

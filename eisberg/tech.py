@@ -1,0 +1,110 @@
+"""SKY130 layers and the drawing rules the generators use."""
+
+# GDS layer and datatype of each drawn layer
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "boundary": (235, 4),
+}
+
+# Label and pin datatypes of the layers that carry net names
+LABELS = {
+    "nwell": (64, 5),
+    "pwell": (64, 59),
+    "poly": (66, 5),
+    "li": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+}
+PINS = {
+    "nwell": (64, 16),
+    "pwell": (122, 16),
+    "poly": (66, 16),
+    "li": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+}
+
+# Drawing rules in nm (sky130 periphery rules)
+RULES = {
+    "grid": 5,
+    "diff_space": 270,
+    "poly_width": 150,
+    "poly_space": 210,
+    "poly_endcap": 130,
+    "poly_diff_space": 75,
+    "diff_past_gate": 250,
+    "licon": 170,
+    "licon_space": 170,
+    "diff_enclose_licon": 40,
+    "diff_enclose_licon_end": 60,
+    "tap_enclose_licon": 120,
+    "poly_enclose_licon": 50,
+    "poly_enclose_licon_end": 80,
+    "licon_gate_space": 55,
+    "poly_licon_diff_space": 190,
+    "poly_licon_pdiff_space": 235,
+    "npc_enclose_licon": 100,
+    "npc_space": 270,
+    "li_width": 170,
+    "li_space": 170,
+    "li_min_area": 56100,
+    "mcon": 170,
+    "met1_enclose_mcon": 30,
+    "met1_enclose_mcon_end": 60,
+    "met1_width": 140,
+    "met1_space": 140,
+    "met1_min_area": 83000,
+    "via": 150,
+    "met1_enclose_via": 55,
+    "met1_enclose_via_end": 85,
+    "met2_enclose_via": 55,
+    "met2_enclose_via_end": 85,
+    "met2_width": 140,
+    "met2_space": 140,
+    "nwell_width": 840,
+    "nwell_space": 1270,
+    "nwell_enclose_pdiff": 180,
+    "nwell_ndiff_space": 340,
+    "nwell_enclose_ntap": 180,
+    "nwell_ptap_space": 130,
+    "implant_enclose": 125,
+    "implant_width": 380,
+    "implant_space": 380,
+    "dnwell_width": 3000,
+    "nwell_past_dnwell": 400,
+    "nwell_inside_dnwell": 1030,
+}
+
+# Devices of the kit that the array draws
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+# Least drawn sizes the kit's models accept, in um
+MIN_WIDTH = {NFET: 0.36, PFET: 0.42}
+MIN_LENGTH = {NFET: 0.15, PFET: 0.15}
+
+# Characterisation ranges of the specification
+KIT = "sky130"
+SUPPLY_RANGE = (1.60, 1.98)
+TEMPERATURE_RANGE = (-40.0, 125.0)
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+MAX_SHAPE = 32
+
+
+def snap(value):
+    """Round a length in nm up to the drawing grid."""
+    grid = RULES["grid"]
+    return -(-int(round(value)) // grid) * grid

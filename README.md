@@ -1,0 +1,36 @@
+# eisberg-tiles
+
+eisberg-tiles builds a 6T SRAM array on SKY130 whose NMOS body sits in an isolated p-well over deep n-well, so that you can reverse-bias it in standby, and later the 5-bit resistor-string DAC that sets that bias. A Python library draws every cell from primitives into one placement model. The GDS writer and the SPICE netlister read only that model, one cell a file.
+
+## Set up and run
+
+On a fresh machine of the project's kind, run these two commands from the project's root.
+
+    bash scripts/setup.sh && make
+    make test
+
+The first installs the packages that the project uses and builds sram_2x2 and sram_16x16 as GDS, Magic views and SPICE under build/, then checks their files. The second runs the tests with pytest.
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Blocks
+
+| Block | Contents | Pins |
+|---|---|---|
+| sram_16x16 | 16 bitcell rows, tap strips every 8 rows, a dummy ring, one dnwell with its n-well ring | WL0..WL15, BL0..BL15, BLB0..BLB15, VDD, VSS, VPW, VNW |
+| sram_2x2 | the same compiler at its smallest size, with tap strips every 2 rows and Q and QB of each cell labelled | WL0..WL1, BL0..BL1, BLB0..BLB1, VDD, VSS, VPW, VNW |
+
+In standby you hold VNW at VDD and drive VPW below ground. VDD and VSS run as met1 rails along each row and join on met2 at both ends of the array. VPW and VNW run as met1 rails in the tap strips and join on met2 beside VDD and VSS.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| make | sram_2x2 and sram_16x16 under build/gds, build/mag and build/spice, and the file check |
+| make signoff | signoff run on signoff/sram.toml |
+| make test | pytest |
+| python3 -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip every P rows |
+
+The compiler refuses a shape outside 1 to 32, a tap pitch of 0 or above the row count, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
+
+See doc/user-guide.rst for the cells and their layout, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
