@@ -9,9 +9,7 @@ from dataclasses import dataclass
 from eisberg.model import Cell
 from eisberg.primitives.bitcell import Frame, Sizes, bitcell
 from eisberg.primitives.periphery import OUTER_WIDTH, SUPPLY_TRACKS, TAP_HEIGHT, edge, tap, tap_end
-from eisberg.tech import RULES as R
-
-DNWELL_MARGIN = 1300
+from eisberg.primitives.dnwell import draw_dnwell
 SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
 
 
@@ -47,6 +45,17 @@ def _bit_line_ports(columns):
     return [f"BL{c}" for c in range(columns)] + [f"BLB{c}" for c in range(columns)]
 
 
+def _bit_line_tracks(lib, columns):
+    """Each bit line's name and the x of its met2 track; odd columns are mirrored."""
+    frame = lib.frame
+    xs, _ = _columns(lib, columns)
+    tracks = []
+    for c, x in enumerate(xs):
+        for net, local in ((f"BL{c}", frame.n_contact), (f"BLB{c}", frame.width - frame.n_contact)):
+            tracks.append((net, x + (frame.width - local if c % 2 else local)))
+    return tracks
+
+
 def _row(lib, columns, kind):
     """A row cell: 'active' with its word line, 'dummy' with the word line tied to VSS, or 'tap'."""
     frame = lib.frame
@@ -54,7 +63,6 @@ def _row(lib, columns, kind):
     height = TAP_HEIGHT if kind == "tap" else frame.height
     ports = (["WL"] if kind == "active" else []) + _bit_line_ports(columns) + SUPPLIES
     cell = Cell(f"sram_{kind}row{columns}{frame.sizes.tag()}", width, height, ports=ports)
-    supplies = {net: net for net in SUPPLIES}
     end, middle = {"active": (lib.edge, lib.bitcell), "dummy": (lib.edge_tie, lib.bitcell),
                    "tap": (lib.tap_end, lib.tap)}[kind]
 
@@ -64,7 +72,7 @@ def _row(lib, columns, kind):
 
     # Place the columns
     for c, x in enumerate(xs):
-        nets = {p: supplies.get(p, p) for p in middle.ports}
+        nets = {p: p for p in middle.ports}
         nets.update(BL=f"BL{c}", BLB=f"BLB{c}")
         if kind != "tap":
             nets["WL"] = "WL" if kind == "active" else "VSS"
@@ -73,10 +81,8 @@ def _row(lib, columns, kind):
     # Label ports on metal, and each well piece
     if kind == "active":
         cell.label("met1", "WL", lib.wl_pad, frame.wl, pin=True)
-    for c, x in enumerate(xs):
-        for net, local in ((f"BL{c}", frame.n_contact), (f"BLB{c}", frame.width - frame.n_contact)):
-            flipped = frame.width - local if c % 2 else local
-            cell.label("met2", net, x + flipped, height // 2, pin=True)
+    for net, x in _bit_line_tracks(lib, columns):
+        cell.label("met2", net, x, height // 2, pin=True)
     for net, track in SUPPLY_TRACKS.items():
         cell.label("met2", net, track, height // 2, pin=True)
         cell.label("met2", net, width - track, height // 2, pin=True)
@@ -95,7 +101,7 @@ def nwell_columns(lib, columns):
     return [(x + frame.nwell, x + frame.width - frame.nwell) for x in bodies]
 
 
-def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=None):
+def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
     """The array sram_RxC. Returns its top cell. Inputs are checked by the CLI."""
     lib = library(sizes)
     frame = lib.frame
@@ -126,27 +132,14 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=None):
     cell.height = y
 
     # Draw dnwell and its n-well ring on VNW
-    margin = DNWELL_MARGIN
-    outer, inner = margin + R["nwell_past_dnwell"], margin - R["nwell_inside_dnwell"]
-    cell.box("dnwell", -margin, -margin, width + margin, y + margin)
-    cell.box("nwell", -outer, -outer, width + outer, -inner)
-    cell.box("nwell", -outer, y + inner, width + outer, y + outer)
-    cell.box("nwell", -outer, -inner, -inner, y + inner)
-    cell.box("nwell", width + inner, -inner, width + outer, y + inner)
-
-    # Extend every n-well column to the ring
-    for x0, x1 in nwell_columns(lib, columns):
-        cell.box("nwell", x0, -inner, x1, 0)
-        cell.box("nwell", x0, y, x1, y + inner)
+    draw_dnwell(cell, 0, 0, width, y, nwell_columns(lib, columns))
 
     # Label the ports on metal
     for r, wl_y in wl_places.items():
         cell.label("met1", f"WL{r}", lib.wl_pad, wl_y, pin=True)
-    xs, _ = _columns(lib, columns)
     top = y - dummy.height - TAP_HEIGHT // 2
-    for c, x in enumerate(xs):
-        for net, local in ((f"BL{c}", frame.n_contact), (f"BLB{c}", frame.width - frame.n_contact)):
-            cell.label("met2", net, x + (frame.width - local if c % 2 else local), top, pin=True)
+    for net, x in _bit_line_tracks(lib, columns):
+        cell.label("met2", net, x, top, pin=True)
     for net, track in SUPPLY_TRACKS.items():
         cell.label("met2", net, track, top, pin=True)
 
