@@ -67,7 +67,7 @@ You build the arrays with ``make``. It writes build/gds, build/spice and build/m
    * - --pitch
      - 1 to the row count; by default 8, or the row count if fewer
    * - --pd, --ax, --pu
-     - W/L in um, W at least 0.36 um for the nfet and 0.42 um for the pfet, L at least 0.15 um, on the 0.005 um grid
+     - W/L in um, W at least 0.42 um and L at least 0.15 um, on the 0.005 um grid
    * - --vdd, --temp, --corner
      - 1.60 to 1.98 V, -40 to 125 C, one of tt, ss, ff, sf, fs
    * - --kit

@@ -92,8 +92,8 @@ RULES = {
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
-# Least drawn sizes the kit's models accept, in um
-MIN_WIDTH = {NFET: 0.36, PFET: 0.42}
+# Least drawn sizes of the kit's rules (diff/tap.2, poly.1a), in um
+MIN_WIDTH = {NFET: 0.42, PFET: 0.42}
 MIN_LENGTH = {NFET: 0.15, PFET: 0.15}
 
 # Characterisation ranges of the specification

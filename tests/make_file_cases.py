@@ -16,7 +16,7 @@ LIMIT = 50 * 1024
 def spice(path, size, cells=1):
     """A SPICE file of the given cells, padded with comment lines to exactly size bytes."""
     body = "".join(f".subckt case{n} A B\nR{n} A B 1k\n.ends\n" for n in range(cells))
-    head = f"* file check case, written by tests/make_file_cases.py\n"
+    head = "* file check case, written by tests/make_file_cases.py\n"
     pad = size - len(head) - len(body)
     lines = []
     while pad > 0:

@@ -10,8 +10,8 @@ REFUSED = [
     (["16x0"], "columns 0 is outside 1 to 32"),
     (["--pitch", "0", "16x16"], "tap pitch: 0 rows is outside 1 to 16"),
     (["--pitch", "17", "16x16"], "tap pitch: 17 rows is outside 1 to 16"),
-    (["--pd", "0.355/0.15", "2x2"], "pd width: 0.355 um is under the kit's minimum 0.36 um"),
-    (["--ax", "0.355/0.15", "2x2"], "ax width: 0.355 um is under the kit's minimum 0.36 um"),
+    (["--pd", "0.415/0.15", "2x2"], "pd width: 0.415 um is under the kit's minimum 0.42 um"),
+    (["--ax", "0.415/0.15", "2x2"], "ax width: 0.415 um is under the kit's minimum 0.42 um"),
     (["--pu", "0.415/0.35", "2x2"], "pu width: 0.415 um is under the kit's minimum 0.42 um"),
     (["--pd", "0.64/0.145", "2x2"], "pd length: 0.145 um is under the kit's minimum 0.15 um"),
     (["--ax", "0.42/0.145", "2x2"], "ax length: 0.145 um is under the kit's minimum 0.15 um"),
@@ -40,7 +40,7 @@ def test_refused_with_its_range_and_nothing_written(arguments, message, tmp_path
 ACCEPTED = [
     ["--pitch", "2", "--vdd", "1.60", "--temp", "-40", "--corner", "ss", "2x2"],
     ["--pitch", "2", "--vdd", "1.98", "--temp", "125", "--corner", "fs", "2x2"],
-    ["--pitch", "1", "--pd", "0.36/0.15", "--ax", "0.36/0.15", "--pu", "0.42/0.15", "1x1"],
+    ["--pitch", "1", "--pd", "0.42/0.15", "--ax", "0.42/0.15", "--pu", "0.42/0.15", "1x1"],
 ]
 
 

@@ -13,6 +13,7 @@ HALF_LICON = R["licon"] // 2
 HALF_MCON = R["mcon"] // 2
 RAIL = 115
 VIA_PAD = (130, 160)
+POLY_PAD = 135
 
 
 @dataclass(frozen=True)
@@ -56,13 +57,15 @@ class Frame:
         self.p_contact = self.p0 + snap(s.pu_width / 2)
         self.nwell = self.p0 - R["nwell_enclose_pdiff"]
         self.left_gate_end = self.p0 + s.pu_width + R["poly_endcap"]
-        self.q_contact = self.left_gate_end + R["poly_space"] + 135
+        self.q_contact = self.left_gate_end + R["poly_space"] + POLY_PAD
         self.width = self.q_contact + HALF_LICON + R["poly_licon_pdiff_space"] + self.p0 + s.pu_width
         self.width += self.width % 10
 
-        # Place rows, bottom up
+        # Place rows, bottom up. The rails sit 0.4 um apart so that the edge cell's via pads on
+        # either rail keep the met1 space to the other rail; the gate row keeps the QB jumper's
+        # met1 pad clear of the VSS rail, and the Q row keeps the li bars clear of the gate pads.
         self.vdd_rail = 200
-        self.vss_rail = self.vdd_rail + 2 * RAIL + 140 + 30
+        self.vss_rail = self.vdd_rail + 400
         self.gate = self.vss_rail + max(400, snap(HALF_LICON + R["licon_gate_space"] + longest / 2))
         self.q = self.gate + max(340, snap(HALF_LICON + R["licon_gate_space"] + longest / 2))
         self.wl = self.q + snap(HALF_LICON + R["diff_enclose_licon_end"] + R["poly_diff_space"] + s.ax_length / 2)
@@ -74,9 +77,6 @@ class Frame:
             self.notch = self.gate + snap(s.pd_length / 2) + R["diff_past_gate"]
         else:
             self.notch = self.wl - snap(s.ax_length / 2) - R["diff_past_gate"]
-
-    def mirror(self, x):
-        return self.width - x
 
 
 def _band(center, length):
@@ -128,13 +128,14 @@ def draw_body(cell, frame, x=0, wl=True, bit_lines=True, nets=None):
     pu_low, pu_high = _band(f.gate, s.pu_length)
     pad = max(HALF_LICON + R["poly_enclose_licon_end"], snap(s.pu_length / 2))
     box("poly", f.n0 - R["poly_endcap"], pd_low, f.gate_contact, pd_high)
-    box("poly", f.gate_contact - 135, f.gate - pad, f.gate_contact + 135, f.gate + pad)
+    box("poly", f.gate_contact - POLY_PAD, f.gate - pad, f.gate_contact + POLY_PAD, f.gate + pad)
     box("poly", f.gate_contact, pu_low, f.left_gate_end, pu_high)
 
     # Draw the right gate and its stub to the Q contact
-    box("poly", w - f.n0 + R["poly_endcap"], pd_low, w - f.n_right - 140, pd_high)
-    box("poly", w - f.n_right - 140, pu_low, f.q_contact, pu_high)
-    box("poly", f.q_contact - 135, f.gate - pad, f.q_contact + 135, f.gate + pad)
+    widen = w - f.gate_contact + POLY_PAD
+    box("poly", w - f.n0 + R["poly_endcap"], pd_low, widen, pd_high)
+    box("poly", widen, pu_low, f.q_contact, pu_high)
+    box("poly", f.q_contact - POLY_PAD, f.gate - pad, f.q_contact + POLY_PAD, f.gate + pad)
 
     # Draw poly contacts with their npc
     for cx in (f.gate_contact, f.q_contact):

@@ -6,7 +6,7 @@ VNW, VPW, VDD and VSS. Tap strips carry p+ taps to VPW in the p-well and n+ taps
 n-well column, on two met1 rails.
 """
 from eisberg.model import Cell
-from eisberg.primitives.bitcell import HALF_LICON, HALF_MCON, RAIL, VIA_PAD, draw_body
+from eisberg.primitives.bitcell import HALF_LICON, HALF_MCON, POLY_PAD, RAIL, VIA_PAD, draw_body
 from eisberg.tech import RULES as R
 
 STRAP_WIDTH = 480
@@ -23,7 +23,7 @@ def _square(cell, layer, cx, cy, half):
 
 def _poly_contact(cell, cx, cy):
     """A poly contact with its pad, npc and li, li reaching 80 nm past it vertically."""
-    cell.box("poly", cx - 135, cy - 165, cx + 135, cy + 165)
+    cell.box("poly", cx - POLY_PAD, cy - 165, cx + POLY_PAD, cy + 165)
     _square(cell, "licon", cx, cy, HALF_LICON)
     _square(cell, "npc", cx, cy, HALF_LICON + R["npc_enclose_licon"])
     cell.box("li", cx - 85, cy - 170, cx + 85, cy + 170)
