@@ -65,7 +65,7 @@ You build the arrays with ``make``. It writes build/gds, build/spice and build/m
    * - shape RxC
      - 1 to 32 rows and 1 to 32 columns
    * - --pitch
-     - 1 to the row count; by default 8, or the row count if fewer
+     - 1 to the row count, and no longer than the pitch that keeps every diffusion nearer than 15 um to a tap contact (LU.2, LU.3), which is 13 rows at the starting sizes; by default 8, or the row count if fewer
    * - --pd, --ax, --pu
      - W/L in um, W at least 0.42 um and L at least 0.15 um, on the 0.005 um grid
    * - --vdd, --temp, --corner

@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 from eisberg import gds, netlist
-from eisberg.compile.array import compile_array
-from eisberg.primitives.bitcell import Sizes
+from eisberg.compile.array import TAP_DISTANCE, compile_array, max_pitch
+from eisberg.primitives.bitcell import Frame, Sizes
 from eisberg.tech import CORNERS, KIT, MAX_SHAPE, MIN_LENGTH, MIN_WIDTH, NFET, PFET, SUPPLY_RANGE, TEMPERATURE_RANGE
 
 
@@ -30,13 +30,6 @@ def check_inputs(args):
     """Raise InputError naming the input, its value and the accepted range, for the first bad input."""
     if args.kit != KIT:
         raise InputError(f"kit: '{args.kit}' is not known; the accepted kit is {KIT}")
-    for text in args.shape:
-        rows, columns = _shape(text)
-        for what, value in (("rows", rows), ("columns", columns)):
-            if not 1 <= value <= MAX_SHAPE:
-                raise InputError(f"shape {text}: {what} {value} is outside 1 to {MAX_SHAPE}")
-        if args.pitch is not None and not 1 <= args.pitch <= rows:
-            raise InputError(f"tap pitch: {args.pitch} rows is outside 1 to {rows} (the row count of {text})")
     for what, model, (width, length) in (("pd", NFET, args.pd), ("ax", NFET, args.ax), ("pu", PFET, args.pu)):
         if width < MIN_WIDTH[model]:
             raise InputError(f"{what} width: {width} um is under the kit's minimum {MIN_WIDTH[model]} um for {model}")
@@ -45,6 +38,18 @@ def check_inputs(args):
         for value in (width, length):
             if abs(value * 200 - round(value * 200)) > 1e-6:
                 raise InputError(f"{what} size: {value} um is off the 0.005 um grid")
+    frame = Frame(Sizes.from_um(args.pd, args.ax, args.pu))
+    for text in args.shape:
+        rows, columns = _shape(text)
+        for what, value in (("rows", rows), ("columns", columns)):
+            if not 1 <= value <= MAX_SHAPE:
+                raise InputError(f"shape {text}: {what} {value} is outside 1 to {MAX_SHAPE}")
+        if args.pitch is not None:
+            longest = max_pitch(frame, rows)
+            why = (f"the row count of {text}" if longest == rows else
+                   f"a longer pitch leaves diffusion {TAP_DISTANCE / 1000:g} um or more from a tap (LU.2, LU.3)")
+            if not 1 <= args.pitch <= longest:
+                raise InputError(f"tap pitch: {args.pitch} rows is outside 1 to {longest}; {why}")
     if args.vdd is not None and not SUPPLY_RANGE[0] <= args.vdd <= SUPPLY_RANGE[1]:
         raise InputError(f"supply: {args.vdd} V is outside {SUPPLY_RANGE[0]:.2f} to {SUPPLY_RANGE[1]:.2f} V")
     if args.temp is not None and not TEMPERATURE_RANGE[0] <= args.temp <= TEMPERATURE_RANGE[1]:

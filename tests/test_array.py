@@ -2,7 +2,9 @@
 import klayout.db as db
 
 from eisberg import gds
-from eisberg.compile.array import compile_array
+import pytest
+
+from eisberg.compile.array import compile_array, farthest, library, max_pitch, tap_distances
 from eisberg.tech import LABELS
 
 
@@ -26,3 +28,35 @@ def test_tap_strips_follow_the_pitch():
         print(f"{rows} rows at pitch {pitch}: {found} tap strips, {names}")
         assert found == strips
         assert names[0] == "dummyB" and names[-1] == "dummyT"
+
+
+def test_tap_distance_matches_a_hand_calculation():
+    """By hand, for 16 rows at pitch 13: the first tap strip's contact spans 2.385 to 2.555 um
+    (dummy row 2.13 um, rail 0.34 um, contact 0.17 um), the next one sits 13 rows and a strip
+    higher, 31.225 to 31.395 um. Midway, 16.890 um, lies in the n-diffusion of row 6, 14.335 um
+    from both. At pitch 14 the next contact starts at 33.355 um and midway is 15.400 um away.
+    """
+    frame = library().frame
+    for pitch, expected in ((13, 14335), (14, 15400)):
+        worst_n, worst_p = tap_distances(frame, 16, pitch)
+        print(f"pitch {pitch}: n-diffusion {worst_n} nm, p-diffusion {worst_p} nm from a tap contact")
+        assert worst_n == pytest.approx(expected, abs=1)
+    assert max_pitch(frame, 16) == 13
+    assert max_pitch(frame, 2) == 2
+
+
+def test_farthest_point_in_both_orders():
+    taps = [(0, 10), (100, 110), (300, 310)]
+    pieces = [(20, 30), (150, 250)]
+    print("pieces in both orders, taps in both orders")
+    assert farthest(pieces, taps) == 95
+    assert farthest(pieces[::-1], taps[::-1]) == 95
+    assert farthest([(20, 30)], taps) == 20
+    assert farthest([(120, 130), (140, 205)], taps) == 95
+
+
+def test_farthest_without_taps_fails():
+    with pytest.raises(ValueError):
+        farthest([(0, 10)], [])
+    with pytest.raises(ValueError):
+        farthest([], [(0, 10)])

@@ -7,10 +7,13 @@ word-line strap, the bitcells, and the edge cell mirrored. Columns alternate in 
 from dataclasses import dataclass
 
 from eisberg.model import Cell
-from eisberg.primitives.bitcell import Frame, Sizes, bitcell
-from eisberg.primitives.periphery import OUTER_WIDTH, SUPPLY_TRACKS, TAP_HEIGHT, edge, tap, tap_end
+from eisberg.primitives.bitcell import HALF_LICON, Frame, Sizes, bitcell
+from eisberg.primitives.periphery import OUTER_WIDTH, SUPPLY_TRACKS, TAP_HEIGHT, VNW_RAIL, VPW_RAIL, edge, tap, tap_end
 from eisberg.primitives.dnwell import draw_dnwell
 SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
+
+# The kit's greatest distance from a diffusion to a tap of its own well (LU.2, LU.3), in nm
+TAP_DISTANCE = 15000
 
 
 @dataclass
@@ -101,6 +104,62 @@ def nwell_columns(lib, columns):
     return [(x + frame.nwell, x + frame.width - frame.nwell) for x in bodies]
 
 
+def stack_order(rows, pitch):
+    """Name, kind and y flip of each row of the array, bottom up."""
+    order = [("dummyB", "dummy", False), ("tap0", "tap", False)]
+    for r in range(rows):
+        order.append((f"row{r}", "active", bool(r % 2)))
+        if (r + 1) % pitch == 0 or r == rows - 1:
+            order.append((f"tap{r + 1}", "tap", False))
+    order.append(("dummyT", "dummy", True))
+    return order
+
+
+def tap_distances(frame, rows, pitch):
+    """Greatest distance in nm from n-diffusion to a p+ tap contact and from p-diffusion to an n+ one.
+
+    Magic's LU.2 and LU.3 reach out from the tap contacts. Every tap strip has contacts over the
+    columns of its well, so the distance is vertical.
+    """
+    y, diffusions, taps = 0, {"n": [], "p": []}, {"n": [], "p": []}
+    for _name, kind, flip in stack_order(rows, pitch):
+        if kind == "tap":
+            taps["p"].append((y + VPW_RAIL - HALF_LICON, y + VPW_RAIL + HALF_LICON))
+            taps["n"].append((y + VNW_RAIL - HALF_LICON, y + VNW_RAIL + HALF_LICON))
+            y += TAP_HEIGHT
+            continue
+        for well, (low, high) in (("n", (frame.diff_bottom, frame.diff_top)), ("p", (frame.diff_bottom, frame.p_top))):
+            if flip:
+                low, high = frame.height - high, frame.height - low
+            diffusions[well].append((y + low, y + high))
+        y += frame.height
+
+    return farthest(diffusions["n"], taps["p"]), farthest(diffusions["p"], taps["n"])
+
+
+def farthest(pieces, taps):
+    """Greatest distance from any point of the pieces to the nearest tap, all as (low, high) intervals.
+
+    The farthest point lies at a piece's end or midway between two neighbouring taps inside it.
+    """
+    if not pieces or not taps:
+        raise ValueError("no diffusion or no tap to measure")
+    taps = sorted(taps)
+    middles = [(below[1] + above[0]) / 2 for below, above in zip(taps, taps[1:])]
+
+    def distance(point):
+        return min(max(0, low - point, point - high) for low, high in taps)
+
+    return max(distance(point) for low, high in pieces
+               for point in [low, high] + [middle for middle in middles if low <= middle <= high])
+
+
+def max_pitch(frame, rows):
+    """The longest tap pitch, up to the row count, that keeps every diffusion nearer than TAP_DISTANCE to a tap."""
+    fitting = [pitch for pitch in range(1, rows + 1) if max(tap_distances(frame, rows, pitch)) < TAP_DISTANCE]
+    return max(fitting) if fitting else 0
+
+
 def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
     """The array sram_RxC. Returns its top cell. Inputs are checked by the CLI."""
     lib = library(sizes)
@@ -114,12 +173,8 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
 
     # Stack dummy row, tap strip, bitcell rows with tap strips, dummy row
     y, wl_places = 0, {}
-    stack = [("dummyB", dummy, False)] + [("tap0", taps, False)]
-    for r in range(rows):
-        stack.append((f"row{r}", active, bool(r % 2)))
-        if (r + 1) % pitch == 0 or r == rows - 1:
-            stack.append((f"tap{r + 1}", taps, False))
-    stack.append(("dummyT", dummy, True))
+    rows_of = {"active": active, "dummy": dummy, "tap": taps}
+    stack = [(name, rows_of[kind], flip) for name, kind, flip in stack_order(rows, pitch)]
     for instance, row, flip in stack:
         nets = dict((p, common[p]) for p in row.ports if p != "WL")
         if row is active:

@@ -72,6 +72,7 @@ class Frame:
         self.bl = self.wl + snap(s.ax_length / 2 + R["licon_gate_space"] + HALF_LICON)
         self.diff_bottom = self.vss_rail - HALF_LICON - R["diff_enclose_licon_end"]
         self.diff_top = self.bl + HALF_LICON + R["diff_enclose_licon_end"]
+        self.p_top = self.q + HALF_LICON + R["diff_enclose_licon_end"]
         self.height = self.diff_top + R["diff_space"] // 2
         if s.pd_width >= s.ax_width:
             self.notch = self.gate + snap(s.pd_length / 2) + R["diff_past_gate"]
@@ -107,7 +108,7 @@ def draw_body(cell, frame, x=0, wl=True, bit_lines=True, nets=None):
     both("diff", f.n0, f.notch, f.n0 + s.ax_width, f.diff_top)
 
     # Draw p-diffusion of the pull-ups
-    p_top = f.q + HALF_LICON + R["diff_enclose_licon_end"]
+    p_top = f.p_top
     both("diff", f.p0, f.diff_bottom, f.p0 + s.pu_width, p_top)
 
     # Draw wells and implants
@@ -200,7 +201,6 @@ def junctions(frame):
     pd_low, pd_high = _band(f.gate, s.pd_length)
     pu_low, pu_high = _band(f.gate, s.pu_length)
     ax_low, ax_high = _band(f.wl, s.ax_length)
-    p_top = f.q + HALF_LICON + R["diff_enclose_licon_end"]
 
     def rectangle(width, height):
         return width * height, 2 * (width + height)
@@ -214,7 +214,7 @@ def junctions(frame):
 
     # Measure the p-diffusion regions
     vdd = rectangle(s.pu_width, pu_low - f.diff_bottom)
-    pq = rectangle(s.pu_width, p_top - pu_high)
+    pq = rectangle(s.pu_width, f.p_top - pu_high)
 
     half_area, half_perimeter = shared_area // 2, shared_perimeter // 2
     return {

@@ -15,6 +15,7 @@ SUPPLY_TRACKS = {"VNW": 200, "VPW": 600, "VDD": 1000, "VSS": 1400}
 TAP_HEIGHT = 1150
 VPW_RAIL = 340
 VNW_RAIL = 760
+TAP_HALF = 205
 
 
 def _square(cell, layer, cx, cy, half):
@@ -112,7 +113,7 @@ def _draw_taps(cell, frame, x=0):
     edge_space = R["diff_space"] // 2
     taps = [((edge_space, ptap_edge), VPW_RAIL), ((w - ptap_edge, w - edge_space), VPW_RAIL), (ntap, VNW_RAIL)]
     for (low, high), rail in taps:
-        box("tap", low, rail - 205, high, rail + 205)
+        box("tap", low, rail - TAP_HALF, high, rail + TAP_HALF)
         box("li", low, rail - 85, high, rail + 85)
         for cx in (low + 165, high - 165):
             box("licon", cx - HALF_LICON, rail - HALF_LICON, cx + HALF_LICON, rail + HALF_LICON)

@@ -31,6 +31,6 @@ In standby you hold VNW at VDD and drive VPW below ground. VDD and VSS run as me
 | make test | pytest |
 | python3 -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip every P rows |
 
-The compiler refuses a shape outside 1 to 32, a tap pitch of 0 or above the row count, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
+The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row count or so long that a diffusion lies 15 um or more from a tap, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
 
 See doc/user-guide.rst for the cells and their layout, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
