@@ -174,11 +174,11 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
     # Stack dummy row, tap strip, bitcell rows with tap strips, dummy row
     y, wl_places = 0, {}
     rows_of = {"active": active, "dummy": dummy, "tap": taps}
-    stack = [(name, rows_of[kind], flip) for name, kind, flip in stack_order(rows, pitch)]
+    stack = [(instance, rows_of[kind], flip) for instance, kind, flip in stack_order(rows, pitch)]
     for instance, row, flip in stack:
         nets = dict((p, common[p]) for p in row.ports if p != "WL")
         if row is active:
-            r = int(instance[3:])
+            r = int(instance.removeprefix("row"))
             nets["WL"] = f"WL{r}"
             wl_y = y + (row.height - frame.wl if flip else frame.wl)
             wl_places[r] = wl_y
