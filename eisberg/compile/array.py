@@ -10,6 +10,7 @@ from eisberg.model import Cell
 from eisberg.primitives.bitcell import HALF_LICON, Frame, Sizes, bitcell
 from eisberg.primitives.periphery import OUTER_WIDTH, SUPPLY_TRACKS, TAP_HEIGHT, VNW_RAIL, VPW_RAIL, edge, tap, tap_end
 from eisberg.primitives.dnwell import draw_dnwell
+
 SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
 
 # The kit's greatest distance from a diffusion to a tap of its own well (LU.2, LU.3), in nm

@@ -108,14 +108,13 @@ def draw_body(cell, frame, x=0, wl=True, bit_lines=True, nets=None):
     both("diff", f.n0, f.notch, f.n0 + s.ax_width, f.diff_top)
 
     # Draw p-diffusion of the pull-ups
-    p_top = f.p_top
-    both("diff", f.p0, f.diff_bottom, f.p0 + s.pu_width, p_top)
+    both("diff", f.p0, f.diff_bottom, f.p0 + s.pu_width, f.p_top)
 
     # Draw wells and implants
     box("nwell", f.nwell, 0, w - f.nwell, f.height)
     both("nsdm", 0, 0, f.nwell, f.height)
     both("psdm", f.p0 - R["implant_enclose"], f.diff_bottom - R["implant_enclose"],
-         f.p0 + s.pu_width + R["implant_enclose"], p_top + R["implant_enclose"])
+         f.p0 + s.pu_width + R["implant_enclose"], f.p_top + R["implant_enclose"])
 
     # Draw the word line across the cell
     wl_low, wl_high = _band(f.wl, s.ax_length)

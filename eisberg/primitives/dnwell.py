@@ -8,7 +8,7 @@ def draw_dnwell(cell, x0, y0, x1, y1, columns=()):
     """dnwell over the box grown by MARGIN, its n-well ring, and each n-well column reaching the ring.
 
     The ring reaches 0.4 um outside the dnwell and 1.03 um inside it. columns are the x ranges of
-    n-well columns that end on the box's lower and upper edges. Returns the ring's outer box.
+    n-well columns that end on the box's lower and upper edges.
     """
     outer, inner = MARGIN + R["nwell_past_dnwell"], MARGIN - R["nwell_inside_dnwell"]
     cell.box("dnwell", x0 - MARGIN, y0 - MARGIN, x1 + MARGIN, y1 + MARGIN)
@@ -23,4 +23,3 @@ def draw_dnwell(cell, x0, y0, x1, y1, columns=()):
     for left, right in columns:
         cell.box("nwell", left, y0 - inner, right, y0)
         cell.box("nwell", left, y1, right, y1 + inner)
-    return x0 - outer, y0 - outer, x1 + outer, y1 + outer

@@ -1,8 +1,8 @@
 """Edge and tap strip cells of the array.
 
-Every cell here takes its x positions from the bitcell's frame, so columns line up. The edge cell holds a dummy
-bitcell with its word line tied to VSS and, on its outer side, the four vertical met2 supplies
-VNW, VPW, VDD and VSS. Tap strips carry p+ taps to VPW in the p-well and n+ taps to VNW in the
+Every cell here takes its x positions from the bitcell's frame, so columns line up. The edge
+cell holds a dummy bitcell with its word line tied to VSS and, on its outer side, the four
+vertical met2 supplies VNW, VPW, VDD and VSS. Tap strips carry p+ taps to VPW in the p-well and n+ taps to VNW in the
 n-well column, on two met1 rails.
 """
 from eisberg.model import Cell
