@@ -10,10 +10,21 @@ def _um2(nm2):
     return f"{nm2 / 1e6:.6g}"
 
 
+def children(cell):
+    """The distinct cells that cell places directly, in the order of first use."""
+    names = {}
+    for instance in cell.instances:
+        names.setdefault(instance.cell.name, instance.cell)
+    return list(names.values())
+
+
 def subcircuit(cell):
-    """The text of cell's subcircuit, devices first, then children."""
-    lines = [f"* {cell.name}, written by eisberg.netlist from the placement model",
-             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    """The text of cell's file: its children's files included, then its subcircuit, devices first."""
+    lines = [f"* {cell.name}, written by eisberg.netlist from the placement model"]
+
+    # Include each child's file, found beside this one
+    lines += [f".include {child.name}.spice" for child in children(cell)]
+    lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
 
     # Write kit devices with their drawn junctions
     for device in cell.devices:

@@ -1,5 +1,8 @@
-"""Netlister: drawn junctions and the transistors of sram_2x2."""
+"""Netlister: drawn junctions, the transistors of sram_2x2 and the include lines."""
+import os
 import re
+import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -100,3 +103,71 @@ def test_sram_2x2_holds_24_transistors_and_its_dummies(tmp_path):
     # The ring: an edge cell at both ends of each of the four rows, and the two dummy rows
     assert dummies == 6 * 2 * 4
     print(f"24 active transistors; dummies: {6 * 2 * dummy_row_cells} in dummy rows, {dummies} in edge cells")
+
+
+def _includes_and_children(text):
+    """The files that a SPICE text includes, and the project cells that its instances name."""
+    includes = re.findall(r"^\.include (\S+)$", text, re.M)
+    children = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            model = next(field for field in reversed(line.split()) if "=" not in field)
+            if not model.startswith("sky130_fd_pr__") and model not in children:
+                children.append(model)
+    return includes, children
+
+
+@pytest.mark.parametrize("rows,columns,pitch", [(2, 2, 2), (16, 16, 8)])
+def test_each_file_includes_exactly_its_children(tmp_path, rows, columns, pitch):
+    top = compile_array(rows, columns, pitch, storage_labels=(rows, columns) == (2, 2))
+    netlist.write(top, tmp_path)
+    for cell in top.children() + [top]:
+        text = (tmp_path / f"{cell.name}.spice").read_text()
+        includes, children = _includes_and_children(text)
+        placed = sorted({instance.cell.name for instance in cell.instances})
+        print(f"{cell.name}: includes {includes}")
+        assert len(includes) == len(set(includes))
+        assert includes == [f"{name}.spice" for name in children]
+        assert sorted(children) == placed
+        assert all((tmp_path / name).is_file() for name in includes)
+        assert len(re.findall(r"^\.subckt ", text, re.M)) == 1
+
+
+def test_includes_name_only_what_the_file_places():
+    """A row that places no bitcell includes none, and a bitcell includes nothing."""
+    top = compile_array(2, 2, 2)
+    cells = {cell.name: cell for cell in top.children()}
+    for name, expected in (("sram_bitcell", []), ("sram_taprow2", ["sram_tapend.spice", "sram_tap.spice"]),
+                           ("sram_activerow2", ["sram_edge.spice", "sram_bitcell.spice"])):
+        includes, _ = _includes_and_children(netlist.subcircuit(cells[name]))
+        print(f"{name}: {includes}")
+        assert includes == expected
+
+
+def test_sram_2x2_schematic_reads_on_its_own_in_ngspice(tmp_path):
+    """ngspice reads sram_2x2.spice alone, finds every child through the includes, and holds a written cell."""
+    top = compile_array(2, 2, 2, storage_labels=True)
+    netlist.write(top, tmp_path / "spice")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    sources = {"VDD": 1.8, "VNW": 1.8, "VSS": 0, "VPW": 0, "WL0": 0, "WL1": 0,
+               "BL0": 1.8, "BL1": 1.8, "BLB0": 1.8, "BLB1": 1.8}
+    deck = [f"{top.name} read on its own", f".lib {models} tt", f".include {tmp_path / 'spice' / top.name}.spice"]
+    deck += [f"V{net} {net} 0 {volts}" for net, volts in sources.items()]
+    deck += [f"Xdut {' '.join(top.ports)} {top.name}",
+             ".nodeset v(xdut.xrow0.xbit0.q)=1.8 v(xdut.xrow0.xbit0.qb)=0",
+             ".control", "op", "print v(xdut.xrow0.xbit0.q) v(xdut.xrow0.xbit0.qb)", ".endc", ".end"]
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "deck.sp").write_text("\n".join(deck) + "\n")
+
+    # Run one thread in its own folder
+    print(f"running ngspice on {top.name}.spice with the tt models")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=300)
+    output = result.stdout + result.stderr
+    values = dict(re.findall(r"^(v\(\S+\)) = (\S+)$", output, re.M))
+    print(f"ngspice exit {result.returncode}, values {values}")
+    assert result.returncode == 0, output[-2000:]
+    assert not re.search(r"^\s*error", output, re.M | re.I), output[-2000:]
+    assert float(values["v(xdut.xrow0.xbit0.q)"]) == pytest.approx(1.8, abs=0.01)
+    assert float(values["v(xdut.xrow0.xbit0.qb)"]) == pytest.approx(0, abs=0.01)
