@@ -38,6 +38,22 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-Case 1, interior codes cost the string current. A run of one drawn bitcell at ff, 125 C and 1.62 V (ngspice 45, gmin 1e-15 S, schematic netlist from the placement model, in this session) gave 182 pA in standby at VPW 0 V and 124 pA counted at -0.6 V. The whole sram_16x16 with its ring holds 324 cells, about 59 nA at 0 V. At codes 1 to 30 a string of at most 0.9 MOhm across 0.6 V draws at least 670 nA, so any such code gives a ratio under 0.1, and only codes 0 and 31 can be best. The case holds. The leakage study therefore tries interior biases with VNEG set so that code 31 gives them, where the string draws no current, and an attempt at codes 1 to 30 does not count towards the three. The DAC datasheet will state the cost of codes 1 to 30. The rule stands in the reason of sram:spec:leakage_ratio in signoff/pending until the study exists.
+Case 1, interior codes cost the string current. One drawn bitcell, read from the netlister's sram_bitcell.spice of commit c99a727, was run in ngspice 45 at ff, 125 C and 1.62 V with the kit's combined models, gmin 1e-15 S, WL at 0 V, BL, BLB and VNW at VDD and a .nodeset on Q and QB. It drew 182.1 pA counted at VPW 0 V (VDD, VNW, BL and BLB) and 124.1 pA counted at -0.6 V (VPW added). The whole sram_16x16 with its ring holds 324 cells, about 59 nA at 0 V. At codes 1 to 30 a string of at most 0.9 MOhm across 0.6 V draws at least 670 nA, so any such code gives a ratio under 0.1, and only codes 0 and 31 can be best. The case holds. The leakage study therefore tries interior biases with VNEG set so that code 31 gives them, where the string draws no current, and an attempt at codes 1 to 30 does not count towards the three. The DAC datasheet will state the cost of codes 1 to 30. The rule stands in the reason of sram:spec:leakage_ratio in signoff/pending until the study exists.
 
-Case 2, the extracted array as the DAC's mismatch load. A run of the extracted sram_16x16 (1,944 transistors) at ff and 125 C on one thread took 51 s to load and solve one operating point, and about 1.5 s for each further point. The 760 mismatch samples of dac_inl_mc and dac_dnl_mc at 32 codes each would take about 20 hours. The case holds. The mismatch rows will load the DAC with a p-well current against voltage table taken from the extracted array at each corner, and the nominal rows keep the full array. The rule stands in the reasons of sram:spec:dac_inl_mc and sram:spec:dac_dnl_mc in signoff/pending until the DAC bench exists.
+Case 2, the extracted array as the DAC's mismatch load. The netlist that ``signoff extract signoff/sram.toml sram_16x16`` wrote on commit c99a727 holds 1,944 transistors. In ngspice 45 on one thread (OMP_NUM_THREADS=1), at ff and 125 C with gmin 1e-15 S and no .nodeset, it took 79 s to load and solve one operating point, and a deck of eleven operating points took 99 s, about 2 s for each further point. The 760 mismatch samples of dac_inl_mc and dac_dnl_mc at 32 codes each would take about 30 hours. The case holds. The mismatch rows will load the DAC with a p-well current against voltage table taken from the extracted array at each corner, and the nominal rows keep the full array. The rule stands in the reasons of sram:spec:dac_inl_mc and sram:spec:dac_dnl_mc in signoff/pending until the DAC bench exists.
+
+Findings of the project's own work
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 24 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - Sub-cells listed alone
+     - signoff/sram.toml listed the bitcell, edge cells, rows and tap strips as cells of their own. They have no tap or no device by design, so Magic's nwell.4, LU.2 and LU.3 failed on the tapless cells and lvs refused the tap strips. Fifteen 'tool:' rows stood in signoff/pending for them. They named no fault of signoff, which checks only the cells that a configuration lists, and they could never clear, so no release could be cut.
+     - signoff/sram.toml lists only the blocks that stand alone, sram_2x2 and sram_16x16. Their layouts are extracted flat, so every device of every child is compared with its size. The netlister writes an ``.include`` line for each child's file at the top of a cell's SPICE file, so that each file holds one subcircuit and reads on its own. The fifteen rows left signoff/pending.
+     - ``signoff run signoff/sram.toml`` in ``.ci/run``, which on commit c99a727 passed drc, lvs and pex for 2 of 2 cells each. ``tests/test_netlist.py::test_each_file_includes_exactly_its_children`` compares each file's includes with the cells it places, for sram_2x2 and sram_16x16, and ``test_sram_2x2_schematic_reads_on_its_own_in_ngspice`` reads sram_2x2.spice alone in ngspice and holds a written cell.

@@ -102,7 +102,7 @@ sram_2x2 also carries li labels on Q and QB of each of its four cells, named as 
 Results
 -------
 
-.. list-table:: Footprints, from the area figures of ``signoff run signoff/sram.toml`` in the CI run that doc/ci-minutes.rst records
+.. list-table:: Footprints. The arrays' come from the area figures of ``signoff run signoff/sram.toml`` in the CI run that doc/ci-minutes.rst records, and the bitcell's from its frame in the generated layout.
    :header-rows: 1
 
    * - Cell
@@ -116,11 +116,15 @@ Results
 
 The bitcell is over the specification's stretch area of 4.0 um2. Logic rules, the poly contact between the two pull-ups and the 0.235 um from that contact to p-diffusion set its width.
 
-The netlister writes AD, AS, PD and PS of every device from its drawn diffusion, the perimeter including the gate edge. The diffusion between pull-down and access is shared, and each device takes half. For the starting sizes, ``signoff extract signoff/sram.toml sram_bitcell`` writes the same four values for all six devices, and a test compares the left pull-down's with a hand calculation.
+The netlister writes AD, AS, PD and PS of every device from its drawn diffusion, the perimeter including the gate edge. The diffusion between pull-down and access is shared, and each device takes half. For the starting sizes, ``signoff extract signoff/sram.toml sram_2x2`` on commit c99a727 wrote the same four values for each of the 96 transistors of sram_2x2, with drain and source as Magic orients them, and a test compares the left pull-down's with a hand calculation.
 
 Sign-off
 --------
 
-``make signoff`` runs ``signoff run signoff/sram.toml``, which checks every cell listed there by DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. signoff/pending lists every item that is open and why. The tapless cells and rows fail the tap rules nwell.4, LU.2 and LU.3 when checked alone, and signoff's LVS refuses the tap strips, which hold no device. Those items stand in signoff/pending with reasons that start with 'tool:', and the arrays that hold these cells pass both DRC and LVS. The specification rows wait for their benches.
+``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2 and sram_16x16, by DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The specification rows wait for their benches.
+
+The bitcell, the edge cells, the rows and the tap strips are not listed, because they cannot stand alone. The tapless cells have no tap for the kit's nwell.4, LU.2 and LU.3, and a tap strip holds no device for LVS. They are checked inside each block that holds them. Magic extracts a block's layout flat, so LVS compares every device of every child with its size, and the block's DRC covers every shape of its children.
+
+Each SPICE file holds one subcircuit and starts with an ``.include`` line for each child's file, so that you can read any cell on its own, in ngspice too. A file that places a child through two others includes it twice, and ngspice then warns that it ignores the second definition, which comes from the same file.
 
 The file check, ``python3 -m eisberg.checks.files``, fails any view file under the paths you give it that holds more than one cell or exceeds 50 KB, and any file it cannot read. ``make`` runs it on build/gds, build/mag, build/spice and tests/cases. It skips tests/cases/bad, which holds the check's own failing inputs that the tests run it on, and it does not read signoff's own output under build/signoff and build/extracted.
