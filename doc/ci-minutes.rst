@@ -1,7 +1,7 @@
 CI minutes
 ==========
 
-``.ci/run`` prints the time of each stage. The table below records one run of it on commit 7e55bbb, in a fresh clone with an empty HOME, a copy of the shared folder beside it and the process held to two cores with ``taskset -c 0,1``.
+``.ci/run`` prints the time of each stage. The table below records one run of it on commit 167342a, in a fresh clone with an empty HOME, a copy of the shared folder beside it and the process held to two cores with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -14,15 +14,15 @@ CI minutes
      - 4
    * - build
      - sram_2x2 and sram_16x16 as GDS, SPICE and Magic views, and the file check
-     - 1
+     - 2
    * - test
-     - pytest, 41 tests, sram_32x32 with its Magic views among them
-     - 1
+     - pytest, 45 tests, sram_32x32 with its Magic views and one ngspice operating point of sram_2x2 among them
+     - 8
    * - signoff
-     - ``signoff run signoff/sram.toml``: lock, DRC, LVS and extraction of 13 cells; the specification rows have no bench yet
-     - 10
+     - ``signoff run signoff/sram.toml``, the lock and the DRC, LVS and extraction of sram_2x2 and sram_16x16, with no bench for the specification rows yet
+     - 8
    * - all
      - the whole of ``.ci/run``
-     - 16
+     - 22
 
 The limit is 60 minutes on two cores. The benches of the margin, leakage, pattern and DAC rows will take most of it once they exist.
