@@ -10,7 +10,7 @@ def _um2(nm2):
     return f"{nm2 / 1e6:.6g}"
 
 
-def children(cell):
+def placed_cells(cell):
     """The distinct cells that cell places directly, in the order of first use."""
     names = {}
     for instance in cell.instances:
@@ -23,7 +23,7 @@ def subcircuit(cell):
     lines = [f"* {cell.name}, written by eisberg.netlist from the placement model"]
 
     # Include each child's file, found beside this one
-    lines += [f".include {child.name}.spice" for child in children(cell)]
+    lines += [f".include {child.name}.spice" for child in placed_cells(cell)]
     lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
 
     # Write kit devices with their drawn junctions

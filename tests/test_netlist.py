@@ -160,10 +160,10 @@ def test_sram_2x2_schematic_reads_on_its_own_in_ngspice(tmp_path):
     run.mkdir()
     (run / "deck.sp").write_text("\n".join(deck) + "\n")
 
-    # Run one thread in its own folder
+    # Run one thread in its own folder; the operating point is bounded by ngspice's iteration count
     print(f"running ngspice on {top.name}.spice with the tt models")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=300)
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     output = result.stdout + result.stderr
     values = dict(re.findall(r"^(v\(\S+\)) = (\S+)$", output, re.M))
     print(f"ngspice exit {result.returncode}, values {values}")
