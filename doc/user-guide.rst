@@ -102,7 +102,7 @@ sram_2x2 also carries li labels on Q and QB of each of its four cells, named as 
 Results
 -------
 
-.. list-table:: Footprints. The arrays' come from the area figures of ``signoff run signoff/sram.toml`` in the CI run that doc/ci-minutes.rst records, and the bitcell's from its frame in the generated layout.
+.. list-table:: Footprints of the cells. The arrays' figures come from the area figures of ``signoff run signoff/sram.toml`` in the CI run that doc/ci-minutes.rst records, and the bitcell's from its frame in the generated layout.
    :header-rows: 1
 
    * - Cell

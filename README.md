@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 
 The first installs the packages that the project uses and builds sram_2x2 and sram_16x16 as GDS, Magic views and SPICE under build/, then checks their files. The second runs the tests with pytest.
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off sram_2x2 and sram_16x16 by DRC, LVS and extraction. Their bitcells, edge cells, rows and tap strips cannot stand alone under the kit's tap rules, so they are checked inside each block, whose layout is extracted flat. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off sram_2x2 and sram_16x16 by DRC, LVS and extraction. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Blocks
 
