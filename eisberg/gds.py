@@ -40,13 +40,11 @@ def layout_of(cell):
             top.shapes(pin).insert(db.Box(label.x - 5, label.y - 5, label.x + 5, label.y + 5))
 
     # Reference children by name only
-    ghosts = {}
+    ghosts = {child.name: layout.create_cell(child.name) for child in cell.placed_cells()}
+    for ghost in ghosts.values():
+        ghost.ghost_cell = True
     for instance in cell.instances:
-        name = instance.cell.name
-        if name not in ghosts:
-            ghosts[name] = layout.create_cell(name)
-            ghosts[name].ghost_cell = True
-        top.insert(db.CellInstArray(ghosts[name].cell_index(), _transform(instance)))
+        top.insert(db.CellInstArray(ghosts[instance.cell.name].cell_index(), _transform(instance)))
     return layout
 
 

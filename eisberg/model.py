@@ -98,16 +98,23 @@ class Cell:
         self.instances.append(instance)
         return instance
 
+    def placed_cells(self):
+        """The distinct cells that this one places directly, in the order of first use."""
+        cells = {}
+        for instance in self.instances:
+            cells.setdefault(instance.cell.name, instance.cell)
+        return list(cells.values())
+
     def children(self):
         """Every distinct cell below this one, leaves first."""
         seen, order = set(), []
 
         def visit(cell):
-            for instance in cell.instances:
-                if instance.cell.name not in seen:
-                    visit(instance.cell)
-                    seen.add(instance.cell.name)
-                    order.append(instance.cell)
+            for child in cell.placed_cells():
+                if child.name not in seen:
+                    visit(child)
+                    seen.add(child.name)
+                    order.append(child)
 
         visit(self)
         return order

@@ -10,20 +10,12 @@ def _um2(nm2):
     return f"{nm2 / 1e6:.6g}"
 
 
-def placed_cells(cell):
-    """The distinct cells that cell places directly, in the order of first use."""
-    names = {}
-    for instance in cell.instances:
-        names.setdefault(instance.cell.name, instance.cell)
-    return list(names.values())
-
-
 def subcircuit(cell):
     """The text of cell's file: its children's files included, then its subcircuit, devices first."""
     lines = [f"* {cell.name}, written by eisberg.netlist from the placement model"]
 
     # Include each child's file, found beside this one
-    lines += [f".include {child.name}.spice" for child in placed_cells(cell)]
+    lines += [f".include {child.name}.spice" for child in cell.placed_cells()]
     lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
 
     # Write kit devices with their drawn junctions
