@@ -60,6 +60,11 @@ def test_pull_down_junctions_match_the_drawn_diffusion(tmp_path):
     assert float(values["ps"]) == pytest.approx(2 * (0.64 + 0.470), rel=0.01)
 
 
+def _model(line):
+    """The model or subcircuit of an instance line: its last field that is no parameter."""
+    return next(field for field in reversed(line.split()) if "=" not in field)
+
+
 def _count(folder, name, factor=1, counts=None):
     """Transistors below a subcircuit, by model and by the net on the bitcell's word line."""
     counts = counts if counts is not None else {}
@@ -68,7 +73,7 @@ def _count(folder, name, factor=1, counts=None):
         if not line.startswith("X"):
             continue
         fields = line.split()
-        model = next(field for field in fields[1:] if not "=" in field and field.startswith(("sky130_", "sram_")))
+        model = _model(line)
         if model.startswith("sky130_fd_pr__"):
             sizes = tuple(field for field in fields if field.startswith(("w=", "l=")))
             counts[(name, model, sizes)] = counts.get((name, model, sizes), 0) + factor
@@ -111,7 +116,7 @@ def _includes_and_children(text):
     children = []
     for line in text.splitlines():
         if line.startswith("X"):
-            model = next(field for field in reversed(line.split()) if "=" not in field)
+            model = _model(line)
             if not model.startswith("sky130_fd_pr__") and model not in children:
                 children.append(model)
     return includes, children
