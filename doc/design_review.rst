@@ -56,4 +56,4 @@ Findings of the project's own work
    * - Sub-cells listed alone
      - signoff/sram.toml listed the bitcell, edge cells, rows and tap strips as cells of their own. They have no tap or no device by design, so Magic's nwell.4, LU.2 and LU.3 failed on the tapless cells and lvs refused the tap strips. Fifteen 'tool:' rows stood in signoff/pending for them. They named no fault of signoff, which checks only the cells that a configuration lists, and they could never clear, so no release could be cut.
      - signoff/sram.toml lists only the blocks that stand alone, sram_2x2 and sram_16x16. Their layouts are extracted flat, so every device of every child is compared with its size. The netlister writes an ``.include`` line for each child's file at the top of a cell's SPICE file, so that each file holds one subcircuit and reads on its own. The fifteen rows left signoff/pending.
-     - ``signoff run signoff/sram.toml`` in ``.ci/run``, which on commit c99a727 passed drc, lvs and pex for 2 of 2 cells each. ``tests/test_netlist.py::test_each_file_includes_exactly_its_children`` compares each file's includes with the cells it places, for sram_2x2 and sram_16x16, and ``test_sram_2x2_schematic_reads_on_its_own_in_ngspice`` reads sram_2x2.spice alone in ngspice and holds a written cell.
+     - ``signoff run signoff/sram.toml`` in ``.ci/run``, which passed drc, lvs and pex for 2 of 2 cells each in the run on commit 167342a that doc/ci-minutes.rst records. ``tests/test_netlist.py::test_each_file_includes_exactly_its_children`` compares each file's includes with the cells it places, for sram_2x2 and sram_16x16, and ``test_sram_2x2_schematic_reads_on_its_own_in_ngspice`` reads sram_2x2.spice alone in ngspice and holds a written cell.
