@@ -1,0 +1,41 @@
+"""Reader of the sweep tables that ngspice's wrdata writes."""
+from pathlib import Path
+
+
+class MeasureError(ValueError):
+    """A table or curve that cannot give a figure."""
+
+
+def read_table(path, columns):
+    """Rows of floats from a wrdata file written with wr_singlescale and wr_vecnames.
+
+    columns names the vectors after the sweep column, in order; a header name matches when it
+    ends with the given text, case aside, so that the bench's hierarchy prefix may differ.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: the file is empty")
+
+    # Match the header
+    header = lines[0]
+    if len(header) != len(columns) + 1:
+        raise MeasureError(f"{path}: header {' '.join(header)} should name a sweep and {', '.join(columns)}")
+    for name, wanted in zip(header[1:], columns):
+        if not name.lower().endswith(wanted.lower()):
+            raise MeasureError(f"{path}: column '{name}' should end with '{wanted}'")
+
+    # Read the numbers
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}, line {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append(tuple(float(field) for field in fields))
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not a number in '{' '.join(fields)}'") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, a sweep needs at least 2")
+    return rows

@@ -1,0 +1,190 @@
+"""Butterfly, write margin, sweep reader and area measurements on hand-made inputs."""
+import pytest
+
+from eisberg.analysis import area, butterfly, write
+from eisberg.analysis.sweep import MeasureError, read_table
+
+STEP = 0.0025
+
+
+def ramp(value, start, end):
+    """An inverter that holds 1 below start, 0 above end, and falls linearly between."""
+    if value <= start:
+        return 1.0
+    if value >= end:
+        return 0.0
+    return (end - value) / (end - start)
+
+
+def curves(first, second):
+    """(Q, QB) points with Q forced through inverter first and with QB forced through second."""
+    sweep = [index * STEP for index in range(int(round(1 / STEP)) + 1)]
+    forced_q = [(q, ramp(q, *first)) for q in sweep]
+    forced_qb = [(ramp(qb, *second), qb) for qb in sweep]
+    return forced_q, forced_qb
+
+
+def write_table(path, header, rows):
+    lines = ["  ".join(header)] + ["  ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Largest squares worked by hand. With Q forced through an inverter falling from 0.3 to 0.7 and QB
+# forced through one falling from 0.2 to 0.6, the Q-low lobe's square has its lower-left corner at
+# (0, 0.6) and its upper-right corner on the falling part of the first curve: 0.6 + s = (0.7 - s) / 0.4,
+# so s = 0.46 / 1.4. The Q-high lobe's square runs from (0.7, 0) to the falling part of the second
+# curve: 0.7 + s = (0.6 - s) / 0.4, so s = 0.32 / 1.4.
+Q_LOW_SIDE = 0.46 / 1.4
+Q_HIGH_SIDE = 0.32 / 1.4
+
+
+def test_smaller_lobe_with_q_high():
+    print("butterfly: the Q-high lobe is the smaller")
+    high, low = butterfly.lobes(*curves((0.3, 0.7), (0.2, 0.6)))
+    assert high == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
+    assert low == pytest.approx(Q_LOW_SIDE, abs=1e-3)
+    assert butterfly.snm(*curves((0.3, 0.7), (0.2, 0.6))) == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
+
+
+def test_smaller_lobe_with_q_low():
+    print("butterfly: the Q-low lobe is the smaller")
+    high, low = butterfly.lobes(*curves((0.2, 0.6), (0.3, 0.7)))
+    assert high == pytest.approx(Q_LOW_SIDE, abs=1e-3)
+    assert low == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
+    assert butterfly.snm(*curves((0.2, 0.6), (0.3, 0.7))) == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
+
+
+def test_symmetric_ramps():
+    print("butterfly: two inverters falling from 0.3 to 0.7 give squares of 0.3")
+    assert butterfly.lobes(*curves((0.3, 0.7), (0.3, 0.7))) == pytest.approx((0.3, 0.3), abs=1e-3)
+
+
+def test_ideal_steps():
+    print("butterfly: ideal inverters switching at 0.5 and 0.4 give rectangles of 0.4 by 0.5")
+    forced_q = [(0, 1), (0.5, 1), (0.5, 0), (1, 0)]
+    forced_qb = [(1, 0), (1, 0.4), (0, 0.4), (0, 1)]
+    assert butterfly.lobes(forced_q, forced_qb) == pytest.approx((0.4, 0.5), abs=1e-3)
+
+
+def test_curves_that_do_not_cross_fail():
+    print("butterfly: a cell stuck at Q high has one lobe and fails")
+    forced_q, _ = curves((0.3, 0.7), (0.3, 0.7))
+    stuck = [(1.0, index * STEP) for index in range(401)]
+    with pytest.raises(MeasureError, match="do not cross"):
+        butterfly.snm(forced_q, stuck)
+
+
+def test_rising_curve_fails():
+    print("butterfly: a curve that rises is refused")
+    forced_q, forced_qb = curves((0.3, 0.7), (0.3, 0.7))
+    forced_q[100] = (forced_q[100][0], forced_q[100][1] - 0.5)
+    forced_q[101] = (forced_q[101][0] + 0.01, forced_q[101][1] + 0.5)
+    with pytest.raises(MeasureError, match="not monotonic"):
+        butterfly.snm(forced_q, forced_qb)
+
+
+def test_butterfly_from_files(tmp_path, monkeypatch, capsys):
+    print("butterfly: the post script prints the margin from the bench's two tables")
+    forced_q, forced_qb = curves((0.3, 0.7), (0.2, 0.6))
+    header = ["v-sweep", "v(xdut.xrow0.xbit0.q)", "v(xdut.xrow0.xbit0.qb)"]
+    write_table(tmp_path / "read_q.txt", header, [(q, q, qb) for q, qb in forced_q])
+    write_table(tmp_path / "read_qb.txt", header, [(qb, q, qb) for q, qb in forced_qb])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert butterfly.main(["read"]) == 0
+    assert f"snm_mv = {Q_HIGH_SIDE * 1000:.1f}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["missing column", "empty", "garbled", "no file"])
+def test_bad_butterfly_files_fail(tmp_path, monkeypatch, capsys, case):
+    print(f"butterfly: a table with {case} fails")
+    forced_q, forced_qb = curves((0.3, 0.7), (0.3, 0.7))
+    header = ["v-sweep", "v(xdut.xrow0.xbit0.q)", "v(xdut.xrow0.xbit0.qb)"]
+    write_table(tmp_path / "hold_qb.txt", header, [(qb, q, qb) for q, qb in forced_qb])
+    if case == "missing column":
+        write_table(tmp_path / "hold_q.txt", header[:2], [(q, q) for q, _ in forced_q])
+    elif case == "empty":
+        (tmp_path / "hold_q.txt").write_text("")
+    elif case == "garbled":
+        write_table(tmp_path / "hold_q.txt", header, [(q, q, qb) for q, qb in forced_q])
+        text = (tmp_path / "hold_q.txt").read_text().replace("e+00", "e+0x", 1)
+        (tmp_path / "hold_q.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert butterfly.main(["hold"]) == 1
+    captured = capsys.readouterr()
+    assert "butterfly: " in captured.err and "snm_mv" not in captured.out
+
+
+def test_reader_names_the_wrong_column(tmp_path):
+    print("sweep reader: a column in the wrong place is refused")
+    write_table(tmp_path / "t.txt", ["v-sweep", "v(qb)", "v(q)"], [(0, 0, 1), (1, 1, 0)])
+    with pytest.raises(MeasureError, match="should end with 'q\\)'"):
+        read_table(tmp_path / "t.txt", ["q)", "qb)"])
+
+
+# Write sweeps as (WL, VDD, Q, QB); the clean one flips between WL 1.0 and 1.1 V
+def clean_sweep():
+    rows = []
+    for index in range(19):
+        wl = index * 0.1
+        rows.append((wl, 1.8, 1.8, 0.0) if index <= 10 else (wl, 1.8, 0.0, 1.8))
+    return rows
+
+
+def test_write_margin_at_the_crossing():
+    print("write: a flip halfway from 1.0 to 1.1 V gives 1.8 - 1.05 V")
+    assert write.margin(clean_sweep()) == pytest.approx(0.75, abs=1e-9)
+
+
+def test_write_margin_takes_the_first_crossing():
+    print("write: a sweep that flips back takes its first crossing")
+    rows = clean_sweep()
+    rows[15] = (rows[15][0], 1.8, 1.8, 0.0)
+    assert write.margin(rows) == pytest.approx(0.75, abs=1e-9)
+
+
+def test_write_flipped_at_the_first_point_fails():
+    print("write: a cell flipped at WL = 0 fails (design review R6)")
+    rows = [(wl, vdd, 0.0, 1.8) for wl, vdd, _, _ in clean_sweep()]
+    with pytest.raises(MeasureError, match="did not start holding Q high"):
+        write.margin(rows)
+
+
+def test_write_never_flipped_fails():
+    print("write: a cell that never flips fails")
+    rows = [(wl, vdd, 1.8, 0.0) for wl, vdd, _, _ in clean_sweep()]
+    with pytest.raises(MeasureError, match="never flipped"):
+        write.margin(rows)
+
+
+def test_write_post_script_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    print("write: a missing table fails")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert write.main([]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_area_of_the_generated_bitcell(root, tmp_path, capsys):
+    print("area: the generated bitcell is 4.58 um by 2.13 um")
+    from eisberg import gds
+    from eisberg.primitives.bitcell import bitcell
+    cell, _ = bitcell()
+    gds.write(cell, tmp_path)
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("X1 xrow0_xbit0_q xrow0_xbit0_qb VSS VPW sky130_fd_pr__nfet_01v8\n")
+    assert area.main([str(tmp_path), str(netlist)]) == 0
+    assert "bitcell_um2 = 9.7554" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["no gds", "garbled gds", "no labels", "no netlist"])
+def test_bad_area_inputs_fail(tmp_path, capsys, case):
+    print(f"area: {case} fails")
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("X1 xrow0_xbit0_q xrow0_xbit0_qb VSS VPW sky130_fd_pr__nfet_01v8\n")
+    if case == "garbled gds":
+        (tmp_path / "sram_bitcell.gds").write_bytes(b"not a gds file")
+    elif case == "no labels":
+        netlist.write_text("X1 a xrow0_xbit0_qb VSS VPW sky130_fd_pr__nfet_01v8\n")
+    elif case == "no netlist":
+        netlist = tmp_path / "missing.spice"
+    assert area.main([str(tmp_path), str(netlist)]) == 1
+    assert "area: " in capsys.readouterr().err
