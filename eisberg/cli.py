@@ -12,6 +12,7 @@ from eisberg.tech import CORNERS, KIT, MAX_SHAPE, MIN_LENGTH, MIN_WIDTH, NFET, P
 
 
 DEFAULT_PITCH = 8
+STARTING = Sizes()
 
 
 class InputError(ValueError):
@@ -73,9 +74,9 @@ def parser():
     top.add_argument("--vdd", type=float, help="supply of the characterisation, V")
     top.add_argument("--temp", type=float, help="temperature of the characterisation, C")
     top.add_argument("--corner", help="process corner of the characterisation")
-    top.add_argument("--pd", type=_size, default=(0.64, 0.15), help="pull-down W/L, um")
-    top.add_argument("--ax", type=_size, default=(0.42, 0.15), help="access W/L, um")
-    top.add_argument("--pu", type=_size, default=(0.42, 0.35), help="pull-up W/L, um")
+    top.add_argument("--pd", type=_size, default=STARTING.in_um("pd"), help="pull-down W/L, um")
+    top.add_argument("--ax", type=_size, default=STARTING.in_um("ax"), help="access W/L, um")
+    top.add_argument("--pu", type=_size, default=STARTING.in_um("pu"), help="pull-up W/L, um")
     top.add_argument("--pitch", type=int, help=f"tap pitch in rows (default {DEFAULT_PITCH}, or the row count if fewer)")
     top.add_argument("--mag", action="store_true", help="also write Magic views with scripts/gds2mag.tcl")
     top.add_argument("shape", nargs="+", help="ROWSxCOLUMNS, for example 16x16")

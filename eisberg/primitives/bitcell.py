@@ -27,10 +27,14 @@ class Sizes:
     pu_length: int = 350
 
     @classmethod
-    def from_um(cls, pd=(0.64, 0.15), ax=(0.42, 0.15), pu=(0.42, 0.35)):
+    def from_um(cls, pd, ax, pu):
         def nm(value):
             return int(round(value * 1000))
         return cls(nm(pd[0]), nm(pd[1]), nm(ax[0]), nm(ax[1]), nm(pu[0]), nm(pu[1]))
+
+    def in_um(self, device):
+        """(W, L) of device "pd", "ax" or "pu" in um."""
+        return getattr(self, f"{device}_width") / 1000, getattr(self, f"{device}_length") / 1000
 
     def tag(self):
         """A name suffix for sizes other than the starting ones."""
