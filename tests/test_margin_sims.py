@@ -33,14 +33,19 @@ def bench_figure(root, bench):
     return float(rows[0]["value"])
 
 
-def cell_devices(root, gates):
-    """The bitcell's device lines with the gate nodes renamed as gates maps them."""
+def lone_cell(root, title, gates, bl, wl):
+    """A deck's first lines: the models at tt and 27 C, the bitcell's device lines with the gate
+    nodes renamed as gates maps them, and its supplies, VPW at 0 V."""
     text = (root / "build" / "spice" / "sram_bitcell.spice").read_text()
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 6, "the bitcell should hold six devices"
     for fields in devices:
         fields[2] = gates.get(fields[0], fields[2])
-    return "\n".join(" ".join(fields) for fields in devices)
+    lines = [title, f".lib {MODELS.format(root=os.environ.get('PDK_ROOT', '/opt/pdk'))} tt", ".temp 27"]
+    lines += [" ".join(fields) for fields in devices]
+    lines += [f"VDD VDD 0 {VDD}", "VSS VSS 0 0", "VPW VPW 0 0", f"VNW VNW 0 {VDD}", f"VBL BL 0 {bl}",
+              f"VBLB BLB 0 {VDD}", f"VWL WL 0 {wl}"]
+    return "\n".join(lines) + "\n"
 
 
 def run_deck(tmp_path, name, text):
@@ -57,21 +62,10 @@ def run_deck(tmp_path, name, text):
 def flip_voltage(root, tmp_path, wl, q_high):
     """The largest noise voltage that the cell survives, in volts, starting from Q high or low."""
     sign = -1 if q_high else 1
-    devices = cell_devices(root, {"XPDL": "QBn", "XPUL": "QBn", "XPDR": "Qn", "XPUR": "Qn"})
     start_q, start_qb = (VDD, 0) if q_high else (0, VDD)
     name = f"flip_{'high' if q_high else 'low'}"
-    deck = f"""noise-source flip of the bitcell
-.lib {MODELS.format(root=os.environ.get('PDK_ROOT', '/opt/pdk'))} tt
-.temp 27
-{devices}
-VDD VDD 0 {VDD}
-VSS VSS 0 0
-VPW VPW 0 0
-VNW VNW 0 {VDD}
-VBL BL 0 {VDD}
-VBLB BLB 0 {VDD}
-VWL WL 0 {wl}
-Vnoise n 0 0
+    gates = {"XPDL": "QBn", "XPUL": "QBn", "XPDR": "Qn", "XPUR": "Qn"}
+    deck = lone_cell(root, "noise-source flip of the bitcell", gates, VDD, wl) + f"""Vnoise n 0 0
 Eright Qn Q n 0 {sign}
 Eleft QBn QB n 0 {-sign}
 .nodeset v(Q)={start_q} v(QB)={start_qb}
@@ -102,19 +96,7 @@ def test_snm_matches_the_noise_source_flip(root, tmp_path, bench, wl):
 def test_write_margin_matches_a_lone_cell(root, tmp_path):
     print(f"write: the bench's margin against a lone cell's sweep and .meas at {CORNER}, VPW 0 V")
     figure = bench_figure(root, "write")
-    devices = cell_devices(root, {})
-    deck = f"""word-line sweep of a lone bitcell
-.lib {MODELS.format(root=os.environ.get('PDK_ROOT', '/opt/pdk'))} tt
-.temp 27
-{devices}
-VDD VDD 0 {VDD}
-VSS VSS 0 0
-VPW VPW 0 0
-VNW VNW 0 {VDD}
-VBL BL 0 0
-VBLB BLB 0 {VDD}
-VWL WL 0 0
-.nodeset v(Q)={VDD} v(QB)=0
+    deck = lone_cell(root, "word-line sweep of a lone bitcell", {}, 0, 0) + f""".nodeset v(Q)={VDD} v(QB)=0
 .dc VWL 0 {VDD} 0.0005
 .meas dc flip when v(q)=v(qb) cross=1
 .end

@@ -38,20 +38,13 @@ Q_LOW_SIDE = 0.46 / 1.4
 Q_HIGH_SIDE = 0.32 / 1.4
 
 
-def test_smaller_lobe_with_q_high():
-    print("butterfly: the Q-high lobe is the smaller")
-    high, low = butterfly.lobes(*curves((0.3, 0.7), (0.2, 0.6)))
-    assert high == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
-    assert low == pytest.approx(Q_LOW_SIDE, abs=1e-3)
-    assert butterfly.snm(*curves((0.3, 0.7), (0.2, 0.6))) == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
-
-
-def test_smaller_lobe_with_q_low():
-    print("butterfly: the Q-low lobe is the smaller")
-    high, low = butterfly.lobes(*curves((0.2, 0.6), (0.3, 0.7)))
-    assert high == pytest.approx(Q_LOW_SIDE, abs=1e-3)
-    assert low == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
-    assert butterfly.snm(*curves((0.2, 0.6), (0.3, 0.7))) == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
+@pytest.mark.parametrize("first, second, sides", [((0.3, 0.7), (0.2, 0.6), (Q_HIGH_SIDE, Q_LOW_SIDE)),
+                                                  ((0.2, 0.6), (0.3, 0.7), (Q_LOW_SIDE, Q_HIGH_SIDE))])
+def test_smaller_lobe_in_both_orders(first, second, sides):
+    smaller = "Q-high" if sides[0] < sides[1] else "Q-low"
+    print(f"butterfly: the {smaller} lobe is the smaller")
+    assert butterfly.lobes(*curves(first, second)) == pytest.approx(sides, abs=1e-3)
+    assert butterfly.snm(*curves(first, second)) == pytest.approx(Q_HIGH_SIDE, abs=1e-3)
 
 
 def test_symmetric_ramps():
