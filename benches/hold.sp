@@ -16,8 +16,12 @@ Rforceqb force xdut.xrow0.xbit0.qb 1e12
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Sweep with Q forced
 dc Vsweep 0 1 0.0025
 wrdata hold_q.txt v(xdut.xrow0.xbit0.q) v(xdut.xrow0.xbit0.qb)
+
+* Sweep with QB forced
 alter Rforceq 1e12
 alter Rforceqb 1e-3
 dc Vsweep 0 1 0.0025
