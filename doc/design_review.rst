@@ -30,10 +30,10 @@ Findings of the design review
      - ``tests/test_files.py`` fails the check on a 51 KB case, on a case one byte past 50 KB and on two-cell cases, passes a 50 KB one-cell case, and compiles sram_32x32 and passes its GDS, SPICE and Magic files. ``make`` runs the check on build/ and tests/cases, and ``make signoff`` reads build/mag.
    * - R6
      - The write bench checks the state at both ends of its sweep.
-     - Not built yet. The write bench does not exist.
+     - ``python3 -m eisberg.analysis.write`` fails a sweep whose cell does not hold Q above QB at its first point or still does at its last. ``tests/test_margins.py::test_write_flipped_at_the_first_point_fails`` and ``test_write_never_flipped_fails`` give it both sweeps, and ``test_write_margin_at_the_crossing`` a crossing given by hand. The ff, -40 C, 1.98 V corner of the failing case gave 1001.3 mV at VPW 0 V in the run that doc/margins-table.rst names.
    * - R7
      - sram_2x2's top cell labels Q and QB of each of its cells.
-     - ``tests/test_array.py::test_sram_2x2_labels_every_storage_node`` reads the labels from the GDS file. The widened-access fault that must fail spec:read_snm is not planted yet.
+     - ``tests/test_array.py::test_sram_2x2_labels_every_storage_node`` reads the labels from the GDS file. The [[fault]] of tests/faults/access_widened.patch in signoff/sram.toml fails spec:read_snm, and signoff's faults check passes it in every run of ``.ci/run``.
 
 Cases of the second review
 --------------------------

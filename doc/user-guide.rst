@@ -102,7 +102,7 @@ sram_2x2 also carries li labels on Q and QB of each of its four cells, named as 
 Results
 -------
 
-.. list-table:: Footprints of the cells. The arrays' figures come from the area figures of ``signoff run signoff/sram.toml`` in the CI run that doc/ci-minutes.rst records, and the bitcell's from its frame in the generated layout.
+.. list-table:: Footprints of the cells. The arrays' figures come from the area figures of ``signoff run signoff/sram.toml`` in the CI run that doc/ci-minutes.rst records, and the bitcell's from the area bench of the same run.
    :header-rows: 1
 
    * - Cell
@@ -121,7 +121,7 @@ The netlister writes AD, AS, PD and PS of every device from its drawn diffusion,
 Sign-off
 --------
 
-``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2 and sram_16x16, by DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The specification rows wait for their benches.
+``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2 and sram_16x16, by DRC, LVS and extraction. It runs the hold, read and write benches on the extracted sram_2x2 at every corner and bias, with 40 mismatch samples of the read bench, and it plants the widened-access fault, which the read row must catch. doc/margins.rst describes the benches and gives their figures. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The leakage, pattern and DAC rows wait for their benches.
 
 The bitcell, the edge cells, the rows and the tap strips are not listed, because they cannot stand alone. The tapless cells have no tap for the kit's nwell.4, LU.2 and LU.3, and a tap strip holds no device for LVS. They are checked inside each block that holds them. Magic extracts a block's layout flat, so LVS compares every device of every child with its size, and the block's DRC covers every shape of its children.
 

@@ -1,0 +1,92 @@
+Bitcell margins
+===============
+
+The design
+----------
+
+The bitcell's binding rows are its hold and read static noise margins and its write margin, each held at every corner of the specification and at VPW of 0, -0.3 and -0.6 V. Three benches measure them on the extracted sram_2x2, in cell row 0, column 0, whose storage nodes the block labels. A fourth bench reports the bitcell's drawn footprint.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Method
+     - Figure
+   * - hold
+     - benches/hold.sp
+     - WL0 and WL1 at 0 V, bit lines at VDD. A DC sweep forces Q while QB is read, then forces QB while Q is read.
+     - hold.snm_mv
+   * - read
+     - benches/read.sp
+     - As hold, with WL0 at VDD.
+     - read.snm_mv
+   * - write
+     - benches/write.sp
+     - The cell starts with Q at VDD. BL0 is at 0 V and BLB0 at VDD while WL0 is swept from 0 V to VDD.
+     - write.margin_mv
+   * - area
+     - ``python3 -m eisberg.analysis.area``
+     - The bounding box of sram_bitcell in the generated GDS file, for the bits that the extracted block labels.
+     - area.bitcell_um2
+
+Each deck forces a storage node through a 1 mOhm resistor from a source that sweeps 0 to VDD in 400 steps, and opens that resistor to 1 TOhm with ``alter`` before it forces the other node. One deck run therefore holds one mismatch sample for both halves of the cell.
+
+Normal operation
+----------------
+
+``make signoff`` runs every bench at every corner and bias on the extracted sram_2x2, and 40 mismatch samples of the read bench at tt, 27 C and 1.8 V for the row read_snm_mc. While you work on the cell, run one bench at one corner on the schematic:
+
+.. code-block:: sh
+
+   signoff sim signoff/sram.toml read --corner tt_27_1v80 --schematic
+
+``make margins`` runs the spec checks and writes the tables below into doc/margins-table.rst. ``make mc`` runs the read bench over 1000 fixed-seed mismatch samples at tt, 27 C and 1.8 V and writes their distribution into doc/read-snm-mc.rst.
+
+How the figures are taken
+-------------------------
+
+The read and hold post script, ``python3 -m eisberg.analysis.butterfly BENCH``, reads the two curves of the butterfly from the run's folder. It finds the largest square in each lobe by Seevinck's rotated-axis form. Along each line Q - QB = c the square's side is the difference in Q between the two curves, and the lobe's square is the largest such difference. The margin is the square of the smaller lobe. A curve that does not fall throughout, a table with a missing column or an unreadable number, and curves that do not cross all fail the run.
+
+The write post script, ``python3 -m eisberg.analysis.write``, takes the first word-line voltage at which Q falls below QB, interpolated between the two sweep points around it, and prints VDD less that voltage. A sweep whose cell does not hold Q above QB at WL = 0, or still does at WL = VDD, fails the run (Design review of the architecture, R6). The sweep has 1000 steps, so the figure resolves about 2 mV.
+
+Results
+-------
+
+The tables come from the generated doc/margins-table.rst, which names its run. Every row is met at every corner and bias. The least hold SNM and read SNM lie at ff, 125 C and 1.62 V with VPW at 0 V, and the least write margin at ss, -40 C and 1.62 V with VPW at -0.6 V. A reverse p-well bias raises both SNMs and lowers the write margin.
+
+.. include:: margins-table.rst
+   :start-line: 4
+
+The bitcell is 4.58 um by 2.13 um, 9.7554 um2, against the specification's stretch row of 4.0 um2. The area bench prints this figure at every corner, and signoff reports the stretch row as missed without gating on it.
+
+Mismatch
+--------
+
+The row read_snm_mc holds the read SNM of 40 fixed-seed samples at tt, 27 C and 1.8 V, at VPW 0 V and -0.6 V. ``make mc`` runs 1000 samples at the same points. Their least read SNM, 229.3 mV at VPW 0 V, is the same sample as the least of the 40, and lies 3.9 sigma under the mean and 109 mV above the specification's 120 mV.
+
+.. include:: read-snm-mc.rst
+   :start-line: 4
+
+Checks of the figures
+---------------------
+
+``tests/test_margin_sims.py`` runs each bench on the schematic at tt, 27 C and 1.8 V with VPW at 0 V and compares it with a second simulation built from the netlister's device lines of sram_bitcell. The hold and read SNMs are compared with Seevinck's noise-source flip, in which a DC voltage raises one inverter's input and lowers the other's until the cell flips, in 0.5 mV steps. The write margin is compared with a word-line sweep of a lone cell whose crossing ngspice's own ``.meas`` finds. The test allows 5 mV for the SNMs and 3 mV for the write margin.
+
+.. list-table:: Figures of ``python3 -m pytest -s tests/test_margin_sims.py`` on commit 6abe854
+   :header-rows: 1
+
+   * - Figure
+     - Bench (mV)
+     - Second simulation (mV)
+   * - hold SNM
+     - 687.3
+     - 687.5
+   * - read SNM
+     - 337.9
+     - 337.5
+   * - write margin
+     - 814.8
+     - 814.3
+
+The fault tests/faults/access_widened.patch widens the access device from 0.42 um to 1.26 um in the bitcell's sizes. signoff's faults check plants it in a copy of the project, rebuilds the arrays and must see spec:read_snm fail on the read figure. The labels on Q and QB of every cell of sram_2x2 keep the nodes that the bench probes in the top cell, so the fault fails the figure and not a missing node (Design review of the architecture, R7).

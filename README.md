@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 
 The first installs the packages that the project uses and builds sram_2x2 and sram_16x16 as GDS, Magic views and SPICE under build/, then checks their files. The second runs the tests with pytest.
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off sram_2x2 and sram_16x16 by DRC, LVS and extraction. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off sram_2x2 and sram_16x16 by DRC, LVS and extraction and runs the hold, read and write margin benches on the extracted sram_2x2. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Blocks
 
@@ -29,8 +29,10 @@ In standby you hold VNW at VDD and drive VPW below ground. VDD and VSS run as me
 | make | sram_2x2 and sram_16x16 under build/gds, build/mag and build/spice, and the file check |
 | make signoff | signoff run on signoff/sram.toml |
 | make test | pytest |
+| make margins | the spec checks, and the margin tables in doc/margins-table.rst |
+| make mc | the read bench over 1000 fixed-seed mismatch samples, and their distribution in doc/read-snm-mc.rst |
 | python3 -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip every P rows |
 
 The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row count or so long that a diffusion lies 15 um or more from a tap, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
 
-See doc/user-guide.rst for the cells and their layout, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
+See doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
