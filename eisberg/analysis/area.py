@@ -36,12 +36,12 @@ def labelled_bits(netlist_path):
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise MeasureError(f"{netlist_path}: no such file")
-    nodes = set(re.findall(r"\bxrow(\d+)_xbit(\d+)_(qb?)\b", netlist_path.read_text(), re.IGNORECASE))
-    bits = {(int(row), int(column)) for row, column, _ in nodes}
-    bits = {bit for bit in bits if {(str(bit[0]), str(bit[1]), "q"), (str(bit[0]), str(bit[1]), "qb")} <= nodes}
+    found = re.findall(r"\bxrow(\d+)_xbit(\d+)_(qb?)\b", netlist_path.read_text(), re.IGNORECASE)
+    nodes = {(int(row), int(column), node.lower()) for row, column, node in found}
+    bits = sorted({(row, column) for row, column, node in nodes if node == "q" and (row, column, "qb") in nodes})
     if not bits:
         raise MeasureError(f"{netlist_path}: no bit has both its Q and QB labels")
-    return sorted(bits)
+    return bits
 
 
 def main(argv=None):

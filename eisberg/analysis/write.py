@@ -24,13 +24,11 @@ def margin(rows):
         raise MeasureError("the word line does not rise along the sweep")
 
     # Interpolate the first crossing of Q - QB
-    for before, after in zip(rows, rows[1:]):
-        gap_before, gap_after = before[2] - before[3], after[2] - after[3]
-        if gap_after < 0:
-            share = gap_before / (gap_before - gap_after)
-            wl = before[0] + share * (after[0] - before[0])
-            return after[1] - wl
-    raise MeasureError("no crossing found")
+    index = next(index for index, row in enumerate(rows) if row[2] < row[3])
+    before, after = rows[index - 1], rows[index]
+    gap_before, gap_after = before[2] - before[3], after[2] - after[3]
+    wl = before[0] + gap_before / (gap_before - gap_after) * (after[0] - before[0])
+    return after[1] - wl
 
 
 def main(argv=None):
