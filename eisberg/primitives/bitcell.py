@@ -18,7 +18,7 @@ POLY_PAD = 135
 
 @dataclass(frozen=True)
 class Sizes:
-    """Device sizes of the bitcell in nm."""
+    """Device sizes of the bitcell in nm, the starting sizes by default."""
     pd_width: int = 640
     pd_length: int = 150
     ax_width: int = 420
