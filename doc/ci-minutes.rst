@@ -1,7 +1,7 @@
 CI minutes
 ==========
 
-``.ci/run`` prints the time of each stage. The table below records one run of it on commit 167342a, in a fresh clone with an empty HOME, a copy of the shared folder beside it and the process held to two cores with ``taskset -c 0,1``.
+``.ci/run`` prints the time of each stage. The table below records one run of it on commit 3dfe55c, in a fresh clone with an empty HOME, a copy of the shared folder beside it and the process held to two cores with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -11,18 +11,18 @@ CI minutes
      - Seconds
    * - setup
      - apt-get for make and rsync, pip for pytest and klayout, and a look for magic, ngspice, signoff and the kit
-     - 4
+     - 9
    * - build
      - sram_2x2 and sram_16x16 as GDS, SPICE and Magic views, and the file check
-     - 2
+     - 3
    * - test
-     - pytest, 45 tests, sram_32x32 with its Magic views and one ngspice operating point of sram_2x2 among them
-     - 8
+     - pytest, 83 tests, sram_32x32 with its Magic views, one ngspice operating point of sram_2x2 and the three margin benches on the schematic beside their second simulations among them
+     - 69
    * - signoff
-     - ``signoff run signoff/sram.toml``, the lock and the DRC, LVS and extraction of sram_2x2 and sram_16x16, with no bench for the specification rows yet
-     - 8
+     - ``signoff run signoff/sram.toml``: the lock, DRC, LVS and extraction of sram_2x2 and sram_16x16 (35 s), the hold, read, write and area benches at 19 corners and three biases with 80 mismatch runs of the read bench (769 s), and the widened-access fault (137 s)
+     - 907
    * - all
      - the whole of ``.ci/run``
-     - 22
+     - 988
 
-The limit is 60 minutes on two cores. The benches of the margin, leakage, pattern and DAC rows will take most of it once they exist.
+The limit is 60 minutes on two cores, and this run took 16.5 minutes. Most of an ngspice run of the margin benches goes into reading the kit's models, so the time grows with the number of runs more than with their sweeps. The leakage, pattern and DAC benches are not built yet.

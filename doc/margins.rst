@@ -89,4 +89,4 @@ Checks of the figures
      - 814.8
      - 814.3
 
-The fault tests/faults/access_widened.patch widens the access device from 0.42 um to 1.26 um in the bitcell's sizes. signoff's faults check plants it in a copy of the project, rebuilds the arrays and must see spec:read_snm fail on the read figure. The labels on Q and QB of every cell of sram_2x2 keep the nodes that the bench probes in the top cell, so the fault fails the figure and not a missing node (Design review of the architecture, R7).
+The fault tests/faults/access_widened.patch widens the access device from 0.42 um to 1.26 um in the bitcell's sizes. signoff's faults check plants it in a copy of the project, rebuilds the arrays and must see spec:read_snm fail on the read figure. In the CI run on commit 3dfe55c that doc/ci-minutes.rst records, 28 of the fault's 57 read SNMs fell under 120 mV, the least 60.7 mV at tt, 125 C and 1.98 V with VPW at -0.3 V. The labels on Q and QB of every cell of sram_2x2 keep the nodes that the bench probes in the top cell, so the fault fails the figure and not a missing node (Design review of the architecture, R7).
