@@ -25,4 +25,4 @@ CI minutes
      - the whole of ``.ci/run``
      - 988
 
-The limit is 60 minutes on two cores, and this run took 16.5 minutes. Most of an ngspice run of the margin benches goes into reading the kit's models, so the time grows with the number of runs more than with their sweeps. The leakage, pattern and DAC benches are not built yet.
+The limit is 60 minutes on two cores, and this run took 16.5 minutes. The read deck of that run at tt, 27 C and 1.8 V with VPW at 0 V, rerun alone on one core with signoff's start-up file, took 3.1 s. Without its two sweeps of 401 points it took 0.5 s, so the sweeps take most of the time of the margin benches. The leakage, pattern and DAC benches are not built yet.
