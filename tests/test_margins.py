@@ -107,6 +107,14 @@ def test_bad_butterfly_files_fail(tmp_path, monkeypatch, capsys, case):
     assert "butterfly: " in captured.err and "snm_mv" not in captured.out
 
 
+def test_reader_refuses_nan(tmp_path):
+    print("sweep reader: a nan that ngspice may write is refused")
+    path = tmp_path / "t.txt"
+    path.write_text("v-sweep v(q) v(qb)\n0 0 1\n0.5 nan 0.5\n1 1 0\n")
+    with pytest.raises(MeasureError, match="line 3: not a finite number"):
+        read_table(path, ["q)", "qb)"])
+
+
 def test_reader_names_the_wrong_column(tmp_path):
     print("sweep reader: a column in the wrong place is refused")
     write_table(tmp_path / "t.txt", ["v-sweep", "v(qb)", "v(q)"], [(0, 0, 1), (1, 1, 0)])

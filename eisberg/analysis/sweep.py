@@ -1,4 +1,5 @@
 """Reader of the sweep tables that ngspice's wrdata writes."""
+import math
 from pathlib import Path
 
 
@@ -33,9 +34,12 @@ def read_table(path, columns):
         if len(fields) != len(header):
             raise MeasureError(f"{path}, line {number}: {len(fields)} fields, expected {len(header)}")
         try:
-            rows.append(tuple(float(field) for field in fields))
+            row = tuple(float(field) for field in fields)
         except ValueError:
             raise MeasureError(f"{path}, line {number}: not a number in '{' '.join(fields)}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}, line {number}: not a finite number in '{' '.join(fields)}'")
+        rows.append(row)
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} data rows, a sweep needs at least 2")
     return rows
