@@ -13,7 +13,7 @@ all: arrays check-files
 # Compile each array with its own tap pitch, then write the Magic views
 arrays:
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag 2x2
-	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 8 --mag 16x16
+	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag 16x16
 
 # Check the generated views and the test cases, but for the check's own failing inputs
 check-files:

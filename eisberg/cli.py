@@ -11,7 +11,7 @@ from eisberg.primitives.bitcell import Frame, Sizes
 from eisberg.tech import CORNERS, KIT, MAX_SHAPE, MIN_LENGTH, MIN_WIDTH, NFET, PFET, SUPPLY_RANGE, TEMPERATURE_RANGE
 
 
-DEFAULT_PITCH = 8
+DEFAULT_PITCH = 16
 STARTING = Sizes()
 
 

@@ -4,7 +4,9 @@ import klayout.db as db
 from eisberg import gds
 import pytest
 
-from eisberg.compile.array import compile_array, farthest, library, max_pitch, tap_distances
+from eisberg.compile.array import (boundaries, boundary_mix, compile_array, farthest, library, max_pitch,
+                                  stack_order, tap_distances)
+from eisberg.primitives.bitcell import Boundary
 from eisberg.tech import LABELS
 
 
@@ -27,22 +29,49 @@ def test_tap_strips_follow_the_pitch():
         found = sum(name.startswith("tap") for name in names)
         print(f"{rows} rows at pitch {pitch}: {found} tap strips, {names}")
         assert found == strips
-        assert names[0] == "dummyB" and names[-1] == "dummyT"
+        assert names[:2] == ["tapB", "dummyB"] and names[-2:] == ["dummyT", "tapT"]
 
 
 def test_tap_distance_matches_a_hand_calculation():
-    """By hand, for 16 rows at pitch 13: the first tap strip's contact spans 2.385 to 2.555 um
-    (dummy row 2.13 um, rail 0.34 um, contact 0.17 um), the next one sits 13 rows and a strip
-    higher, 31.225 to 31.395 um. Midway, 16.890 um, lies in the n-diffusion of row 6, 14.335 um
-    from both. At pitch 14 the next contact starts at 33.355 um and midway is 15.400 um away.
+    """By hand, for 32 rows at pitch 24: the bottom strip's p+ tap contact spans 0.535 to 0.705 um
+    (contact centre 0.62 um up the strip). The next strip starts after the strip (1.58 um), the
+    dummy row and 24 rows (25 x 1.14 um), at 30.08 um, so its contact spans 30.615 to 30.785 um.
+    Midway, 15.660 um, lies in the n-diffusion, which runs on through every row boundary, 14.955 um
+    from both. At pitch 25 the next contact starts at 31.755 um and midway is 15.525 um away.
     """
     frame = library().frame
-    for pitch, expected in ((13, 14335), (14, 15400)):
-        worst_n, worst_p = tap_distances(frame, 16, pitch)
+    for pitch, expected in ((24, 14955), (25, 15525)):
+        worst_n, worst_p = tap_distances(frame, 32, pitch)
         print(f"pitch {pitch}: n-diffusion {worst_n} nm, p-diffusion {worst_p} nm from a tap contact")
         assert worst_n == pytest.approx(expected, abs=1)
-    assert max_pitch(frame, 16) == 13
+    assert max_pitch(frame, 32) == 24
+    assert max_pitch(frame, 16) == 16
     assert max_pitch(frame, 2) == 2
+
+
+def test_rows_share_every_edge_but_those_at_a_strip():
+    """Neighbouring rows meet on like edges, and a tap strip ends the sharing of both rows beside it."""
+    order = stack_order(4, 2)
+    found = boundaries(order)
+    print(" ".join(f"{name}:{found[name].tag or 'both'}" for name, kind, _flip in order if kind != "tap"))
+    assert found["dummyB"] == Boundary(vss=False, bit_line=True)
+    assert found["row0"] == Boundary(vss=True, bit_line=True)
+    assert found["row1"] == found["row2"] == Boundary(vss=True, bit_line=False)
+    assert found["row3"] == Boundary(vss=True, bit_line=True)
+    assert found["dummyT"] == Boundary(vss=False, bit_line=True)
+    for (_a, kind_a, flip_a), (_b, kind_b, flip_b) in zip(order, order[1:]):
+        if "tap" not in (kind_a, kind_b):
+            assert flip_a != flip_b
+
+
+def test_boundary_mix_of_sram_16x16():
+    """At pitch 16 only the dummy rows, 18 cells each, lose the sharing of their outer edge."""
+    mix = boundary_mix(16, 16, 16)
+    print(f"pitch 16: {mix}")
+    assert mix == {Boundary(True, True): 16 * 18, Boundary(False, True): 2 * 18}
+    mix = boundary_mix(16, 16, 8)
+    print(f"pitch 8: {mix}")
+    assert mix == {Boundary(True, True): 14 * 18, Boundary(False, True): 2 * 18, Boundary(True, False): 2 * 18}
 
 
 def test_farthest_point_in_both_orders():

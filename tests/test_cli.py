@@ -8,10 +8,10 @@ REFUSED = [
     (["16x33"], "columns 33 is outside 1 to 32"),
     (["0x16"], "rows 0 is outside 1 to 32"),
     (["16x0"], "columns 0 is outside 1 to 32"),
-    (["--pitch", "0", "16x16"], "tap pitch: 0 rows is outside 1 to 13"),
+    (["--pitch", "0", "16x16"], "tap pitch: 0 rows is outside 1 to 16"),
     (["--pitch", "3", "2x2"], "tap pitch: 3 rows is outside 1 to 2; the row count of 2x2"),
-    (["--pitch", "14", "16x16"], "tap pitch: 14 rows is outside 1 to 13; a longer pitch leaves diffusion 15 um"),
-    (["--pitch", "17", "16x16"], "tap pitch: 17 rows is outside 1 to 13"),
+    (["--pitch", "25", "32x2"], "tap pitch: 25 rows is outside 1 to 24; a longer pitch leaves diffusion 15 um"),
+    (["--pitch", "17", "16x16"], "tap pitch: 17 rows is outside 1 to 16; the row count of 16x16"),
     (["--pd", "0.415/0.15", "2x2"], "pd width: 0.415 um is under the kit's minimum 0.42 um"),
     (["--ax", "0.415/0.15", "2x2"], "ax width: 0.415 um is under the kit's minimum 0.42 um"),
     (["--pu", "0.415/0.35", "2x2"], "pu width: 0.415 um is under the kit's minimum 0.42 um"),
@@ -43,7 +43,7 @@ ACCEPTED = [
     ["--pitch", "2", "--vdd", "1.60", "--temp", "-40", "--corner", "ss", "2x2"],
     ["--pitch", "2", "--vdd", "1.98", "--temp", "125", "--corner", "fs", "2x2"],
     ["--pitch", "1", "--pd", "0.42/0.15", "--ax", "0.42/0.15", "--pu", "0.42/0.15", "1x1"],
-    ["--pitch", "13", "16x16"],
+    ["--pitch", "16", "16x16"],
 ]
 
 

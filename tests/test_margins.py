@@ -164,28 +164,50 @@ def test_write_post_script_fails_on_a_missing_file(tmp_path, monkeypatch, capsys
     assert "no such file" in capsys.readouterr().err
 
 
-def test_area_of_the_generated_bitcell(root, tmp_path, capsys):
-    print("area: the generated bitcell is 4.58 um by 2.13 um")
+def _area_inputs(tmp_path):
     from eisberg import gds
-    from eisberg.primitives.bitcell import bitcell
-    cell, _ = bitcell()
-    gds.write(cell, tmp_path)
+    from eisberg.compile.array import compile_array
+    gds.write(compile_array(2, 2, 2), tmp_path)
     netlist = tmp_path / "block.spice"
     netlist.write_text("X1 xrow0_xbit0_q xrow0_xbit0_qb VSS VPW sky130_fd_pr__nfet_01v8\n")
-    assert area.main([str(tmp_path), str(netlist)]) == 0
-    assert "bitcell_um2 = 9.7554" in capsys.readouterr().out
+    return netlist
 
 
-@pytest.mark.parametrize("case", ["no gds", "garbled gds", "no labels", "no netlist"])
+def test_area_of_the_generated_bitcell(tmp_path, capsys):
+    """By hand: the frame is 4.58 um wide, and 1.14 um high from the VSS contact's centre to the
+    bit-line contact's, so one bit takes 5.2212 um2."""
+    print("area: the generated bitcell is placed at 4.58 um by 1.14 um")
+    netlist = _area_inputs(tmp_path)
+    assert area.main([str(tmp_path), "sram_2x2", str(netlist)]) == 0
+    assert "bitcell_um2 = 5.2212" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["no gds", "garbled gds", "no labels", "no netlist", "no mirrored pair"])
 def test_bad_area_inputs_fail(tmp_path, capsys, case):
     print(f"area: {case} fails")
-    netlist = tmp_path / "block.spice"
-    netlist.write_text("X1 xrow0_xbit0_q xrow0_xbit0_qb VSS VPW sky130_fd_pr__nfet_01v8\n")
-    if case == "garbled gds":
-        (tmp_path / "sram_bitcell.gds").write_bytes(b"not a gds file")
+    netlist = _area_inputs(tmp_path)
+    if case == "no gds":
+        (tmp_path / "sram_activerow2.gds").unlink()
+    elif case == "garbled gds":
+        (tmp_path / "sram_2x2.gds").write_bytes(b"not a gds file")
     elif case == "no labels":
         netlist.write_text("X1 a xrow0_xbit0_qb VSS VPW sky130_fd_pr__nfet_01v8\n")
     elif case == "no netlist":
         netlist = tmp_path / "missing.spice"
-    assert area.main([str(tmp_path), str(netlist)]) == 1
+    elif case == "no mirrored pair":
+        from eisberg import gds
+        from eisberg.compile.array import compile_array
+        gds.write(compile_array(2, 1, 2), tmp_path)
+        (tmp_path / "sram_activerow1.gds").rename(tmp_path / "sram_activerow2.gds")
+    assert area.main([str(tmp_path), "sram_2x2", str(netlist)]) == 1
     assert "area: " in capsys.readouterr().err
+
+
+def test_pitch_of_mirrored_pairs_in_both_orders():
+    """Upright at 0 and mirrored at 9.16 um give 4.58 um, whichever order the file lists them in."""
+    placements = [("a", 0, False), ("b", 9160, True), ("c", 9160, False), ("d", 18320, True)]
+    assert area._pitch(placements, "row") == 4580
+    assert area._pitch(placements[::-1], "row") == 4580
+    with pytest.raises(area.MeasureError):
+        area._pitch([("a", 0, False), ("b", 9160, True), ("c", 9160, False), ("d", 18330, True)], "row")
+    print("pairs at one pitch pass, unequal pitches fail")

@@ -9,7 +9,7 @@ import pytest
 
 from eisberg import gds, netlist
 from eisberg.compile.array import compile_array
-from eisberg.primitives.bitcell import Sizes, bitcell
+from eisberg.primitives.bitcell import BOUNDARIES, Sizes, bitcell
 from eisberg.tech import LAYERS
 
 
@@ -17,47 +17,65 @@ def _region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
 
 
-def test_pull_down_junctions_match_the_drawn_diffusion(tmp_path):
-    """AD and AS of the left pull-down against its diffusion measured in the GDS file.
+def _diffusion_piece(folder, cell, x, y, frame, clip):
+    """Area and perimeter in um of the diffusion piece, off the gates, that holds the point.
 
-    By hand: the source runs from the diffusion's lower edge, 0.145 um below the VSS contact's
-    centre at 0.600 um, to the gate's lower edge at 0.925 um, so AS = 0.64 x 0.470 = 0.3008 um2
-    and PS = 2 x (0.64 + 0.470) = 2.22 um, the gate edge included.
-    The drain is half of the diffusion between pull-down and access gates, which the test
-    measures from the drawn shapes.
+    With clip, the piece is cut at the cell's frame, where a shared diffusion runs on into the
+    mirrored row, and the cut edge is not counted.
     """
-    cell, frame = bitcell()
-    path = gds.write(cell, tmp_path)[0]
     layout = db.Layout()
-    layout.read(str(path))
+    layout.read(str(gds.write(cell, folder)[0]))
     top = layout.top_cell()
     diffusion = _region(layout, top, "diff") - _region(layout, top, "poly")
-    contacts = _region(layout, top, "licon")
+    point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+    pieces = [db.Region(piece) for piece in diffusion.each_merged() if not (db.Region(piece) & point).is_empty()]
+    assert len(pieces) == 1
+    piece = pieces[0]
+    perimeter = piece.perimeter()
+    if clip:
+        frame_box = db.Region(db.Box(0, 0, frame.width, frame.height))
+        inside = piece & frame_box
+        cut = (piece - frame_box).edges() & frame_box.edges()
+        return inside.area() / 1e6, (inside.perimeter() - cut.length()) / 1000
+    return piece.area() / 1e6, perimeter / 1000
 
-    # Measure the pieces that hold the left VSS and Q contacts
-    def piece_at(x, y):
-        point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-        pieces = [piece for piece in diffusion.each_merged() if not (db.Region(piece) & point).is_empty()]
-        assert len(pieces) == 1
-        return pieces[0].area() / 1e6
 
-    source = piece_at(frame.n_contact, frame.vss_rail)
-    shared = piece_at(frame.n_contact, frame.q)
+@pytest.mark.parametrize("boundary", BOUNDARIES, ids=lambda boundary: boundary.tag or "both")
+def test_pull_down_source_matches_a_hand_calculation(tmp_path, boundary):
+    """AS and PS of the left pull-down against a hand calculation and the drawn diffusion.
+
+    By hand: the pull-down gate starts 0.140 um above the VSS contact's centre, which is the cell's
+    lower edge. Where that edge is shared, the source is the 0.64 um wide strip up to the gate,
+    AS = 0.64 x 0.140 = 0.0896 um2, and its edge is the gate's and both sides', PS = 0.64 + 2 x
+    0.140 = 0.92 um. Where it is not, the diffusion runs 0.145 um on past the contact's centre and
+    its far end counts as well, AS = 0.64 x 0.285 = 0.1824 um2 and PS = 2 x (0.64 + 0.285) = 1.85 um.
+    """
+    cell, frame = bitcell(boundary=boundary)
     device = next(device for device in cell.devices if device.name == "PDL")
-    print(f"drawn AS {source:.4f} um2, AD {shared / 2:.4f} um2; netlist AS {device.source_area / 1e6:.4f},"
-          f" AD {device.drain_area / 1e6:.4f}")
-    assert source == pytest.approx(0.64 * 0.470, rel=1e-9)
-    assert device.source_area / 1e6 == pytest.approx(source, rel=0.01)
-    assert device.drain_area / 1e6 == pytest.approx(shared / 2, rel=0.01)
-    assert not contacts.is_empty()
+    expected = (0.0896, 0.92) if boundary.vss else (0.1824, 1.85)
+    drawn = _diffusion_piece(tmp_path, cell, frame.n_contact, frame.gate_low // 2, frame, clip=boundary.vss)
+    print(f"{cell.name}: hand AS {expected[0]} PS {expected[1]}; drawn {drawn[0]:.4f} {drawn[1]:.4f};"
+          f" netlist {device.source_area / 1e6:.4f} {device.source_perimeter / 1000:.4f}")
+    assert drawn == pytest.approx(expected, rel=1e-9)
+    assert (device.source_area / 1e6, device.source_perimeter / 1000) == pytest.approx(expected, rel=1e-9)
 
     # Read the same figures back from the written netlist
-    text = netlist.subcircuit(cell)
-    line = next(line for line in text.splitlines() if line.startswith("XPDL "))
+    line = next(line for line in netlist.subcircuit(cell).splitlines() if line.startswith("XPDL "))
     values = dict(re.findall(r"(\w+)=([0-9.e+-]+)", line))
-    assert float(values["as"]) == pytest.approx(source, rel=0.01)
-    assert float(values["ad"]) == pytest.approx(shared / 2, rel=0.01)
-    assert float(values["ps"]) == pytest.approx(2 * (0.64 + 0.470), rel=0.01)
+    assert (float(values["as"]), float(values["ps"])) == pytest.approx(expected, rel=1e-6)
+
+
+def test_shared_storage_node_is_halved_between_its_devices(tmp_path):
+    """The Q diffusion between pull-down and access is one piece; each device takes half."""
+    cell, frame = bitcell()
+    area, perimeter = _diffusion_piece(tmp_path, cell, frame.n_contact, frame.q, frame, clip=False)
+    devices = {device.name: device for device in cell.devices}
+    print(f"Q piece {area:.4f} um2, {perimeter:.3f} um; PDL AD {devices['PDL'].drain_area / 1e6:.5f},"
+          f" AXL AS {devices['AXL'].source_area / 1e6:.5f}")
+    for value in (devices["PDL"].drain_area, devices["AXL"].source_area):
+        assert value / 1e6 == pytest.approx(area / 2, rel=0.01)
+    for value in (devices["PDL"].drain_perimeter, devices["AXL"].source_perimeter):
+        assert value / 1000 == pytest.approx(perimeter / 2, rel=0.01)
 
 
 def _model(line):
@@ -88,26 +106,34 @@ def test_sram_2x2_holds_24_transistors_and_its_dummies(tmp_path):
     counts = _count(tmp_path, top.name)
     for key, number in sorted(counts.items()):
         print(f"{number:3d} {key}")
-    active = sum(number for (name, _model, _sizes), number in counts.items() if name == "sram_bitcell")
-    dummies = sum(number for (name, _model, _sizes), number in counts.items() if name != "sram_bitcell")
+    bits = sum(number for (name, _model, _sizes), number in counts.items() if name.startswith("sram_bitcell"))
+    edges = sum(number for (name, _model, _sizes), number in counts.items() if name.startswith("sram_edge"))
 
-    # The active and dummy-row cells are bitcells; split them by their word line
-    text = (tmp_path / "sram_dummyrow2.spice").read_text()
-    dummy_row_cells = sum(1 for line in text.splitlines() if line.endswith(" sram_bitcell"))
+    # The dummy rows hold bitcells too; count them from the rows that the top places
+    dummy_row_cells = 0
+    for line in (tmp_path / f"{top.name}.spice").read_text().splitlines():
+        if line.startswith("X") and _model(line).startswith("sram_dummyrow"):
+            text = (tmp_path / f"{_model(line)}.spice").read_text()
+            dummy_row_cells += sum(1 for row_line in text.splitlines() if _model(row_line).startswith("sram_bitcell")
+                                   and row_line.startswith("X"))
     sizes = Sizes()
     expected = {("sky130_fd_pr__nfet_01v8", (f"w={sizes.pd_width / 1000:g}", f"l={sizes.pd_length / 1000:g}")): 2,
                 ("sky130_fd_pr__nfet_01v8", (f"w={sizes.ax_width / 1000:g}", f"l={sizes.ax_length / 1000:g}")): 2,
                 ("sky130_fd_pr__pfet_01v8", (f"w={sizes.pu_width / 1000:g}", f"l={sizes.pu_length / 1000:g}")): 2}
-    per_cell = {(model, sizes): number for (name, model, sizes), number in counts.items() if name == "sram_bitcell"}
-    cells = active // 6
-    assert cells == 4 + 2 * dummy_row_cells
+    per_cell = {}
+    for (name, model, device_sizes), number in counts.items():
+        if name.startswith("sram_bitcell"):
+            per_cell[(model, device_sizes)] = per_cell.get((model, device_sizes), 0) + number
+    cells = bits // 6
+    assert dummy_row_cells == 4
+    assert cells == 4 + dummy_row_cells
     for key, number in expected.items():
         assert per_cell[key] == number * cells
-    assert active - 6 * 2 * dummy_row_cells == 24
+    assert bits - 6 * dummy_row_cells == 24
 
-    # The ring: an edge cell at both ends of each of the four rows, and the two dummy rows
-    assert dummies == 6 * 2 * 4
-    print(f"24 active transistors; dummies: {6 * 2 * dummy_row_cells} in dummy rows, {dummies} in edge cells")
+    # The ring: an edge cell at both ends of each of the four rows
+    assert edges == 6 * 2 * 4
+    print(f"24 active transistors; dummies: {6 * dummy_row_cells} in dummy rows, {edges} in edge cells")
 
 
 def _includes_and_children(text):
@@ -122,7 +148,7 @@ def _includes_and_children(text):
     return includes, children
 
 
-@pytest.mark.parametrize("rows,columns,pitch", [(2, 2, 2), (16, 16, 8)])
+@pytest.mark.parametrize("rows,columns,pitch", [(2, 2, 2), (16, 16, 16), (16, 16, 8)])
 def test_each_file_includes_exactly_its_children(tmp_path, rows, columns, pitch):
     top = compile_array(rows, columns, pitch, storage_labels=(rows, columns) == (2, 2))
     netlist.write(top, tmp_path)

@@ -1,17 +1,22 @@
 """Array compiler: bitcell rows, tap strips, a dummy ring and one dnwell under all of it.
 
-From the bottom up the array holds a dummy row, a tap strip, the bitcell rows with a tap strip
-after every `pitch` rows and after the last, and a dummy row. Each row holds an edge cell with its
-word-line strap, the bitcells, and the edge cell mirrored. Columns alternate in x and rows in y.
+From the bottom up the array holds a tap strip, a dummy row, the bitcell rows with a tap strip
+after every `pitch` rows but the last, a dummy row and a tap strip. Each row holds an edge cell
+with its word-line strap, the bitcells, and the edge cell mirrored. Columns alternate in x and rows
+in y, so that two neighbouring rows share their bit-line or their VSS diffusion. Only a tap strip
+ends that sharing, and each row's cells count their junctions for the edges that they share.
 """
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from eisberg.model import Cell
-from eisberg.primitives.bitcell import HALF_LICON, Frame, Sizes, bitcell
-from eisberg.primitives.periphery import OUTER_WIDTH, SUPPLY_TRACKS, TAP_HEIGHT, VNW_RAIL, VPW_RAIL, edge, tap, tap_end
+from eisberg.primitives.bitcell import Boundary, Frame, Sizes, bitcell
+from eisberg.primitives.periphery import (NTAP_Y, OUTER_WIDTH, PTAP_Y, SUPPLY_TRACKS, TAP_HEIGHT, edge, tap,
+                                          tap_end)
 from eisberg.primitives.dnwell import draw_dnwell
+from eisberg.tech import RULES as R
 
 SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
+DUMMY_BIT_LINES = ["DBLL", "DBLBL", "DBLR", "DBLBR"]
 
 # The kit's greatest distance from a diffusion to a tap of its own well (LU.2, LU.3), in nm
 TAP_DISTANCE = 15000
@@ -19,28 +24,38 @@ TAP_DISTANCE = 15000
 
 @dataclass
 class Library:
-    """The primitive cells of one bitcell size."""
+    """The primitive cells of one bitcell size, each cell with junctions in one variant per boundary."""
+    sizes: Sizes
     frame: Frame
-    bitcell: Cell
-    edge: Cell
-    edge_tie: Cell
     tap: Cell
     tap_end: Cell
+    cells: dict = field(default_factory=dict)
+
+    def bitcell(self, boundary=Boundary()):
+        return self._get(("bitcell", boundary), lambda: bitcell(self.sizes, boundary)[0])
+
+    def edge(self, boundary=Boundary(), tied=False):
+        return self._get(("edge", boundary, tied), lambda: edge(self.frame, tied, boundary))
+
+    def _get(self, key, make):
+        if key not in self.cells:
+            self.cells[key] = make()
+        return self.cells[key]
 
     @property
     def wl_pad(self):
         """x of the word-line pad in the edge cell."""
-        return self.edge.width - 240
+        return self.edge().width - 240
 
 
 def library(sizes=Sizes()):
-    cell, frame = bitcell(sizes)
-    return Library(frame, cell, edge(frame), edge(frame, tied=True), tap(frame), tap_end(frame))
+    frame = Frame(sizes)
+    return Library(sizes, frame, tap(frame), tap_end(frame))
 
 
 def _columns(lib, columns):
     """x of each column's bitcell in a row, and the row's width."""
-    first = lib.edge.width
+    first = lib.edge().width
     xs = [first + c * lib.frame.width for c in range(columns)]
     return xs, 2 * first + columns * lib.frame.width
 
@@ -60,19 +75,26 @@ def _bit_line_tracks(lib, columns):
     return tracks
 
 
-def _row(lib, columns, kind):
+def _row(lib, columns, kind, boundary=Boundary()):
     """A row cell: 'active' with its word line, 'dummy' with the word line tied to VSS, or 'tap'."""
     frame = lib.frame
     xs, width = _columns(lib, columns)
     height = TAP_HEIGHT if kind == "tap" else frame.height
-    ports = (["WL"] if kind == "active" else []) + _bit_line_ports(columns) + SUPPLIES
-    cell = Cell(f"sram_{kind}row{columns}{frame.sizes.tag()}", width, height, ports=ports)
-    end, middle = {"active": (lib.edge, lib.bitcell), "dummy": (lib.edge_tie, lib.bitcell),
-                   "tap": (lib.tap_end, lib.tap)}[kind]
+    ports = (["WL"] if kind == "active" else []) + _bit_line_ports(columns)
+    ports += ([] if kind == "tap" else DUMMY_BIT_LINES) + SUPPLIES
+    tag = "" if kind == "tap" else boundary.tag
+    cell = Cell(f"sram_{kind}row{columns}{tag}{frame.sizes.tag()}", width, height, ports=ports)
+    if kind == "tap":
+        end, middle = lib.tap_end, lib.tap
+    else:
+        end, middle = lib.edge(boundary, tied=kind == "dummy"), lib.bitcell(boundary)
 
-    # Place both ends
-    cell.add("endL", end, 0, 0, **{p: p for p in end.ports})
-    cell.add("endR", end, width - end.width, 0, flip_x=True, **{p: p for p in end.ports})
+    # Place both ends, each with its own dummy bit lines
+    for name, x, flip, side in (("endL", 0, False, "L"), ("endR", width - end.width, True, "R")):
+        nets = {p: p for p in end.ports}
+        if kind != "tap":
+            nets.update(DBL=f"DBL{side}", DBLB=f"DBLB{side}")
+        cell.add(name, end, x, 0, flip_x=flip, **nets)
 
     # Place the columns
     for c, x in enumerate(xs):
@@ -84,7 +106,7 @@ def _row(lib, columns, kind):
 
     # Label ports on metal, and each well piece
     if kind == "active":
-        cell.label("met1", "WL", lib.wl_pad, frame.wl, pin=True)
+        cell.label("met1", "WL", lib.wl_pad, frame.wl_contact, pin=True)
     for net, x in _bit_line_tracks(lib, columns):
         cell.label("met2", net, x, height // 2, pin=True)
     for net, track in SUPPLY_TRACKS.items():
@@ -106,30 +128,58 @@ def nwell_columns(lib, columns):
 
 
 def stack_order(rows, pitch):
-    """Name, kind and y flip of each row of the array, bottom up."""
-    order = [("dummyB", "dummy", False), ("tap0", "tap", False)]
+    """Name, kind and y flip of each row of the array, bottom up.
+
+    A row is drawn with its VSS edge below and its bit-line edge above. The bottom dummy row is
+    upright and each row above flips again, so every two neighbouring rows meet on like edges.
+    """
+    order = [("tapB", "tap", False), ("dummyB", "dummy", False)]
     for r in range(rows):
-        order.append((f"row{r}", "active", bool(r % 2)))
-        if (r + 1) % pitch == 0 or r == rows - 1:
+        order.append((f"row{r}", "active", r % 2 == 0))
+        if (r + 1) % pitch == 0 and r < rows - 1:
             order.append((f"tap{r + 1}", "tap", False))
-    order.append(("dummyT", "dummy", True))
+    order.append(("dummyT", "dummy", rows % 2 == 0))
+    order.append(("tapT", "tap", False))
     return order
+
+
+def boundaries(order):
+    """The Boundary of each row of a stack, by name: an edge is shared where a row lies beyond it."""
+    found = {}
+    for index, (name, kind, flip) in enumerate(order):
+        if kind == "tap":
+            continue
+        below = index > 0 and order[index - 1][1] != "tap"
+        above = index < len(order) - 1 and order[index + 1][1] != "tap"
+        vss, bit_line = (above, below) if flip else (below, above)
+        found[name] = Boundary(vss=vss, bit_line=bit_line)
+    return found
+
+
+def boundary_mix(rows, columns, pitch):
+    """How many cells, dummies and edge cells included, share each kind of boundary."""
+    mix = {}
+    for boundary in boundaries(stack_order(rows, pitch)).values():
+        mix[boundary] = mix.get(boundary, 0) + columns + 2
+    return mix
 
 
 def tap_distances(frame, rows, pitch):
     """Greatest distance in nm from n-diffusion to a p+ tap contact and from p-diffusion to an n+ one.
 
     Magic's LU.2 and LU.3 reach out from the tap contacts. Every tap strip has contacts over the
-    columns of its well, so the distance is vertical.
+    columns of its well, so the distance is vertical. Each row's diffusion reaches past its
+    shared contacts into the row or strip beyond.
     """
     y, diffusions, taps = 0, {"n": [], "p": []}, {"n": [], "p": []}
+    half = R["licon"] // 2
     for _name, kind, flip in stack_order(rows, pitch):
         if kind == "tap":
-            taps["p"].append((y + VPW_RAIL - HALF_LICON, y + VPW_RAIL + HALF_LICON))
-            taps["n"].append((y + VNW_RAIL - HALF_LICON, y + VNW_RAIL + HALF_LICON))
+            taps["p"].append((y + PTAP_Y - half, y + PTAP_Y + half))
+            taps["n"].append((y + NTAP_Y - half, y + NTAP_Y + half))
             y += TAP_HEIGHT
             continue
-        for well, (low, high) in (("n", (frame.diff_bottom, frame.diff_top)), ("p", (frame.diff_bottom, frame.p_top))):
+        for well, (low, high) in (("n", (-frame.end, frame.height + frame.end)), ("p", (-frame.end, frame.p_top))):
             if flip:
                 low, high = frame.height - high, frame.height - low
             diffusions[well].append((y + low, y + high))
@@ -165,35 +215,54 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
     """The array sram_RxC. Returns its top cell. Inputs are checked by the CLI."""
     lib = library(sizes)
     frame = lib.frame
-    active, dummy, taps = (_row(lib, columns, kind) for kind in ("active", "dummy", "tap"))
+    order = stack_order(rows, pitch)
+    shared = boundaries(order)
+    row_cells = {}
+
+    def row_cell(kind, boundary):
+        if (kind, boundary) not in row_cells:
+            row_cells[kind, boundary] = _row(lib, columns, kind, boundary)
+        return row_cells[kind, boundary]
+
     name = f"sram_{rows}x{columns}{sizes.tag()}"
     ports = [f"WL{r}" for r in range(rows)] + _bit_line_ports(columns) + SUPPLIES
-    width = active.width
+    width = row_cell("tap", None).width
     cell = Cell(name, width, 0, ports=ports)
     common = {net: net for net in _bit_line_ports(columns) + SUPPLIES}
 
-    # Stack dummy row, tap strip, bitcell rows with tap strips, dummy row
-    y, wl_places = 0, {}
-    rows_of = {"active": active, "dummy": dummy, "tap": taps}
-    stack = [(instance, rows_of[kind], flip) for instance, kind, flip in stack_order(rows, pitch)]
-    for instance, row, flip in stack:
-        nets = dict((p, common[p]) for p in row.ports if p != "WL")
-        if row is active:
+    # Name the dummy bit lines: one net for each pair of rows that share a bit-line edge
+    dummy_nets = {}
+    for index, (instance, kind, flip) in enumerate(order):
+        if kind == "tap":
+            continue
+        owner = instance
+        bit_line_below = flip
+        if shared[instance].bit_line and bit_line_below:
+            owner = order[index - 1][0]
+        dummy_nets[instance] = {port: f"{port}_{owner}" for port in DUMMY_BIT_LINES}
+
+    # Stack the rows and strips
+    y, wl_places, stack = 0, {}, []
+    for instance, kind, flip in order:
+        row = row_cell(kind, shared.get(instance))
+        nets = dict((p, common[p]) for p in row.ports if p in common)
+        nets.update(dummy_nets.get(instance, {}))
+        if kind == "active":
             r = int(instance.removeprefix("row"))
             nets["WL"] = f"WL{r}"
-            wl_y = y + (row.height - frame.wl if flip else frame.wl)
-            wl_places[r] = wl_y
+            wl_places[r] = y + (row.height - frame.wl_contact if flip else frame.wl_contact)
         cell.add(instance, row, 0, y, flip_y=flip, **nets)
+        stack.append((instance, row, flip))
         y += row.height
     cell.height = y
 
     # Draw dnwell and its n-well ring on VNW
     draw_dnwell(cell, 0, 0, width, y, nwell_columns(lib, columns))
 
-    # Label the ports on metal
+    # Label the ports on metal, the supplies and bit lines in the top strip
     for r, wl_y in wl_places.items():
         cell.label("met1", f"WL{r}", lib.wl_pad, wl_y, pin=True)
-    top = y - dummy.height - TAP_HEIGHT // 2
+    top = y - TAP_HEIGHT // 2
     for net, x in _bit_line_tracks(lib, columns):
         cell.label("met2", net, x, top, pin=True)
     for net, track in SUPPLY_TRACKS.items():

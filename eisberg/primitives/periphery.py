@@ -1,32 +1,44 @@
 """Edge and tap strip cells of the array.
 
 Every cell here takes its x positions from the bitcell's frame, so columns line up. The edge
-cell holds a dummy bitcell with its word line tied to VSS and, on its outer side, the four
-vertical met2 supplies VNW, VPW, VDD and VSS. Tap strips carry p+ taps to VPW in the p-well and n+ taps to VNW in the
-n-well column, on two met1 rails.
+cell holds a dummy bitcell with its word line tied to VSS and, on its outer side, the vertical
+met2 supplies VNW, VPW and VDD; the dummy's own VSS line at its outer edge is the VSS supply. Tap
+strips carry p+ taps to VPW in the p-well and n+ taps to VNW in the n-well column, on li rails,
+and join the vertical VSS and VDD lines of every column on two met1 rails.
 """
 from eisberg.model import Cell
-from eisberg.primitives.bitcell import HALF_LICON, HALF_MCON, POLY_PAD, RAIL, VIA_PAD, draw_body
+from eisberg.primitives.bitcell import HALF_LICON, HALF_MCON, POLY_PAD, VIA_PAD, Boundary, draw_body
 from eisberg.tech import RULES as R
 
 STRAP_WIDTH = 480
 OUTER_WIDTH = 1700
-SUPPLY_TRACKS = {"VNW": 200, "VPW": 600, "VDD": 1000, "VSS": 1400}
-TAP_HEIGHT = 1150
-VPW_RAIL = 340
-VNW_RAIL = 760
+SUPPLY_TRACKS = {"VNW": 200, "VPW": 600, "VDD": 1000, "VSS": OUTER_WIDTH}
+
+# Tap strip rows in nm, bottom up. The rows on either side reach into the strip with their shared
+# contacts' diffusion (145), li (165), met1 pads (160) and implants (270), so the taps keep the
+# diffusion space and the rails the met1 space from those.
+TAP_HEIGHT = 1580
+IMPLANT_EDGE = 270
+VSS_STRAP = 430
+PTAP_Y = 620
+NTAP_Y = 960
+VDD_STRAP = TAP_HEIGHT - VSS_STRAP
 TAP_HALF = 205
+RAIL = 115
+LI_RAIL = 85
 
 
 def _square(cell, layer, cx, cy, half):
     cell.box(layer, cx - half, cy - half, cx + half, cy + half)
 
 
-def _poly_contact(cell, cx, cy):
-    """A poly contact with its pad, npc and li, li reaching 80 nm past it vertically."""
-    cell.box("poly", cx - POLY_PAD, cy - 165, cx + POLY_PAD, cy + 165)
+def _word_line_contact(cell, cx, cy, top):
+    """A poly contact on the word line with its pad, li pad and npc, the npc reaching up to top."""
+    pad = HALF_LICON + R["poly_enclose_licon_end"]
+    cell.box("poly", cx - POLY_PAD, cy - pad, cx + POLY_PAD, cy + pad)
     _square(cell, "licon", cx, cy, HALF_LICON)
-    _square(cell, "npc", cx, cy, HALF_LICON + R["npc_enclose_licon"])
+    npc = HALF_LICON + R["npc_enclose_licon"]
+    cell.box("npc", cx - npc, cy - npc, cx + npc, top)
     cell.box("li", cx - 85, cy - 170, cx + 85, cy + 170)
 
 
@@ -36,113 +48,130 @@ def _via(cell, cx, cy):
     cell.box("met1", cx - VIA_PAD[1], cy - VIA_PAD[0], cx + VIA_PAD[1], cy + VIA_PAD[0])
 
 
-def _rails(cell, frame, x0, x1):
-    cell.box("met1", x0, frame.vdd_rail - RAIL, x1, frame.vdd_rail + RAIL)
-    cell.box("met1", x0, frame.vss_rail - RAIL, x1, frame.vss_rail + RAIL)
-
-
-def _supplies(cell, height, vias):
-    """The four vertical met2 supplies of the outer region, with vias at {net: y}."""
+def _supplies(cell, height):
+    """The vertical met2 supplies of the outer region."""
     for net, x in SUPPLY_TRACKS.items():
         cell.box("met2", x - 130, 0, x + 130, height)
         cell.label("met2", net, x, height // 2, pin=True)
-        if net in vias:
-            _via(cell, x, vias[net])
 
 
-def edge(frame, tied=False):
+def edge(frame, tied=False, boundary=Boundary()):
     """Outer region, a dummy bitcell and the word-line strap; outer side at x = 0.
 
     The dummy bitcell's own word line is tied to VSS. The strap on the inner side takes the row's
-    word line from poly to a met1 pad; in the tied form, for dummy rows, down to the VSS rail.
+    word line from poly to a met1 pad; in the tied form, for dummy rows, down to VSS. The dummy's
+    bit lines are ports, because a shared bit-line edge joins them with the mirrored row's.
     """
     width = OUTER_WIDTH + frame.width + STRAP_WIDTH
     name = "sram_edgetie" if tied else "sram_edge"
-    ports = (["VDD", "VSS", "VPW", "VNW"] if tied else ["WL", "VDD", "VSS", "VPW", "VNW"])
-    cell = Cell(f"{name}{frame.sizes.tag()}", width, frame.height, ports=ports)
+    ports = (["DBL", "DBLB", "VDD", "VSS", "VPW", "VNW"] if tied else ["WL", "DBL", "DBLB", "VDD", "VSS", "VPW", "VNW"])
+    cell = Cell(f"{name}{boundary.tag}{frame.sizes.tag()}", width, frame.height, ports=ports)
 
     # Draw the dummy body with its own word line, cut short of the strap
     tie = OUTER_WIDTH - 150
     draw_body(cell, frame, x=OUTER_WIDTH, wl=(tie - OUTER_WIDTH, frame.width - R["poly_space"] // 2),
-              bit_lines=False, nets={"WL": "VSS", "BL": "DBL", "BLB": "DBLB", "Q": "DQ", "QB": "DQB"})
-    _rails(cell, frame, 0, OUTER_WIDTH)
-    _rails(cell, frame, OUTER_WIDTH + frame.width, width)
+              bit_lines=False, nets={"WL": "VSS", "BL": "DBL", "BLB": "DBLB", "Q": "DQ", "QB": "DQB"},
+              boundary=boundary)
 
-    # Tie the dummy word line to VSS
-    _poly_contact(cell, tie, frame.wl)
-    cell.box("li", tie - 85, frame.vss_rail - 85, tie + 85, frame.wl)
-    _square(cell, "mcon", tie, frame.vss_rail, HALF_MCON)
+    # Tie the dummy word line to the VSS li bar of the body's outer edge
+    _word_line_contact(cell, tie, frame.wl_contact, frame.height)
+    cell.box("li", tie - 85, 0, tie + 85, frame.wl_contact)
 
     # Draw the strap, poly reaching the first column
     center = OUTER_WIDTH + frame.width + 240
-    low = frame.wl - frame.sizes.ax_length // 2 // R["grid"] * R["grid"]
-    cell.box("poly", center, low, width, low + frame.sizes.ax_length)
-    _poly_contact(cell, center, frame.wl)
+    cell.box("poly", center, frame.wl_low, width, frame.wl_low + frame.sizes.ax_length)
+    _word_line_contact(cell, center, frame.wl_contact, frame.height)
     if tied:
-        cell.box("li", center - 85, frame.vss_rail - 85, center + 85, frame.wl)
-        _square(cell, "mcon", center, frame.vss_rail, HALF_MCON)
+        cell.box("li", center - 85, 0, center + 85, frame.wl_contact)
     else:
-        _square(cell, "mcon", center, frame.wl, HALF_MCON)
-        cell.box("met1", center - VIA_PAD[0], frame.wl - VIA_PAD[1], center + VIA_PAD[0], frame.wl + VIA_PAD[1])
-        cell.label("met1", "WL", center, frame.wl, pin=True)
+        _square(cell, "mcon", center, frame.wl_contact, HALF_MCON)
+        cell.box("met1", center - VIA_PAD[0], frame.wl_contact - VIA_PAD[1], center + VIA_PAD[0],
+                 frame.wl_contact + VIA_PAD[1])
+        cell.label("met1", "WL", center, frame.wl_contact, pin=True)
 
-    # Draw the vertical supplies, joined to the rails of this row
-    _supplies(cell, frame.height, {"VDD": frame.vdd_rail, "VSS": frame.vss_rail})
+    # Draw the vertical supplies and label the dummy's nets
+    _supplies(cell, frame.height)
+    cell.label("li", "DBL", OUTER_WIDTH + frame.n_contact, frame.height)
+    cell.label("li", "DBLB", OUTER_WIDTH + frame.width - frame.n_contact, frame.height)
     cell.label("nwell", "VNW", OUTER_WIDTH + frame.width // 2, frame.height - 100)
     cell.label("pwell", "VPW", OUTER_WIDTH + frame.n0 - 60, frame.height // 2)
     return cell
 
 
 def _draw_taps(cell, frame, x=0):
-    """p+ taps under both n-diffusion columns and an n+ tap in the n-well column, on their rails."""
+    """p+ taps under both n-diffusion columns and an n+ tap in the n-well column, with their wells,
+    implants and the column's VSS and VDD vias."""
     w = frame.width
     ptap_edge = frame.nwell - R["nwell_ptap_space"]
-    nsdm_edge = frame.nwell + R["implant_space"]
+    nsdm_edge = frame.p0 + frame.sizes.pu_width + R["implant_enclose"]
     ntap = (nsdm_edge + R["implant_enclose"], w - nsdm_edge - R["implant_enclose"])
+    implant_top = TAP_HEIGHT - IMPLANT_EDGE
 
     def box(layer, x0, y0, x1, y1):
         cell.box(layer, x + min(x0, x1), y0, x + max(x0, x1), y1)
 
-    # Draw the n-well column and implants
+    # Draw the n-well column and implants, clear of the rows' implants at both edges
     box("nwell", frame.nwell, 0, w - frame.nwell, TAP_HEIGHT)
     for x0, x1 in ((0, nsdm_edge), (w, w - nsdm_edge)):
-        box("psdm", x0, 0, x1, TAP_HEIGHT)
-    box("nsdm", nsdm_edge, 0, w - nsdm_edge, TAP_HEIGHT)
+        box("psdm", x0, IMPLANT_EDGE, x1, implant_top)
+    box("nsdm", nsdm_edge, IMPLANT_EDGE, w - nsdm_edge, implant_top)
 
-    # Draw p+ and n+ taps, two contacts each
+    # Draw p+ taps, two contacts each, and the n+ tap with one
     edge_space = R["diff_space"] // 2
-    taps = [((edge_space, ptap_edge), VPW_RAIL), ((w - ptap_edge, w - edge_space), VPW_RAIL), (ntap, VNW_RAIL)]
-    for (low, high), rail in taps:
-        box("tap", low, rail - TAP_HALF, high, rail + TAP_HALF)
-        box("li", low, rail - 85, high, rail + 85)
+    for low, high in ((edge_space, ptap_edge), (w - ptap_edge, w - edge_space)):
+        box("tap", low, PTAP_Y - TAP_HALF, high, PTAP_Y + TAP_HALF)
         for cx in (low + 165, high - 165):
-            box("licon", cx - HALF_LICON, rail - HALF_LICON, cx + HALF_LICON, rail + HALF_LICON)
-            box("mcon", cx - HALF_MCON, rail - HALF_MCON, cx + HALF_MCON, rail + HALF_MCON)
+            box("licon", cx - HALF_LICON, PTAP_Y - HALF_LICON, cx + HALF_LICON, PTAP_Y + HALF_LICON)
+    box("tap", ntap[0], NTAP_Y - TAP_HALF, ntap[1], NTAP_Y + TAP_HALF)
+    box("licon", w // 2 - HALF_LICON, NTAP_Y - HALF_LICON, w // 2 + HALF_LICON, NTAP_Y + HALF_LICON)
+
+    # Join the column's VSS and VDD lines to the rails
+    for cx in (0, w):
+        _via(cell, x + cx, VSS_STRAP)
+        box("met2", cx - 130, 0, cx + 130, TAP_HEIGHT)
+    _via(cell, x + w // 2, VDD_STRAP)
+    box("met2", w // 2 - 130, 0, w // 2 + 130, TAP_HEIGHT)
 
 
-def _tap_rails(cell, width):
-    cell.box("met1", 0, VPW_RAIL - RAIL, width, VPW_RAIL + RAIL)
-    cell.box("met1", 0, VNW_RAIL - RAIL, width, VNW_RAIL + RAIL)
+def _tap_rails(cell, x0, x1, vdd_from=None, vss_from=None, wells_from=None):
+    """The VSS and VDD rails on met1 and the VPW and VNW rails on li, from x0 (or their own start) to x1."""
+    cell.box("met1", x0 if vss_from is None else vss_from, VSS_STRAP - RAIL, x1, VSS_STRAP + RAIL)
+    cell.box("met1", x0 if vdd_from is None else vdd_from, VDD_STRAP - RAIL, x1, VDD_STRAP + RAIL)
+    for net, y in (("VPW", PTAP_Y), ("VNW", NTAP_Y)):
+        start = x0 if wells_from is None else wells_from[net]
+        cell.box("li", start, y - LI_RAIL, x1, y + LI_RAIL)
 
 
 def tap(frame):
     """One column of the tap strip, bit lines passing through on met2."""
-    cell = Cell(f"sram_tap{frame.sizes.tag()}", frame.width, TAP_HEIGHT, ports=["BL", "BLB", "VPW", "VNW"])
+    cell = Cell(f"sram_tap{frame.sizes.tag()}", frame.width, TAP_HEIGHT,
+                ports=["BL", "BLB", "VDD", "VSS", "VPW", "VNW"])
     _draw_taps(cell, frame)
-    _tap_rails(cell, frame.width)
+    _tap_rails(cell, 0, frame.width)
     for net, cx in (("BL", frame.n_contact), ("BLB", frame.width - frame.n_contact)):
         cell.box("met2", cx - 130, 0, cx + 130, TAP_HEIGHT)
         cell.label("met2", net, cx, TAP_HEIGHT // 2, pin=True)
-    cell.label("met1", "VPW", frame.width // 2, VPW_RAIL, pin=True)
-    cell.label("met1", "VNW", frame.width // 2, VNW_RAIL, pin=True)
+    cell.label("met1", "VSS", frame.width // 4, VSS_STRAP, pin=True)
+    cell.label("met1", "VDD", frame.width // 4, VDD_STRAP, pin=True)
+    cell.label("li", "VPW", frame.width // 4, PTAP_Y)
+    cell.label("li", "VNW", frame.width // 2, NTAP_Y)
     return cell
 
 
 def tap_end(frame):
-    """The tap strip under the edge and strap columns: taps, and the vertical supplies on its rails."""
+    """The tap strip under the edge and strap columns: taps, rails, and the vertical supplies joined to them."""
     width = OUTER_WIDTH + frame.width + STRAP_WIDTH
     cell = Cell(f"sram_tapend{frame.sizes.tag()}", width, TAP_HEIGHT, ports=["VDD", "VSS", "VPW", "VNW"])
     _draw_taps(cell, frame, x=OUTER_WIDTH)
-    _tap_rails(cell, width)
-    _supplies(cell, TAP_HEIGHT, {"VPW": VPW_RAIL, "VNW": VNW_RAIL})
+    tracks = SUPPLY_TRACKS
+    _tap_rails(cell, 0, width, vdd_from=tracks["VDD"] - VIA_PAD[1], vss_from=tracks["VSS"] - VIA_PAD[1],
+               wells_from={net: tracks[net] - 165 for net in ("VPW", "VNW")})
+    _supplies(cell, TAP_HEIGHT)
+
+    # Join the outer supplies to their rails; the well rails are li, so they step up through mcon
+    _via(cell, tracks["VDD"], VDD_STRAP)
+    for net, y in (("VPW", PTAP_Y), ("VNW", NTAP_Y)):
+        _square(cell, "mcon", tracks[net], y, HALF_MCON)
+        _square(cell, "via", tracks[net], y, R["via"] // 2)
+        cell.box("met1", tracks[net] - VIA_PAD[0], y - VIA_PAD[1], tracks[net] + VIA_PAD[0], y + VIA_PAD[1])
     return cell
