@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all arrays check-files signoff test margins mc clean
+.PHONY: all arrays cells check-files signoff test margins mc cell-leakage clean
 
 # Name the commit that a generated document's figures come from
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with local changes')
@@ -14,6 +14,11 @@ all: arrays check-files
 arrays:
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag 2x2
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag 16x16
+
+# Write the bitcell's netlist for each kind of boundary
+cells:
+	$(PYTHON) -c "from eisberg import netlist; from eisberg.primitives.bitcell import BOUNDARIES, bitcell; \
+		[netlist.write(bitcell(boundary=boundary)[0], '$(BUILD)/cells') for boundary in BOUNDARIES]"
 
 # Check the generated views and the test cases, but for the check's own failing inputs
 check-files:
@@ -38,6 +43,13 @@ mc: all
 		--samples $(MC_SAMPLES) --title "Read static noise margin over mismatch" \
 		--run "signoff sim signoff/sram.toml read --corner tt_27_1v80 --samples $(MC_SAMPLES) on commit $(COMMIT)" \
 		--out doc/read-snm-mc.rst
+
+# Run the standby leakage deck on each boundary variant and write its table
+VARIANTS = sram_bitcell sram_bitcell_bl sram_bitcell_vss sram_bitcell_none
+cell-leakage: cells
+	$(PYTHON) -m eisberg.analysis.cell_leakage --run-folder $(BUILD)/cell-leakage \
+		$(foreach cell,$(VARIANTS),$(BUILD)/cells/$(cell).spice:$(cell)) \
+		--run "make cell-leakage on commit $(COMMIT)" --out doc/cell-leakage-table.rst
 
 clean:
 	rm -rf $(BUILD)
