@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
+This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7, and its Review of the shared-diffusion change, S1 to S5) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
 
 Findings of the design review
 -----------------------------
@@ -15,7 +15,7 @@ Findings of the design review
      - Covered by
    * - R1
      - The netlister writes AD, AS, PD and PS of every device from its drawn diffusion.
-     - ``tests/test_netlist.py::test_pull_down_junctions_match_the_drawn_diffusion`` measures the left pull-down's source and shared drain in the written GDS and compares them with the netlist within 1%. The leakage bench, its gmin, its .nodeset and its metastable check are not built yet.
+     - ``tests/test_netlist.py::test_pull_down_source_matches_a_hand_calculation`` measures the left pull-down's source in the written GDS of each boundary variant and compares it with a hand calculation and the netlist, and ``test_shared_storage_node_is_halved_between_its_devices`` the shared drain. The cell deck benches/cell_leakage.sp sets gmin to 1e-15 S and a .nodeset on Q and QB, and its reader fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_cell_leakage.py``). The array's leakage bench is not built yet.
    * - R2
      - The DAC string is at most about 0.9 MOhm and its linearity is judged loaded by the extracted array.
      - Not built yet. The DAC does not exist.
@@ -34,6 +34,38 @@ Findings of the design review
    * - R7
      - sram_2x2's top cell labels Q and QB of each of its cells.
      - ``tests/test_array.py::test_sram_2x2_labels_every_storage_node`` reads the labels from the GDS file. The [[fault]] of tests/faults/access_widened.patch in signoff/sram.toml fails spec:read_snm, and signoff's faults check passes it in every run of ``.ci/run``.
+
+Findings of the review of the shared-diffusion change
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - sram_16x16's dnwell draws a current from VNW to the substrate that no bias touches, and neither the netlister nor Magic writes well diodes.
+     - The leakage study adds the kit's diode_ps2dn, sized by the drawn dnwell, to its array estimate.
+     - benches/dnwell_diode.sp sizes the diode by the dnwell of sram_16x16 at pitch 16, 2349.43 um2 and 231.36 um, and checks the deck against the architecture's 18.7 nA at the earlier size. doc/leakage-study.rst lists cells and dnwell apart. The leakage bench with every well junction sized by the project's own script, the p-well to dnwell diode and the DAC's dnwell are issue 4's part and not built yet.
+   * - S2
+     - Tap strips and the array's edge end the sharing, 216 cells both, 72 bit line only and 36 none at pitch 8.
+     - Tap strips sit at both ends, outside the dummy rows, and after every P rows but the last. sram_16x16 is built at pitch 16, which the shorter cell allows, so only the dummy rows lose the sharing of their outer edge. A row beside a strip keeps its whole contact, its diffusion ending 0.145 um past the contact's centre inside the strip.
+     - ``tests/test_array.py::test_boundary_mix_of_sram_16x16`` (288 cells both, 36 bit line only), ``test_rows_share_every_edge_but_those_at_a_strip``, and the cell runs of each variant with the weighted estimate in doc/leakage-study.rst.
+   * - S3
+     - A shared bit-line diffusion joins the dummy bit lines of two edge cells, and LVS fails.
+     - DBL and DBLB are ports of the edge cell and of the row, and the array compiler gives one net to each pair of rows that share a bit-line edge.
+     - ``signoff run signoff/sram.toml`` passes lvs for sram_2x2 and sram_16x16 in every run of ``.ci/run``, and ``tests/test_junctions.py`` extracts sram_4x2 and sram_3x1 through ``signoff extract``, which matches them first.
+   * - S4
+     - Totals over a block move only 3 to 4% when the sharing is dropped, inside a 5% tolerance.
+     - Junction area and edge are compared for every source or drain net and device model, whichever way Magic orients drain and source, within 1%, on blocks with shared bit-line edges, shared VSS edges, rows beside a tap strip and a row between two strips.
+     - ``tests/test_junctions.py::test_netlister_matches_magic_per_net`` on sram_4x2 and sram_3x1, and ``test_dropped_sharing_is_caught`` with tests/faults/sharing_dropped.patch, which must fail the comparison.
+   * - S5
+     - The halved estimate assumed 0.235 um from the pull-down gate to the shared VSS contact, and the QB jumper's met1 space held the gate 0.325 um from it.
+     - The supplies moved to vertical met2, so no met1 rail lies beside the jumper. Every gate now starts 0.14 um from the centre of the shared contact, the least that licon.11 allows.
+     - ``tests/test_netlist.py::test_pull_down_source_matches_a_hand_calculation`` and the attempt 1 record in doc/leakage-study.rst.
 
 Cases of the second review
 --------------------------

@@ -27,7 +27,7 @@ The bitcell's binding rows are its hold and read static noise margins and its wr
      - write.margin_mv
    * - area
      - ``python3 -m eisberg.analysis.area``
-     - The bounding box of sram_bitcell in the generated GDS file, for the bits that the extracted block labels.
+     - The pitch at which sram_2x2 places its rows and sram_activerow2 its bitcells, in the generated GDS files, once the extracted block's labelled bits are found.
      - area.bitcell_um2
 
 Each deck forces a storage node through a 1 mOhm resistor from a source that sweeps 0 to VDD in 400 steps, and opens that resistor to 1 TOhm with ``alter`` before it forces the other node. One deck run therefore holds one mismatch sample for both halves of the cell.
@@ -58,7 +58,7 @@ The tables come from the generated doc/margins-table.rst, which names its run. E
 .. include:: margins-table.rst
    :start-line: 4
 
-The bitcell is 4.58 um by 2.13 um, 9.7554 um2, against the specification's stretch row of 4.0 um2. The area bench prints this figure at every corner, and signoff reports the stretch row as missed without gating on it.
+The bitcell takes 4.58 um by 1.14 um, 5.2212 um2, in ``signoff run signoff/sram.toml`` on commit 13e4649, against the specification's stretch row of 4.0 um2. It took 9.7554 um2 before neighbouring rows shared their contacts. The area bench prints this figure at every corner, and signoff reports the stretch row as missed without gating on it. The bench reads the placement pitch and not the cell's bounding box, because the shapes around a shared contact reach past the cell's frame.
 
 Mismatch
 --------

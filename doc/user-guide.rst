@@ -6,7 +6,9 @@ The design
 
 The array is a 6T SRAM whose NMOS devices sit in an isolated p-well over deep n-well. You hold VNW at VDD and drive VPW from 0 V down to a negative bias in standby, which lowers the leakage of the n-channel devices. The compiler builds every array from a small set of cells drawn in Python, and writes each cell once as GDS and once as SPICE.
 
-The bitcell is a thin cell on logic rules. Its two n-diffusion columns sit at the cell's sides and its n-well column in the middle, so that the n-well runs in columns along the bit lines. The bit lines BL and BLB run on met2 over the n-diffusion. The word line is poly across the cell, strapped to met1 at both ends of each row. VDD and VSS are met1 rails along the bottom of the cell. Q reaches the right gate through li and a poly stub, and QB reaches the left gate through a met1 jumper. The cell has no tap.
+The bitcell is a thin cell on logic rules. Its two n-diffusion columns sit at the cell's sides and its n-well column in the middle, so that the n-well runs in columns along the bit lines. The bit lines BL and BLB run on met2 over the n-diffusion. The word line is poly across the cell, strapped to met1 at both ends of each row. VDD runs on met2 down the middle of the cell and VSS on met2 down both of its side edges. Q reaches the right gate through li and a poly stub, and QB reaches the left gate through a met1 jumper. The cell has no tap.
+
+The cell's lower edge runs through the centres of its VSS and VDD contacts and its upper edge through the centres of its bit-line contacts. The compiler mirrors every other row, so two neighbouring rows share one diffusion and one contact for VSS, VDD or each bit line. Every gate starts 0.14 um from the centre of the shared contact beside it, the contact's half width and the kit's contact-to-gate space (licon.11). Shapes around a shared contact reach past the cell's frame, and the mirrored cell draws the same shapes in the same place. The VSS met2 line of the column edge is shared the same way with the mirrored column beside it.
 
 .. list-table:: Starting device sizes (W/L in um)
    :header-rows: 1
@@ -24,25 +26,25 @@ The bitcell is a thin cell on logic rules. Its two n-diffusion columns sit at th
      - sky130_fd_pr__pfet_01v8
      - 0.42/0.35
 
-An array of R rows and C columns stacks, from the bottom up, a dummy row, a tap strip, the R bitcell rows with a tap strip after every P rows and after the last, and a dummy row. Each row holds an edge cell, the C bitcells and the edge cell mirrored. Columns alternate in x and rows in y.
+An array of R rows and C columns stacks, from the bottom up, a tap strip, a dummy row, the R bitcell rows with a tap strip after every P rows but the last, a dummy row and a tap strip. Each row holds an edge cell, the C bitcells and the edge cell mirrored. Columns alternate in x and rows in y, so that neighbouring rows meet on like edges and share their diffusions there. A tap strip ends that sharing for the rows on both of its sides, whose diffusion then ends 0.145 um past the contact's centre inside the strip. At the default pitch, which is the row count for up to 16 rows, only the dummy rows lose the sharing of their outer edge.
 
 .. list-table:: Cells
    :header-rows: 1
 
    * - Cell
      - Contents
-   * - sram_bitcell
-     - two pull-downs, two access devices, two pull-ups
+   * - sram_bitcell, sram_bitcell_bl, sram_bitcell_vss, sram_bitcell_none
+     - two pull-downs, two access devices, two pull-ups. The four cells are drawn alike, and their netlists count the junctions of a cell that shares both edges, only the bit-line edge, only the VSS edge or neither
    * - sram_edge
-     - four vertical met2 supplies (VNW, VPW, VDD, VSS), a dummy bitcell whose word line is tied to VSS, and the word-line strap with its met1 pad
+     - three vertical met2 supplies (VNW, VPW, VDD), a dummy bitcell whose word line is tied to VSS and whose outer VSS line is the VSS supply, and the word-line strap with its met1 pad. Its dummy bit lines DBL and DBLB are ports, which the compiler joins for two rows that share their bit-line edge. Each boundary variant of the bitcell has its edge cell
    * - sram_edgetie
      - the edge cell of a dummy row, whose strap ties the row's word line to VSS
    * - sram_tap
-     - p+ taps under both n-diffusion columns on the VPW rail, an n+ tap in the n-well column on the VNW rail, bit lines passing through
+     - p+ taps under both n-diffusion columns on the VPW li rail, an n+ tap in the n-well column on the VNW li rail, the column's VSS and VDD lines joined to met1 rails, bit lines passing through
    * - sram_tapend
-     - the tap strip under the edge cell, its rails joined to the vertical VPW and VNW supplies
+     - the tap strip under the edge cell, its rails joined to the vertical VNW, VPW, VDD and VSS supplies
    * - sram_activerowC, sram_dummyrowC, sram_taprowC
-     - one row of C columns
+     - one row of C columns, the bitcell rows with the suffix of their boundary variant
    * - sram_RxC
      - the array, with dnwell under all of it and its n-well ring
 
@@ -55,7 +57,7 @@ You build the arrays with ``make``. It writes build/gds, build/spice and build/m
 
 .. code-block:: sh
 
-    python3 -m eisberg.cli --pitch 8 --mag 16x16
+    python3 -m eisberg.cli --pitch 16 --mag 16x16
 
 .. list-table:: Inputs of the command line
    :header-rows: 1
@@ -65,7 +67,7 @@ You build the arrays with ``make``. It writes build/gds, build/spice and build/m
    * - shape RxC
      - 1 to 32 rows and 1 to 32 columns
    * - --pitch
-     - 1 to the row count, and no longer than the pitch that keeps every diffusion nearer than 15 um to a tap contact (LU.2, LU.3), which is 13 rows at the starting sizes; by default 8, or the row count if fewer
+     - 1 to the row count, and no longer than the pitch that keeps every diffusion nearer than 15 um to a tap contact (LU.2, LU.3), which is 24 rows at the starting sizes; by default 16, or the row count if fewer
    * - --pd, --ax, --pu
      - W/L in um, W at least 0.42 um and L at least 0.15 um, on the 0.005 um grid
    * - --vdd, --temp, --corner
@@ -102,21 +104,21 @@ sram_2x2 also carries li labels on Q and QB of each of its four cells, named as 
 Results
 -------
 
-.. list-table:: Footprints of the cells. The arrays' figures come from the area figures of ``signoff run signoff/sram.toml`` in the CI run that doc/ci-minutes.rst records, and the bitcell's from the area bench of the same run.
+.. list-table:: Footprints of the cells, from the area figures and the area bench of ``signoff run signoff/sram.toml`` on commit 13e4649.
    :header-rows: 1
 
    * - Cell
      - Footprint
    * - sram_bitcell
-     - 4.58 um x 2.13 um, 9.76 um2
+     - 4.58 um x 1.14 um, 5.2212 um2, the pitch at which the rows place it
    * - sram_2x2
-     - 370.9 um2, the n-well ring included
+     - 290.0 um2, the n-well ring included
    * - sram_16x16
-     - 90.2 um x 45.2 um, 4076.1 um2, the n-well ring included
+     - 90.2 um x 27.1 um, 2442.6 um2, the n-well ring included
 
-The bitcell is over the specification's stretch area of 4.0 um2. Logic rules, the poly contact between the two pull-ups and the 0.235 um from that contact to p-diffusion set its width.
+The bitcell is over the specification's stretch area of 4.0 um2. Logic rules, the poly contact between the two pull-ups and the 0.235 um from that contact to p-diffusion set its width. Before the rows shared their diffusions it was 4.58 um x 2.13 um, 9.7554 um2.
 
-The netlister writes AD, AS, PD and PS of every device from its drawn diffusion, the perimeter including the gate edge. The diffusion between pull-down and access is shared, and each device takes half. For the starting sizes, ``signoff extract signoff/sram.toml sram_2x2`` on commit c99a727 wrote the same four values for each of the 96 transistors of sram_2x2, with drain and source as Magic orients them, and a test compares the left pull-down's with a hand calculation.
+The netlister writes AD, AS, PD and PS of every device from its drawn diffusion, the perimeter including the gate edge. The diffusion between pull-down and access is shared, and each device takes half. Where a cell's edge is shared, each device takes the diffusion from its gate to the edge and no edge is counted across it. Where a tap strip ends the sharing, the device also takes the diffusion's end past the contact. ``tests/test_netlist.py`` compares the left pull-down's source in each variant with a hand calculation and with the drawn GDS. ``tests/test_junctions.py`` builds sram_4x2 at pitch 2 and sram_3x1 at pitch 1, which hold all four kinds of boundary, extracts them with ``signoff extract`` and compares the junction area and edge of every source or drain net, for each device model, with the netlister's within 1%. The planted fault tests/faults/sharing_dropped.patch makes the netlister count every edge as unshared, and the same comparison must then fail.
 
 Sign-off
 --------

@@ -1,0 +1,183 @@
+Leakage study
+=============
+
+The design
+----------
+
+The specification's leakage row asks the array's standby current at ff and 125 C to fall at least 2x from VPW at 0 V to the best bias. Standby means WL at 0 V, BL, BLB and VNW at VDD. The counted current is the sum of the magnitudes of the currents of every source but ground, VPW's source included under bias, because a charge pump pays the current that it sinks (the architecture, section Standby and how its current is counted). At VPW 0 V the p-well is ground and its current is not counted.
+
+The n+ junctions to the p-well answer the bias poorly, so the study cuts their area and edge in three recorded attempts. This document holds attempt 1, neighbouring rows that share their diffusions. The full sweep of the extracted sram_16x16, the well diodes in the bench, the DAC's current and attempts 2 and 3 are not built yet.
+
+Where it started
+----------------
+
+These runs of one netlister cell of commit fb76186 come from the architecture's Standby section, at ff and 125 C with gmin 1e-15 S and a .nodeset on Q and QB.
+
+.. list-table:: Counted current of one cell before sharing
+   :header-rows: 1
+
+   * - Netlist
+     - Supply
+     - VPW 0 V
+     - VPW -0.6 V
+     - Ratio
+   * - as written
+     - 1.62 V
+     - 182 pA
+     - 124 pA
+     - 1.47
+   * - as written
+     - 1.98 V
+     - 230 pA
+     - 135 pA
+     - 1.70
+   * - AD, AS, PD and PS removed (channel leakage only)
+     - 1.62 V
+     - 150 pA
+     - 30 pA
+     - 5.06
+   * - VSS source, bit-line drain and pull-up source halved
+     - 1.62 V
+     - 173 pA
+     - 90 pA
+     - 1.92
+   * - VSS source, bit-line drain and pull-up source halved
+     - 1.98 V
+     - 221 pA
+     - 101 pA
+     - 2.19
+
+The cell deck of this study, ``python3 -m eisberg.analysis.cell_leakage`` on build/spice/sram_bitcell.spice of commit 15e6eba, gave the same cell 182.1 and 124.1 pA at 1.62 V, ratio 1.47, and 229.8 and 135.0 pA at 1.98 V, ratio 1.70.
+
+Attempt 1, shared diffusions
+----------------------------
+
+The bitcell's lower edge now runs through the centres of its VSS and VDD contacts and its upper edge through the centres of its bit-line contacts. The compiler mirrors every other row, so two neighbouring rows share one diffusion and one contact for VSS, for VDD and for each bit line. Both gates start 0.14 um from the centre of the shared contact, the contact's half width of 0.085 um and the kit's contact-to-gate space of 0.055 um (licon.11). That is as close as the rules allow, against 0.325 um from gate edge to contact centre before and the 0.235 um that the halved estimate assumed.
+
+To bring the gate there, the VSS and VDD met1 rails left the cell. VDD runs on met2 down the middle of each column and VSS on met2 down each column edge, shared with the mirrored column. The tap strips join both on met1 rails and carry VPW and VNW on li rails. The QB jumper stays on met1 and now reaches the left gate's contact, 0.27 um above the edge, with no rail beside it.
+
+.. list-table:: The bitcell before and after
+   :header-rows: 1
+
+   * - Figure
+     - Before (commit 15e6eba)
+     - After, both edges shared
+     - After, bit-line edge only
+   * - footprint
+     - 4.58 x 2.13 um, 9.7554 um2
+     - 4.58 x 1.14 um, 5.2212 um2
+     - the same
+   * - n+ area in the p-well per bit
+     - 1.3584 um2
+     - 0.8772 um2
+     - 1.0628 um2
+   * - n+ edge per bit, gate edges included
+     - 11.76 um
+     - 8.04 um
+     - 9.90 um
+
+The footprints come from the area bench of ``signoff run signoff/sram.toml``, on commit 15e6eba before and on commit 13e4649 after. The n+ figures sum the AD, AS, PD and PS of the four n-channel devices that the netlister writes, in build/spice/sram_bitcell.spice of commit 15e6eba and in build/cells after ``make cells`` on commit 6662ae3. The storage-node diffusion grew from 0.2587 to 0.2902 um2 a side, because the pull-up's 0.35 um gate sets the height of the cell's middle, and the VSS and bit-line diffusions shrank far more.
+
+The netlist of each row counts the junctions for its own edges. The cell has four netlist variants, drawn alike: sram_bitcell shares both edges, sram_bitcell_bl only its bit-line edge, sram_bitcell_vss only its VSS edge and sram_bitcell_none neither. ``tests/test_junctions.py`` compares each source or drain net of two extracted blocks that hold all four with Magic's, within 1%.
+
+Cell runs
+~~~~~~~~~
+
+.. include:: cell-leakage-table.rst
+   :start-line: 4
+
+.. list-table:: Counted current of one cell, from the table above
+   :header-rows: 1
+
+   * - Variant
+     - 1.62 V, 0 V
+     - 1.62 V, -0.6 V
+     - Ratio
+     - 1.98 V, 0 V
+     - 1.98 V, -0.6 V
+     - Ratio
+   * - both edges shared
+     - 174.1 pA
+     - 89.2 pA
+     - 1.95
+     - 221.8 pA
+     - 100.2 pA
+     - 2.21
+   * - bit-line edge only
+     - 174.1 pA
+     - 101.5 pA
+     - 1.72
+     - 221.8 pA
+     - 112.5 pA
+     - 1.97
+   * - VSS edge only
+     - 183.1 pA
+     - 107.1 pA
+     - 1.71
+     - 230.7 pA
+     - 118.1 pA
+     - 1.95
+   * - neither
+     - 183.1 pA
+     - 119.4 pA
+     - 1.53
+     - 230.7 pA
+     - 130.4 pA
+     - 1.77
+
+The shared cell meets the halved estimate of the architecture, 1.95 against 1.92 at 1.62 V, because its VSS diffusion is shorter than the estimate assumed. The VSS junction is at 0 V in the reference, so sharing it only lowers the biased current.
+
+Boundary mix
+~~~~~~~~~~~~
+
+A tap strip ends the sharing of the rows on both of its sides. With the shorter cell, sram_16x16 needs no strip between its rows. Its strips sit at the top and the bottom, outside the dummy rows, and every diffusion stays within 10.97 um of a tap contact against the kit's 15 um (LU.2, LU.3), by the compiler's ``tap_distances``. At pitch 8 a middle strip would end the sharing of two more rows. The counts come from ``boundary_mix`` of the array compiler, which ``tests/test_array.py::test_boundary_mix_of_sram_16x16`` checks, and count the two edge cells of each row.
+
+.. list-table:: Cells of sram_16x16 by boundary
+   :header-rows: 1
+
+   * - Tap pitch
+     - Both edges
+     - Bit-line edge only
+     - VSS edge only
+     - Neither
+   * - 16, as built
+     - 288
+     - 36
+     - 0
+     - 0
+   * - 8
+     - 252
+     - 36
+     - 36
+     - 0
+
+Array estimate
+~~~~~~~~~~~~~~
+
+The estimate weights the cell runs by the mix as built, and counts the dummy cells as cells in standby, although their bit lines float. The dnwell to substrate current comes from benches/dnwell_diode.sp, ``ngspice -b benches/dnwell_diode.sp`` on commit edb7d32, the kit's diode_ps2dn at ff and 125 C sized by the drawn dnwell of sram_16x16, 89.4 um by 26.28 um, 2349.43 um2 with 231.36 um of edge. It draws 14.48 nA at 1.62 V and at 1.98 V. The same deck gives 18.71 nA for the earlier array's 3968.5 um2 and 267.6 um, the figure of the architecture's Standby section. The p-well to dnwell diode, about 2 nA under bias, and the DAC are left out, so the ratios with the dnwell are an upper bound.
+
+.. list-table:: sram_16x16 at ff and 125 C
+   :header-rows: 1
+
+   * - Supply
+     - Cells, 0 V
+     - Cells, -0.6 V
+     - Ratio of the cells
+     - Ratio with the dnwell
+   * - 1.62 V
+     - 56.41 nA
+     - 29.34 nA
+     - 1.92
+     - 1.62
+   * - 1.98 V
+     - 71.86 nA
+     - 32.91 nA
+     - 2.18
+     - 1.82
+
+At pitch 8 the cells alone would give 1.89 and 2.15.
+
+Result of attempt 1
+~~~~~~~~~~~~~~~~~~~
+
+Attempt 1 does not meet the specification's 2x. The cells alone reach 1.92 at 1.62 V and 2.18 at 1.98 V, and with the dnwell's 14.5 nA, which no bias touches, 1.62 and 1.82. The row stays open in signoff/pending. The margin rows stay met on the new cell, in the run that doc/margins-table.rst names.

@@ -17,10 +17,10 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | Block | Contents | Pins |
 |---|---|---|
-| sram_16x16 | 16 bitcell rows, tap strips every 8 rows, a dummy ring, one dnwell with its n-well ring | WL0..WL15, BL0..BL15, BLB0..BLB15, VDD, VSS, VPW, VNW |
-| sram_2x2 | the same compiler at its smallest size, with tap strips every 2 rows and Q and QB of each cell labelled | WL0..WL1, BL0..BL1, BLB0..BLB1, VDD, VSS, VPW, VNW |
+| sram_16x16 | 16 bitcell rows, a dummy ring, a tap strip at the top and the bottom, one dnwell with its n-well ring | WL0..WL15, BL0..BL15, BLB0..BLB15, VDD, VSS, VPW, VNW |
+| sram_2x2 | the same compiler at its smallest size, with Q and QB of each cell labelled | WL0..WL1, BL0..BL1, BLB0..BLB1, VDD, VSS, VPW, VNW |
 
-In standby you hold VNW at VDD and drive VPW below ground. VDD and VSS run as met1 rails along each row and join on met2 at both ends of the array. VPW and VNW run as met1 rails in the tap strips and join on met2 beside VDD and VSS.
+Neighbouring rows are mirrored and share the diffusion and contacts of their bit lines on one edge and of VSS and VDD on the other. In standby you hold VNW at VDD and drive VPW below ground. VDD runs on met2 down the middle of each column and VSS down each column edge, and the tap strips join them on met1 rails. VPW and VNW run as li rails in the tap strips. All four join vertical met2 supplies at both ends of the array.
 
 ## Commands
 
@@ -31,8 +31,9 @@ In standby you hold VNW at VDD and drive VPW below ground. VDD and VSS run as me
 | make test | pytest |
 | make margins | the spec checks, and the margin tables in doc/margins-table.rst |
 | make mc | the read bench over 1000 fixed-seed mismatch samples, and their distribution in doc/read-snm-mc.rst |
-| python3 -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip every P rows |
+| make cell-leakage | the standby leakage deck on the bitcell's four boundary variants at ff and 125 C, and its table in doc/cell-leakage-table.rst |
+| python3 -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip at both ends and after every P rows |
 
 The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row count or so long that a diffusion lies 15 um or more from a tap, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
 
-See doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
+See doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/leakage-study.rst for the standby leakage study, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
