@@ -4,9 +4,9 @@ set -euo pipefail
 
 # Install Debian packages
 if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
-    echo "setup: installing make and rsync"
+    echo "setup: installing make, rsync and patch"
     apt-get update -qq
-    apt-get install -y -qq make rsync >/dev/null
+    apt-get install -y -qq make rsync patch >/dev/null
 fi
 
 # Install Python packages
