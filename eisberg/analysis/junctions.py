@@ -6,7 +6,6 @@ compared by name. Magic names the rest by place, so those are compared as sorted
 """
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
