@@ -63,7 +63,7 @@ The bitcell takes 4.58 um by 1.14 um, 5.2212 um2, in ``signoff run signoff/sram.
 Mismatch
 --------
 
-The row read_snm_mc holds the read SNM of 40 fixed-seed samples at tt, 27 C and 1.8 V, at VPW 0 V and -0.6 V. ``make mc`` runs 1000 samples at the same points. Their least read SNM, 229.3 mV at VPW 0 V, is the same sample as the least of the 40, and lies 3.9 sigma under the mean and 109 mV above the specification's 120 mV.
+The row read_snm_mc holds the read SNM of 40 fixed-seed samples at tt, 27 C and 1.8 V, at VPW 0 V and -0.6 V. ``make mc`` runs 1000 samples at the same points. Their least read SNM, 233.0 mV at VPW 0 V in sample 937, lies 3.5 sigma under the mean and 113 mV above the specification's 120 mV. The least of the 40 samples was 243.1 mV, in sample 27, in ``signoff run signoff/sram.toml`` on commit 13e4649.
 
 .. include:: read-snm-mc.rst
    :start-line: 4
