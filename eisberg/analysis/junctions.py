@@ -105,8 +105,8 @@ def netlister_totals(folder, top):
 
     def visit(name, nets, prefix):
         ports, body = cells[name]
+        where = f"{Path(folder) / name}.spice"
         for fields in body:
-            where = f"{Path(folder) / name}.spice"
             if fields[0][0].upper() != "X":
                 raise MeasureError(f"{where}: unexpected line: {' '.join(fields)}")
             local = [field for field in fields[1:] if "=" not in field]

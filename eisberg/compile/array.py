@@ -9,11 +9,10 @@ ends that sharing, and each row's cells count their junctions for the edges that
 from dataclasses import dataclass, field
 
 from eisberg.model import Cell
-from eisberg.primitives.bitcell import Boundary, Frame, Sizes, bitcell
+from eisberg.primitives.bitcell import HALF_LICON, Boundary, Frame, Sizes, bitcell
 from eisberg.primitives.periphery import (NTAP_Y, OUTER_WIDTH, PTAP_Y, SUPPLY_TRACKS, TAP_HEIGHT, edge, tap,
                                           tap_end)
 from eisberg.primitives.dnwell import draw_dnwell
-from eisberg.tech import RULES as R
 
 SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
 DUMMY_BIT_LINES = ["DBLL", "DBLBL", "DBLR", "DBLBR"]
@@ -172,11 +171,10 @@ def tap_distances(frame, rows, pitch):
     shared contacts into the row or strip beyond.
     """
     y, diffusions, taps = 0, {"n": [], "p": []}, {"n": [], "p": []}
-    half = R["licon"] // 2
     for _name, kind, flip in stack_order(rows, pitch):
         if kind == "tap":
-            taps["p"].append((y + PTAP_Y - half, y + PTAP_Y + half))
-            taps["n"].append((y + NTAP_Y - half, y + NTAP_Y + half))
+            taps["p"].append((y + PTAP_Y - HALF_LICON, y + PTAP_Y + HALF_LICON))
+            taps["n"].append((y + NTAP_Y - HALF_LICON, y + NTAP_Y + HALF_LICON))
             y += TAP_HEIGHT
             continue
         for well, (low, high) in (("n", (-frame.end, frame.height + frame.end)), ("p", (-frame.end, frame.p_top))):
@@ -217,12 +215,9 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
     frame = lib.frame
     order = stack_order(rows, pitch)
     shared = boundaries(order)
-    row_cells = {}
 
     def row_cell(kind, boundary):
-        if (kind, boundary) not in row_cells:
-            row_cells[kind, boundary] = _row(lib, columns, kind, boundary)
-        return row_cells[kind, boundary]
+        return lib._get(("row", kind, columns, boundary), lambda: _row(lib, columns, kind, boundary))
 
     name = f"sram_{rows}x{columns}{sizes.tag()}"
     ports = [f"WL{r}" for r in range(rows)] + _bit_line_ports(columns) + SUPPLIES

@@ -115,6 +115,14 @@ def _band(low, length):
     return low, low + length
 
 
+def via_stack(cell, cx, cy):
+    """mcon, a met1 pad and a via at one point, from li up to met2."""
+    cell.box("mcon", cx - HALF_MCON, cy - HALF_MCON, cx + HALF_MCON, cy + HALF_MCON)
+    cell.box("met1", cx - VIA_PAD[0], cy - VIA_PAD[1], cx + VIA_PAD[0], cy + VIA_PAD[1])
+    half = R["via"] // 2
+    cell.box("via", cx - half, cy - half, cx + half, cy + half)
+
+
 def draw_body(cell, frame, x=0, wl=True, bit_lines=True, nets=None, boundary=Boundary()):
     """Draw the six devices and their local wiring at x. Returns nothing; adds shapes and devices."""
     f, s = frame, frame.sizes
@@ -131,11 +139,6 @@ def draw_body(cell, frame, x=0, wl=True, bit_lines=True, nets=None, boundary=Bou
 
     def square(layer, cx, cy, half):
         box(layer, cx - half, cy - half, cx + half, cy + half)
-
-    def via_stack(cx, cy):
-        square("mcon", cx, cy, HALF_MCON)
-        box("met1", cx - VIA_PAD[0], cy - VIA_PAD[1], cx + VIA_PAD[0], cy + VIA_PAD[1])
-        square("via", cx, cy, R["via"] // 2)
 
     # Draw n-diffusion, notched between pull-down and access, past both shared contacts
     both("diff", f.n0, -end, f.n0 + s.pd_width, f.notch)
@@ -209,15 +212,15 @@ def draw_body(cell, frame, x=0, wl=True, bit_lines=True, nets=None, boundary=Bou
 
     # Draw VSS at both column edges and VDD in the middle as vertical met2
     for cx in (0, w):
-        via_stack(cx, 0)
+        via_stack(cell, x + cx, 0)
         box("met2", cx - 130, 0, cx + 130, h)
-    via_stack(w // 2, 0)
+    via_stack(cell, x + w // 2, 0)
     box("met2", w // 2 - 130, 0, w // 2 + 130, h)
 
     # Draw bit-line vias and met2
     if bit_lines:
         for cx in (f.n_contact, w - f.n_contact):
-            via_stack(cx, h)
+            via_stack(cell, x + cx, h)
             box("met2", cx - 130, 0, cx + 130, h)
 
     # Add devices with their drawn junctions

@@ -7,7 +7,7 @@ strips carry p+ taps to VPW in the p-well and n+ taps to VNW in the n-well colum
 and join the vertical VSS and VDD lines of every column on two met1 rails.
 """
 from eisberg.model import Cell
-from eisberg.primitives.bitcell import HALF_LICON, HALF_MCON, POLY_PAD, VIA_PAD, Boundary, draw_body
+from eisberg.primitives.bitcell import HALF_LICON, HALF_MCON, POLY_PAD, VIA_PAD, Boundary, draw_body, via_stack
 from eisberg.tech import RULES as R
 
 STRAP_WIDTH = 480
@@ -133,13 +133,13 @@ def _draw_taps(cell, frame, x=0):
     box("met2", w // 2 - 130, 0, w // 2 + 130, TAP_HEIGHT)
 
 
-def _tap_rails(cell, x0, x1, vdd_from=None, vss_from=None, wells_from=None):
-    """The VSS and VDD rails on met1 and the VPW and VNW rails on li, from x0 (or their own start) to x1."""
-    cell.box("met1", x0 if vss_from is None else vss_from, VSS_STRAP - RAIL, x1, VSS_STRAP + RAIL)
-    cell.box("met1", x0 if vdd_from is None else vdd_from, VDD_STRAP - RAIL, x1, VDD_STRAP + RAIL)
-    for net, y in (("VPW", PTAP_Y), ("VNW", NTAP_Y)):
-        start = x0 if wells_from is None else wells_from[net]
-        cell.box("li", start, y - LI_RAIL, x1, y + LI_RAIL)
+def _tap_rails(cell, width, starts=None):
+    """The VSS and VDD rails on met1 and the VPW and VNW rails on li, each from its start (0 unless
+    starts names it) to width."""
+    starts = starts or {}
+    for layer, net, y, half in (("met1", "VSS", VSS_STRAP, RAIL), ("met1", "VDD", VDD_STRAP, RAIL),
+                                ("li", "VPW", PTAP_Y, LI_RAIL), ("li", "VNW", NTAP_Y, LI_RAIL)):
+        cell.box(layer, starts.get(net, 0), y - half, width, y + half)
 
 
 def tap(frame):
@@ -147,7 +147,7 @@ def tap(frame):
     cell = Cell(f"sram_tap{frame.sizes.tag()}", frame.width, TAP_HEIGHT,
                 ports=["BL", "BLB", "VDD", "VSS", "VPW", "VNW"])
     _draw_taps(cell, frame)
-    _tap_rails(cell, 0, frame.width)
+    _tap_rails(cell, frame.width)
     for net, cx in (("BL", frame.n_contact), ("BLB", frame.width - frame.n_contact)):
         cell.box("met2", cx - 130, 0, cx + 130, TAP_HEIGHT)
         cell.label("met2", net, cx, TAP_HEIGHT // 2, pin=True)
@@ -164,14 +164,13 @@ def tap_end(frame):
     cell = Cell(f"sram_tapend{frame.sizes.tag()}", width, TAP_HEIGHT, ports=["VDD", "VSS", "VPW", "VNW"])
     _draw_taps(cell, frame, x=OUTER_WIDTH)
     tracks = SUPPLY_TRACKS
-    _tap_rails(cell, 0, width, vdd_from=tracks["VDD"] - VIA_PAD[1], vss_from=tracks["VSS"] - VIA_PAD[1],
-               wells_from={net: tracks[net] - 165 for net in ("VPW", "VNW")})
+    starts = {net: tracks[net] - VIA_PAD[1] for net in ("VDD", "VSS")}
+    starts.update({net: tracks[net] - 165 for net in ("VPW", "VNW")})
+    _tap_rails(cell, width, starts)
     _supplies(cell, TAP_HEIGHT)
 
     # Join the outer supplies to their rails; the well rails are li, so they step up through mcon
     _via(cell, tracks["VDD"], VDD_STRAP)
     for net, y in (("VPW", PTAP_Y), ("VNW", NTAP_Y)):
-        _square(cell, "mcon", tracks[net], y, HALF_MCON)
-        _square(cell, "via", tracks[net], y, R["via"] // 2)
-        cell.box("met1", tracks[net] - VIA_PAD[0], y - VIA_PAD[1], tracks[net] + VIA_PAD[0], y + VIA_PAD[1])
+        via_stack(cell, tracks[net], y)
     return cell
