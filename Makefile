@@ -1,6 +1,10 @@
 # eisberg-tiles: build, sign off and test the array blocks
-PYTHON ?= python3
 BUILD := build
+
+# Run every Python step, signoff's bench scripts among them, from the project's environment
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all arrays cells check-files signoff test margins mc cell-leakage clean
 

@@ -1,8 +1,8 @@
 * dnwell to substrate leakage of sram_16x16 at ff and 125 C
 * The kit's diode_ps2dn takes its area in um2 and its edge in um. sram_16x16 at pitch 16 draws
 * its dnwell 1.3 um past the array on every side: 89.4 um by 26.28 um, 2349.43 um2 and 231.36 um
-* of edge. The same diode at the earlier array's 3968.5 um2 and 267.6 um gives the 18.7 nA of
-* the architecture's Standby section, which this deck prints as its check.
+* of edge. The same diode at the earlier array's 3968.5 um2 and 267.6 um gives 18.7 nA, the
+* failing case of finding S1 in the Design review table, which this deck prints as its check.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 125
 .option gmin=1e-15

@@ -49,7 +49,7 @@ Findings of the review of the shared-diffusion change
    * - S1
      - sram_16x16's dnwell draws a current from VNW to the substrate that no bias touches, and neither the netlister nor Magic writes well diodes.
      - The leakage study adds the kit's diode_ps2dn, sized by the drawn dnwell, to its array estimate.
-     - benches/dnwell_diode.sp sizes the diode by the dnwell of sram_16x16 at pitch 16, 2349.43 um2 and 231.36 um, and checks the deck against the architecture's 18.7 nA at the earlier size. doc/leakage-study.rst lists cells and dnwell apart. The leakage bench with every well junction sized by the project's own script, the p-well to dnwell diode and the DAC's dnwell are issue 4's part and not built yet.
+     - benches/dnwell_diode.sp sizes the diode by the dnwell of sram_16x16 at pitch 16, 2349.43 um2 and 231.36 um, and checks the deck against the failing case's 18.7 nA at the earlier size (``ngspice -b benches/dnwell_diode.sp`` on commit edb7d32). The Leakage study lists cells and dnwell apart. The leakage bench with every well junction sized by the project's own script, the p-well to dnwell diode and the DAC's dnwell are not built yet.
    * - S2
      - Tap strips and the array's edge end the sharing, 216 cells both, 72 bit line only and 36 none at pitch 8.
      - Tap strips sit at both ends, outside the dummy rows, and after every P rows but the last. sram_16x16 is built at pitch 16, which the shorter cell allows, so only the dummy rows lose the sharing of their outer edge. A row beside a strip keeps its whole contact, its diffusion ending 0.145 um past the contact's centre inside the strip.

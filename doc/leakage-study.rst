@@ -4,14 +4,18 @@ Leakage study
 The design
 ----------
 
-The specification's leakage row asks the array's standby current at ff and 125 C to fall at least 2x from VPW at 0 V to the best bias. Standby means WL at 0 V, BL, BLB and VNW at VDD. The counted current is the sum of the magnitudes of the currents of every source but ground, VPW's source included under bias, because a charge pump pays the current that it sinks (the architecture, section Standby and how its current is counted). At VPW 0 V the p-well is ground and its current is not counted.
+The specification's leakage row asks the array's standby current at ff and 125 C to fall at least 2x from VPW at 0 V to the best bias.
+
+In standby WL is at 0 V, BL, BLB and VNW are held at VDD, and the DAC drives VPW. The standby current is the sum of the magnitudes of the currents of every source but ground. These are VDD, the bit-line sources, VNW and the DAC's negative supply VNEG, with the DAC's own supply. Until the DAC exists, VPW's source stands in for VNEG and counts under bias. At VPW 0 V the p-well is ground, so its current does not count. VSS and WL sit at ground and never count. The reference is the array with VPW tied to ground and no DAC, and the saving is that reference over the least standby current over all codes.
+
+The current into VNEG counts as well as VDD's. On a chip with one positive supply, VNEG comes from an inverting charge pump, which draws at least the current that it sinks, so the current that flows from VDD through the p-well to VNEG is paid twice (Adaptive Body Biasing technical note, section 5). A rail above VDD would come from a pump too, so VNW stays at VDD. The cell table below lists each source's current apart, so that you can recount for a separate negative supply.
 
 The n+ junctions to the p-well answer the bias poorly, so the study cuts their area and edge in three recorded attempts. This document holds attempt 1, neighbouring rows that share their diffusions. The full sweep of the extracted sram_16x16, the well diodes in the bench, the DAC's current and attempts 2 and 3 are not built yet.
 
 Where it started
 ----------------
 
-These runs of one netlister cell of commit fb76186 come from the architecture's Standby section, at ff and 125 C with gmin 1e-15 S and a .nodeset on Q and QB.
+These runs of one netlister cell start the study. They come from ``python3 -m eisberg.analysis.cell_leakage`` on build/spice/sram_bitcell.spice of commit fb76186, at ff and 125 C with gmin 1e-15 S and a .nodeset on Q and QB, rerun on commit dee9555's driver. The second and third netlists are copies of that file edited by hand. One has every AD, AS, PD and PS removed. The other has AS and PS of the pull-downs and pull-ups and AD and PD of the access devices halved. The table rounds the figures of that run, which gave 182.1 and 124.1 pA as written, 149.9 and 29.6 pA without junctions and 173.2 and 90.0 pA halved at 1.62 V, and 229.8 and 135.0 pA as written and 220.9 and 101.0 pA halved at 1.98 V.
 
 .. list-table:: Counted current of one cell before sharing
    :header-rows: 1
@@ -47,7 +51,7 @@ These runs of one netlister cell of commit fb76186 come from the architecture's 
      - 101 pA
      - 2.19
 
-The cell deck of this study, ``python3 -m eisberg.analysis.cell_leakage`` on build/spice/sram_bitcell.spice of commit 15e6eba, gave the same cell 182.1 and 124.1 pA at 1.62 V, ratio 1.47, and 229.8 and 135.0 pA at 1.98 V, ratio 1.70.
+The same deck gave the same figures as written on build/spice/sram_bitcell.spice of commit 15e6eba.
 
 Attempt 1, shared diffusions
 ----------------------------
@@ -125,7 +129,7 @@ Cell runs
      - 130.4 pA
      - 1.77
 
-The shared cell meets the halved estimate of the architecture, 1.95 against 1.92 at 1.62 V, because its VSS diffusion is shorter than the estimate assumed. The VSS junction is at 0 V in the reference, so sharing it only lowers the biased current.
+The shared cell meets the halved estimate of section Where it started, 1.95 against 1.92 at 1.62 V, because its VSS diffusion is shorter than the estimate assumed. The VSS junction is at 0 V in the reference, so sharing it only lowers the biased current.
 
 Boundary mix
 ~~~~~~~~~~~~
@@ -154,7 +158,7 @@ A tap strip ends the sharing of the rows on both of its sides. With the shorter 
 Array estimate
 ~~~~~~~~~~~~~~
 
-The estimate weights the cell runs by the mix as built, and counts the dummy cells as cells in standby, although their bit lines float. The dnwell to substrate current comes from benches/dnwell_diode.sp, ``ngspice -b benches/dnwell_diode.sp`` on commit edb7d32, the kit's diode_ps2dn at ff and 125 C sized by the drawn dnwell of sram_16x16, 89.4 um by 26.28 um, 2349.43 um2 with 231.36 um of edge. It draws 14.48 nA at 1.62 V and at 1.98 V. The same deck gives 18.71 nA for the earlier array's 3968.5 um2 and 267.6 um, the figure of the architecture's Standby section. The p-well to dnwell diode, about 2 nA under bias, and the DAC are left out, so the ratios with the dnwell are an upper bound.
+The estimate weights the cell runs by the mix as built, and counts the dummy cells as cells in standby, although their bit lines float. The dnwell to substrate current comes from benches/dnwell_diode.sp, ``ngspice -b benches/dnwell_diode.sp`` on commit edb7d32, the kit's diode_ps2dn at ff and 125 C sized by the drawn dnwell of sram_16x16, 89.4 um by 26.28 um, 2349.43 um2 with 231.36 um of edge. It draws 14.48 nA at 1.62 V and at 1.98 V. The same deck gives 18.71 nA for the earlier array's 3968.5 um2 and 267.6 um, the failing case of finding S1 in the Design review table. The p-well to dnwell diode, about 2 nA under bias, and the DAC are left out, so the ratios with the dnwell are an upper bound.
 
 .. list-table:: sram_16x16 at ff and 125 C
    :header-rows: 1

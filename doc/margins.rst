@@ -48,7 +48,7 @@ How the figures are taken
 
 The read and hold post script, ``python3 -m eisberg.analysis.butterfly BENCH``, reads the two curves of the butterfly from the run's folder. It finds the largest square in each lobe by Seevinck's rotated-axis form. Along each line Q - QB = c the square's side is the difference in Q between the two curves, and the lobe's square is the largest such difference. The margin is the square of the smaller lobe. A curve that does not fall throughout, a table with a missing column or an unreadable number, and curves that do not cross all fail the run.
 
-The write post script, ``python3 -m eisberg.analysis.write``, takes the first word-line voltage at which Q falls below QB, interpolated between the two sweep points around it, and prints VDD less that voltage. A sweep whose cell does not hold Q above QB at WL = 0, or still does at WL = VDD, fails the run (Design review of the architecture, R6). The sweep has 1000 steps, so the figure resolves about 2 mV.
+The write post script, ``python3 -m eisberg.analysis.write``, takes the first word-line voltage at which Q falls below QB, interpolated between the two sweep points around it, and prints VDD less that voltage. A sweep whose cell does not hold Q above QB at WL = 0, or still does at WL = VDD, fails the run (Design review table, finding R6). The sweep has 1000 steps, so the figure resolves about 2 mV.
 
 Results
 -------
@@ -89,4 +89,4 @@ Checks of the figures
      - 814.8
      - 814.3
 
-The fault tests/faults/access_widened.patch widens the access device from 0.42 um to 1.26 um in the bitcell's sizes. signoff's faults check plants it in a copy of the project, rebuilds the arrays and must see spec:read_snm fail on the read figure. In the CI run on commit 3dfe55c that doc/ci-minutes.rst records, 28 of the fault's 57 read SNMs fell under 120 mV, the least 60.7 mV at tt, 125 C and 1.98 V with VPW at -0.3 V. The labels on Q and QB of every cell of sram_2x2 keep the nodes that the bench probes in the top cell, so the fault fails the figure and not a missing node (Design review of the architecture, R7).
+The fault tests/faults/access_widened.patch widens the access device from 0.42 um to 1.26 um in the bitcell's sizes. signoff's faults check plants it in a copy of the project, rebuilds the arrays and must see spec:read_snm fail on the read figure. In the CI run on commit 3dfe55c that doc/ci-minutes.rst records, 28 of the fault's 57 read SNMs fell under 120 mV, the least 60.7 mV at tt, 125 C and 1.98 V with VPW at -0.3 V. The labels on Q and QB of every cell of sram_2x2 keep the nodes that the bench probes in the top cell, so the fault fails the figure and not a missing node (Design review table, finding R7).

@@ -57,7 +57,7 @@ You build the arrays with ``make``. It writes build/gds, build/spice and build/m
 
 .. code-block:: sh
 
-    python3 -m eisberg.cli --pitch 16 --mag 16x16
+    .venv/bin/python -m eisberg.cli --pitch 16 --mag 16x16
 
 .. list-table:: Inputs of the command line
    :header-rows: 1

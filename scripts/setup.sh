@@ -1,17 +1,28 @@
 #!/usr/bin/env bash
-# Setup: install the packages that the build and the tests use, and check the tools
+# Setup
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
 # Install Debian packages
 if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
-    echo "setup: installing make, rsync and patch"
+    echo "setup: installing make, rsync, patch and python3-venv"
     apt-get update -qq
-    apt-get install -y -qq make rsync patch >/dev/null
+    apt-get install -y -qq make rsync patch python3-venv >/dev/null
+fi
+
+# Create the project's environment
+# A system Python refuses pip outside a virtual environment (PEP 668), so every Python step
+# of make, the tests and signoff's benches runs from .venv.
+if ! .venv/bin/python -c "" 2>/dev/null; then
+    echo "setup: creating .venv with $(python3 --version) at $(command -v python3)"
+    rm -rf .venv
+    python3 -m venv .venv
 fi
 
 # Install Python packages
-echo "setup: installing pytest and klayout for $(python3 --version)"
-python3 -m pip install -q --disable-pip-version-check pytest klayout
+echo "setup: installing requirements.txt into .venv ($(.venv/bin/python --version))"
+.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+.venv/bin/python -c "import klayout.db, pytest"
 
 # Check the tools that no registry serves
 missing=0

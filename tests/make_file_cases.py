@@ -3,7 +3,7 @@
 GDS cases are not committed: the tests write them into a scratch folder with gds_two_cells
 and garbled_gds.
 
-Run from the project's root: python3 tests/make_file_cases.py
+Run from the project's root: .venv/bin/python tests/make_file_cases.py
 """
 from pathlib import Path
 

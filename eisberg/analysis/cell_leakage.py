@@ -1,10 +1,4 @@
-"""Standby leakage of one bitcell at ff and 125 C, from benches/cell_leakage.sp.
-
-The standby current is the sum of the magnitudes of the currents of every source except ground
-(the architecture, section Standby and how its current is counted). VDD, BL, BLB and VNW always
-count. VPW's source stands in for the negative supply and counts under bias, but at VPW 0 V the
-p-well is ground and its current does not count. VSS and WL sit at ground and never count.
-"""
+"""Standby leakage of one bitcell at ff and 125 C."""
 import argparse
 import math
 import os
@@ -93,7 +87,11 @@ def read_output(path):
 
 
 def counted_sources(vpw):
-    """The sources whose currents count at a p-well bias."""
+    """The sources whose currents count at a p-well bias, by the Leakage study, section The design.
+
+    VPW's source stands in for the negative supply and counts under bias. At VPW 0 V the p-well
+    is ground and its current does not count.
+    """
     counted = [source for source in SOURCES if source not in GROUNDED]
     if vpw == 0:
         counted.remove("VPW")
@@ -250,7 +248,7 @@ def cell(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="eisberg.analysis.cell_leakage", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="eisberg.analysis.cell_leakage", description=__doc__)
     parser.add_argument("cells", nargs="+", type=cell, metavar="NETLIST:SUBCKT", help="a cell's netlist and subcircuit")
     parser.add_argument("--run-folder", required=True, help="folder that holds one folder for each run")
     parser.add_argument("--out", help="the document to write")

@@ -9,7 +9,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
     bash scripts/setup.sh && make
     make test
 
-The first installs the packages that the project uses and builds sram_2x2 and sram_16x16 as GDS, Magic views and SPICE under build/, then checks their files. The second runs the tests with pytest.
+The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2 and sram_16x16 as GDS, Magic views and SPICE under build/, then checks their files. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off sram_2x2 and sram_16x16 by DRC, LVS and extraction and runs the hold, read and write margin benches on the extracted sram_2x2. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -32,7 +32,7 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 | make margins | the spec checks, and the margin tables in doc/margins-table.rst |
 | make mc | the read bench over 1000 fixed-seed mismatch samples, and their distribution in doc/read-snm-mc.rst |
 | make cell-leakage | the standby leakage deck on the bitcell's four boundary variants at ff and 125 C, and its table in doc/cell-leakage-table.rst |
-| python3 -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip at both ends and after every P rows |
+| .venv/bin/python -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip at both ends and after every P rows |
 
 The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row count or so long that a diffusion lies 15 um or more from a tap, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
 
