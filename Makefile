@@ -6,13 +6,15 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays cells check-files signoff test margins mc cell-leakage clean
+.PHONY: all arrays cells check-files check-grid check-layout signoff test margins mc cell-leakage clean
 
 # Name the commit that a generated document's figures come from
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with local changes')
 MC_SAMPLES := 1000
 
-all: arrays check-files
+BLOCKS := sram_2x2 sram_16x16
+
+all: arrays check-files check-grid check-layout
 
 # Compile each array with its own tap pitch, then write the Magic views
 arrays:
@@ -24,9 +26,17 @@ cells:
 	$(PYTHON) -c "from eisberg import netlist; from eisberg.primitives.bitcell import BOUNDARIES, bitcell; \
 		[netlist.write(bitcell(boundary=boundary)[0], '$(BUILD)/cells') for boundary in BOUNDARIES]"
 
-# Check the generated views and the test cases, but for the check's own failing inputs
-check-files:
-	$(PYTHON) -m eisberg.checks.files $(BUILD)/gds $(BUILD)/mag $(BUILD)/spice tests/cases --skip bad
+# Check the generated views and the file check's passing cases
+check-files: arrays
+	$(PYTHON) -m eisberg.checks.files $(BUILD)/gds $(BUILD)/mag $(BUILD)/spice tests/cases/files
+
+# Check that every block lies on the kit's grid
+check-grid: arrays
+	$(PYTHON) -m eisberg.checks.grid $(BUILD)/gds $(BLOCKS)
+
+# Check that each block's GDS equals what Magic writes back from its views
+check-layout: arrays
+	$(PYTHON) -m eisberg.checks.same_layout --gds $(BUILD)/gds --mag $(BUILD)/mag --out $(BUILD)/same-layout $(BLOCKS)
 
 signoff: all
 	signoff run signoff/sram.toml

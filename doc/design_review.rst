@@ -89,3 +89,7 @@ Findings of the project's own work
      - signoff/sram.toml listed the bitcell, edge cells, rows and tap strips as cells of their own. They have no tap or no device by design, so Magic's nwell.4, LU.2 and LU.3 failed on the tapless cells and lvs refused the tap strips. Fifteen 'tool:' rows stood in signoff/pending for them. They named no fault of signoff, which checks only the cells that a configuration lists, and they could never clear, so no release could be cut.
      - signoff/sram.toml lists only the blocks that stand alone, sram_2x2 and sram_16x16. Their layouts are extracted flat, so every device of every child is compared with its size. The netlister writes an ``.include`` line for each child's file at the top of a cell's SPICE file, so that each file holds one subcircuit and reads on its own. The fifteen rows left signoff/pending.
      - ``signoff run signoff/sram.toml`` in ``.ci/run``, which passed drc, lvs and pex for 2 of 2 cells each in the run on commit 167342a that doc/ci-minutes.rst records. ``tests/test_netlist.py::test_each_file_includes_exactly_its_children`` compares each file's includes with the cells it places, for sram_2x2 and sram_16x16, and ``test_sram_2x2_schematic_reads_on_its_own_in_ngspice`` reads sram_2x2.spice alone in ngspice and holds a written cell.
+   * - Shipped GDS not the checked layout
+     - signoff checks build/mag, which Magic writes from build/gds on its own 5 nm grid. A mutation probe (seed 20261222) moved the edge cells of every row 1 nm low, and the build, drc, lvs and the netlist, junction and array tests all passed, while build/gds kept the off-grid placement. Magic also derived its own nsdm, psdm and npc, so the implants in build/gds were never the ones checked.
+     - The grid check fails any vertex, label or instance origin off the 5 nm grid. scripts/gds2mag.tcl keeps the drawn implants as Magic's mask hints, and the same-layout check compares each block's GDS with the GDS that Magic writes back from its .mag, layer by layer. It found Magic's psdm bridging each p+ tap to the pull-ups of the row beside a strip, 10 nm into the row's nsdm, so each p+ tap now ends an implant space from that psdm. ``make`` runs both checks on every block.
+     - ``tests/test_layout_checks.py`` runs the grid check on a vertex and an instance 1 nm off and on the grid, the same-layout check on a shape moved 5 nm in both orders, on identical files and on missing files, and both checks on sram_2x2 built under tests/faults/edge_offgrid.patch, which both must fail. ``make`` in ``.ci/run`` runs both checks on sram_2x2 and sram_16x16.

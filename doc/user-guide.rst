@@ -129,4 +129,29 @@ The bitcell, the edge cells, the rows and the tap strips are not listed, because
 
 Each SPICE file holds one subcircuit and starts with an ``.include`` line for each child's file, so that you can read any cell on its own, in ngspice too. A file that places a child through two others includes it twice, and ngspice then warns that it ignores the second definition, which comes from the same file.
 
-The file check, ``python3 -m eisberg.checks.files``, fails any view file under the paths you give it that holds more than one cell or exceeds 50 KB, and any file it cannot read. ``make`` runs it on build/gds, build/mag, build/spice and tests/cases. It skips tests/cases/bad, which holds the check's own failing inputs that the tests run it on, and it does not read signoff's own output under build/signoff and build/extracted.
+Layout checks
+-------------
+
+``make`` runs three checks of its own on the views it writes. Each fails on a missing, empty or unreadable file.
+
+.. list-table:: Layout checks
+   :header-rows: 1
+
+   * - Check
+     - What it reads
+     - Fails when
+   * - file, ``eisberg.checks.files``
+     - build/gds, build/mag, build/spice and tests/cases/files
+     - a view file holds more than one cell or exceeds 50 KB
+   * - grid, ``eisberg.checks.grid``
+     - the GDS files of each block and of every cell below it
+     - any vertex of a shape, any label or any instance's origin lies off the kit's 5 nm grid, or an instance is scaled or turned by other than a right angle
+   * - same layout, ``eisberg.checks.same_layout``
+     - each block's GDS files, flattened, and the GDS that Magic writes back from the block's .mag into build/same-layout
+     - any layer differs between the two by an XOR, labels aside
+
+signoff checks build/mag, and Magic holds a layout on its own 5 nm grid. It snaps an off-grid shape when it reads the GDS, so a shape 1 nm off would pass sign-off while build/gds kept it. The grid check prints each offender's file, cell, layer and place, and the same-layout check each differing layer with its area and extent. tests/faults/edge_offgrid.patch places the edge cells 1 nm low, and ``tests/test_layout_checks.py`` builds sram_2x2 under it and expects both checks to fail.
+
+Magic also derives nsdm, psdm and npc from its diffusion and contact types when it writes GDS. scripts/gds2mag.tcl therefore reads the GDS with ``gds maskhints yes``, so that each .mag keeps the drawn implants and Magic writes them back. Where Magic's own implants reach past the drawn ones, the same-layout check fails. It found such a place at every tap strip, where Magic bridged the gap between a p+ tap's psdm and the pull-ups' psdm of the row beside the strip and reached 10 nm into the row's nsdm. Each p+ tap now ends so that its psdm stays the implant space of 0.38 um from the pull-ups' psdm.
+
+The tests run the file check on tests/cases/bad, its own failing inputs, and the grid and same-layout checks on the GDS2 text cases of tests/cases/layout. None of the checks reads signoff's own output under build/signoff and build/extracted.

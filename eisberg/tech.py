@@ -81,9 +81,7 @@ RULES = {
     "nwell_enclose_ntap": 180,
     "nwell_ptap_space": 130,
     "implant_enclose": 125,
-    "implant_width": 380,
     "implant_space": 380,
-    "dnwell_width": 3000,
     "nwell_past_dnwell": 400,
     "nwell_inside_dnwell": 1030,
 }

@@ -10,6 +10,11 @@ if {![info exists ::env(CELLS)] || ![info exists ::env(GDS_DIR)] || ![info exist
 }
 
 gds noduplicates true
+
+# Keep the drawn nsdm, psdm and npc as mask hints. Magic otherwise derives its own implants from
+# the diffusion types, and the GDS that it writes back, which signoff checks, would differ from
+# build/gds.
+gds maskhints yes
 gds flatten false
 gds readonly false
 

@@ -58,8 +58,8 @@ def test_fails_a_folder_with_one_bad_file(root, tmp_path):
 
 
 def test_cases_pass_but_the_bad_ones(root):
-    print("checking tests/cases without tests/cases/bad")
-    assert files.main([str(root / "tests/cases"), "--skip", "bad"]) == 0
+    print("checking tests/cases/files, then tests/cases/bad")
+    assert files.main([str(root / "tests/cases/files")]) == 0
     assert files.main([str(root / "tests/cases/bad")]) == 1
 
 

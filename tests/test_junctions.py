@@ -1,10 +1,10 @@
 """Junctions per net: the netlister against Magic's extraction, and the comparison itself."""
-import shutil
 import subprocess
 import sys
 
 import pytest
 
+from conftest import project_copy
 from eisberg.analysis.junctions import compare, extracted_totals, netlister_totals
 from eisberg.analysis.sweep import MeasureError
 
@@ -23,19 +23,6 @@ layout = "build/mag/{{cell}}.mag"
 mag_path = ["build/mag"]
 schematic = "build/spice/{{cell}}.spice"
 """
-
-
-def project_copy(root, folder, patch=None):
-    """The sources that build a block, copied to folder, with a fault patch applied if given."""
-    for name in ("eisberg", "scripts"):
-        shutil.copytree(root / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-    (folder / "signoff").mkdir()
-    shutil.copy(root / "signoff" / "sram.limits.toml", folder / "signoff")
-    if patch:
-        print(f"applying {patch}")
-        subprocess.run(["patch", "-p1", "--batch", "-i", str(root / patch)], cwd=folder, check=True,
-                       stdin=subprocess.DEVNULL)
-    return folder
 
 
 def extract(folder, cell, shape, pitch):

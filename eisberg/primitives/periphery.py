@@ -8,7 +8,7 @@ and join the vertical VSS and VDD lines of every column on two met1 rails.
 """
 from eisberg.model import Cell
 from eisberg.primitives.bitcell import HALF_LICON, HALF_MCON, POLY_PAD, VIA_PAD, Boundary, draw_body, via_stack
-from eisberg.tech import RULES as R
+from eisberg.tech import RULES as R, snap
 
 STRAP_WIDTH = 480
 OUTER_WIDTH = 1700
@@ -102,7 +102,11 @@ def _draw_taps(cell, frame, x=0):
     """p+ taps under both n-diffusion columns and an n+ tap in the n-well column, with their wells,
     implants and the column's VSS and VDD vias."""
     w = frame.width
-    ptap_edge = frame.nwell - R["nwell_ptap_space"]
+
+    # End each p+ tap so that its implant stays an implant space from the pull-ups' implant in the
+    # rows beside the strip. Magic bridges a closer gap with psdm of its own, which reaches past
+    # build/gds into the rows' nsdm.
+    ptap_edge = frame.p0 - 2 * R["implant_enclose"] - R["implant_space"]
     nsdm_edge = frame.p0 + frame.sizes.pu_width + R["implant_enclose"]
     ntap = (nsdm_edge + R["implant_enclose"], w - nsdm_edge - R["implant_enclose"])
     implant_top = TAP_HEIGHT - IMPLANT_EDGE
@@ -116,11 +120,14 @@ def _draw_taps(cell, frame, x=0):
         box("psdm", x0, IMPLANT_EDGE, x1, implant_top)
     box("nsdm", nsdm_edge, IMPLANT_EDGE, w - nsdm_edge, implant_top)
 
-    # Draw p+ taps, two contacts each, and the n+ tap with one
+    # Draw p+ taps, with two contacts where they fit, and the n+ tap with one
     edge_space = R["diff_space"] // 2
     for low, high in ((edge_space, ptap_edge), (w - ptap_edge, w - edge_space)):
         box("tap", low, PTAP_Y - TAP_HALF, high, PTAP_Y + TAP_HALF)
-        for cx in (low + 165, high - 165):
+        centres = (low + 165, high - 165)
+        if centres[1] - centres[0] < R["licon"] + R["licon_space"]:
+            centres = (snap((low + high) / 2),)
+        for cx in centres:
             box("licon", cx - HALF_LICON, PTAP_Y - HALF_LICON, cx + HALF_LICON, PTAP_Y + HALF_LICON)
     box("tap", ntap[0], NTAP_Y - TAP_HALF, ntap[1], NTAP_Y + TAP_HALF)
     box("licon", w // 2 - HALF_LICON, NTAP_Y - HALF_LICON, w // 2 + HALF_LICON, NTAP_Y + HALF_LICON)

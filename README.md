@@ -9,7 +9,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
     bash scripts/setup.sh && make
     make test
 
-The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2 and sram_16x16 as GDS, Magic views and SPICE under build/, then checks their files. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
+The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2 and sram_16x16 as GDS, Magic views and SPICE under build/, then checks their files, that every shape lies on the kit's grid, and that the GDS equals what Magic writes back from the views that signoff checks. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off sram_2x2 and sram_16x16 by DRC, LVS and extraction and runs the hold, read and write margin benches on the extracted sram_2x2. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -26,7 +26,7 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 
 | Command | Result |
 |---|---|
-| make | sram_2x2 and sram_16x16 under build/gds, build/mag and build/spice, and the file check |
+| make | sram_2x2 and sram_16x16 under build/gds, build/mag and build/spice, and the file, grid and same-layout checks |
 | make signoff | signoff run on signoff/sram.toml |
 | make test | pytest |
 | make margins | the spec checks, and the margin tables in doc/margins-table.rst |
