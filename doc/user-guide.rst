@@ -150,7 +150,7 @@ Layout checks
      - each block's GDS files, flattened, and the GDS that Magic writes back from the block's .mag into build/same-layout
      - any layer differs between the two by an XOR, labels aside
 
-signoff checks build/mag, and Magic holds a layout on its own 5 nm grid. It snaps an off-grid shape when it reads the GDS, so a shape 1 nm off would pass sign-off while build/gds kept it. The grid check prints each offender's file, cell, layer and place, and the same-layout check each differing layer with its area and extent. tests/faults/edge_offgrid.patch places the edge cells 1 nm low, and ``tests/test_layout_checks.py`` builds sram_2x2 under it and expects both checks to fail.
+signoff checks build/mag, and Magic holds a layout on its own 5 nm grid. It snaps an off-grid shape when it reads the GDS, so a shape 1 nm off would pass sign-off while build/gds kept it. The grid check prints each offender's file, cell, layer and place, and the same-layout check each differing layer with its area and extent. tests/faults/edge_offgrid.patch places the edge cells 1 nm low, and ``tests/test_layout_checks.py`` builds sram_2x2 under it and expects both checks to fail. The patch is also a [[fault]] of signoff/sram.toml, whose command ``make check-grid`` must print the edge cell's origin 1 nm off the grid.
 
 Magic also derives nsdm, psdm and npc from its diffusion and contact types when it writes GDS. scripts/gds2mag.tcl therefore reads the GDS with ``gds maskhints yes``, so that each .mag keeps the drawn implants and Magic writes them back. Where Magic's own implants reach past the drawn ones, the same-layout check fails. It found such a place at every tap strip, where Magic bridged the gap between a p+ tap's psdm and the pull-ups' psdm of the row beside the strip and reached 10 nm into the row's nsdm. Each p+ tap now ends so that its psdm stays the implant space of 0.38 um from the pull-ups' psdm.
 
