@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays cells check-files check-grid check-layout signoff test margins mc cell-leakage clean
+.PHONY: all arrays cells check-files check-grid check-layout signoff test margins mc cell-leakage leakage clean
 
 # Name the commit that a generated document's figures come from
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with local changes')
@@ -18,8 +18,8 @@ all: arrays check-files check-grid check-layout
 
 # Compile each array with its own tap pitch, then write the Magic views
 arrays:
-	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag 2x2
-	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag 16x16
+	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag --labels 2x2
+	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag --labels 16x16
 
 # Write the bitcell's netlist for each kind of boundary
 cells:
@@ -64,6 +64,16 @@ cell-leakage: cells
 	$(PYTHON) -m eisberg.analysis.cell_leakage --run-folder $(BUILD)/cell-leakage \
 		$(foreach cell,$(VARIANTS),$(BUILD)/cells/$(cell).spice:$(cell)) \
 		--run "make cell-leakage on commit $(COMMIT)" --out doc/cell-leakage-table.rst
+
+# Sweep the leakage bench over the p-well bias at every corner, one ngspice run a corner
+LEAKAGE_BIASES := 0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8 -0.9 -1 -1.1 -1.2
+ALL_CORNERS = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'] for corner in \
+	tomllib.load(open('signoff/sram.limits.toml', 'rb'))['corner']))")
+leakage: all
+	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" signoff sim signoff/sram.toml leakage --corner $(ALL_CORNERS)
+	$(PYTHON) -m eisberg.analysis.leakage_table $(BUILD)/signoff/sram.sim.leakage/spec/leakage \
+		--limits signoff/sram.limits.toml --biases "$(LEAKAGE_BIASES)" \
+		--run "make leakage on commit $(COMMIT)" --out doc/leakage-table.rst --plots doc --pwell benches/pwell-load.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -79,6 +79,8 @@ def parser():
     top.add_argument("--pu", type=_size, default=STARTING.in_um("pu"), help="pull-up W/L, um")
     top.add_argument("--pitch", type=int, help=f"tap pitch in rows (default {DEFAULT_PITCH}, or the row count if fewer)")
     top.add_argument("--mag", action="store_true", help="also write Magic views with scripts/gds2mag.tcl")
+    top.add_argument("--labels", action="store_true",
+                     help="label every storage node in the top cell with its name in the flattened schematic")
     top.add_argument("shape", nargs="+", help="ROWSxCOLUMNS, for example 16x16")
     return top
 
@@ -92,7 +94,7 @@ def build(args):
         rows, columns = _shape(text)
         pitch = args.pitch or min(DEFAULT_PITCH, rows)
         print(f"eisberg: compiling sram_{rows}x{columns}, tap pitch {pitch} rows")
-        top = compile_array(rows, columns, pitch, sizes, storage_labels=(rows, columns) == (2, 2))
+        top = compile_array(rows, columns, pitch, sizes, storage_labels=args.labels)
         gds.write(top, out / "gds")
         netlist.write(top, out / "spice")
         tops.append(top)

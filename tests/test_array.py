@@ -17,7 +17,9 @@ def test_sram_2x2_labels_every_storage_node(tmp_path):
     layout.read(str(path))
     cell = layout.cell(top.name)
     texts = {shape.text.string for shape in cell.shapes(layout.layer(*LABELS["li"])).each() if shape.is_text()}
-    expected = {f"Xrow{r}_Xbit{c}_{node}" for r in range(2) for c in range(2) for node in ("Q", "QB")}
+    rows = ("Xrow0", "Xrow1", "XdummyB", "XdummyT")
+    expected = {f"{row}_Xbit{c}_{node}" for row in rows for c in range(2) for node in ("Q", "QB")}
+    expected |= {f"{row}_X{end}_{node}" for row in rows for end in ("endL", "endR") for node in ("DQ", "DQB")}
     print(f"li labels in {top.name}: {sorted(texts)}")
     assert texts == expected
 

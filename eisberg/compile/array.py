@@ -265,22 +265,26 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
 
     # Label the storage nodes with their schematic names
     if storage_labels:
-        place_storage_labels(cell, lib, stack, columns)
+        place_storage_labels(cell, lib, stack)
     return cell
 
 
-def place_storage_labels(cell, lib, stack, columns):
-    """Plain li labels on Q and QB of every bitcell, named as in the flattened schematic."""
+def place_storage_labels(cell, lib, stack):
+    """Plain li labels on both storage nodes of every bitcell and edge cell, named as in the flattened schematic.
+
+    A bitcell's nodes are Q and QB, and the dummy bitcell of an edge cell names them DQ and DQB.
+    """
     frame = lib.frame
-    xs, _ = _columns(lib, columns)
-    points = {"Q": (frame.p_contact, frame.q), "QB": (frame.width - frame.p_contact, frame.q)}
+    places = ((frame.p_contact, frame.q), (frame.width - frame.p_contact, frame.q))
     rows = {instance.name: instance for instance in cell.instances}
     for name, row, _flip in stack:
-        if not name.startswith("row"):
-            continue
-        placed = rows[name]
-        for c, x in enumerate(xs):
-            for node, (px, py) in points.items():
-                local_x = x + (frame.width - px if c % 2 else px)
-                gx, gy = placed.place(local_x, py)
-                cell.label("li", f"X{name}_Xbit{c}_{node}", gx, gy)
+        for child in row.instances:
+            if child.cell.name.startswith("sram_bitcell"):
+                names, offset = ("Q", "QB"), 0
+            elif child.cell.name.startswith("sram_edge"):
+                names, offset = ("DQ", "DQB"), OUTER_WIDTH
+            else:
+                continue
+            for node, (x, y) in zip(names, places):
+                gx, gy = rows[name].place(*child.place(offset + x, y))
+                cell.label("li", f"X{name}_X{child.name}_{node}", gx, gy)

@@ -1,0 +1,340 @@
+"""Standby leakage of an array with its well junctions."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from eisberg.analysis.sweep import MeasureError
+from eisberg.analysis.wells import DNWELL_DIODE, PWELL_DIODE, block_wells
+from eisberg.checks.blocks import LayoutProblem
+
+BIASES = (0.0, -0.6)
+SOURCES = ("VDD", "BL", "BLB", "VNW", "VPW", "VSS", "WL")
+SOURCE_NAMES = {"VDD": "Vvdd", "BL": "Vbl", "BLB": "Vblb", "VNW": "Vvnw", "VPW": "Vvpw", "VSS": "Vvss", "WL": "Vwl"}
+GROUNDED = ("VSS", "WL")
+WELLS = ("DNWELL", "PWELL", "NWELL")
+LEAST_SEPARATION = 0.8
+SPEC_RATIO = 2.0
+OUTPUT = "leakage.out"
+DECK = "leakage.sp"
+
+# The combined library that the benches load has no n-well to substrate diode. The kit's
+# ngspice library has one, whose two parameters below scale only its capacitance.
+NWELL_MODEL = "sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice"
+NWELL_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw"
+NWELL_PARAMETERS = (f"{NWELL_DIODE}__ajunction_mult=1", f"{NWELL_DIODE}__pjunction_mult=1")
+
+LINE = re.compile(r"^leakage (point|current|voltage) (\S+)(?: +(\S+))?\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+@dataclass(frozen=True)
+class Node:
+    """One storage node pair of a cell, with the value that its .nodeset gives the first node."""
+    cell: tuple
+    names: tuple
+    high: bool
+
+    def probes(self, style):
+        """The ngspice names of both nodes in the extracted netlist ('extracted') or the schematic."""
+        join = "_" if style == "extracted" else "."
+        return tuple("xdut." + join.join([f"x{part}" for part in self.cell] + [name]).lower() for name in self.names)
+
+
+def storage_nodes(rows, columns):
+    """Every storage node pair of sram_RxC, as the compiler names them.
+
+    The active cells hold a checkerboard, Q high where row and column add up to an even number.
+    No tie sets the dummy rows' cells and the edge cells, and their first node is set low.
+    """
+    found = []
+    for row in ["dummyB", *(f"row{r}" for r in range(rows)), "dummyT"]:
+        found += [Node((row, "endL"), ("DQ", "DQB"), False), Node((row, "endR"), ("DQ", "DQB"), False)]
+        for column in range(columns):
+            high = row.startswith("row") and (int(row[3:]) + column) % 2 == 0
+            found.append(Node((row, f"bit{column}"), ("Q", "QB"), high))
+    return found
+
+
+def _lines(text):
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def subcircuit_lines(netlist, cell):
+    """The ports and the element lines of one subcircuit of a netlist file."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist}: no such file")
+    ports, body, inside = None, [], False
+    for line in _lines(netlist.read_text(errors="replace")):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            ports, inside = [field.upper() for field in fields[2:]], True
+        elif inside and fields and fields[0].lower() == ".ends":
+            return ports, body
+        elif inside and fields:
+            body.append(fields)
+    raise MeasureError(f"{netlist}: no complete subcircuit {cell}")
+
+
+def check_cross_coupled(netlist, cell, nodes):
+    """Fail unless every node pair is a net of the extracted cell, each node driving the other's pull-up."""
+    _, body = subcircuit_lines(netlist, cell)
+    pull_ups = set()
+    for fields in body:
+        if fields[0][0] in "xXmM" and len(fields) >= 6 and "pfet" in fields[5].lower():
+            drain, gate, source = (field.lower() for field in fields[1:4])
+            pull_ups.add((drain if source == "vdd" else source, gate))
+    for node in nodes:
+        first, second = (probe.removeprefix("xdut.") for probe in node.probes("extracted"))
+        if (first, second) not in pull_ups or (second, first) not in pull_ups:
+            raise MeasureError(f"{netlist}: {first} and {second} are not the cross-coupled nodes of one cell")
+
+
+def port_net(port):
+    """The bench net that a port of the array joins."""
+    for pattern, net in ((r"WL\d+", "WL"), (r"BL\d+", "BL"), (r"BLB\d+", "BLB")):
+        if re.fullmatch(pattern, port):
+            return net
+    if port in ("VDD", "VSS", "VPW", "VNW"):
+        return port
+    raise MeasureError(f"port {port} of the array is not one that the bench drives")
+
+
+def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, models_root=None):
+    """The text of the bench's deck: the array in standby, its well diodes, and one operating point a bias."""
+    root = Path(models_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = [f"* standby leakage of {cell}, written by eisberg.analysis.leakage",
+             f".include {header}", f".include {netlist}", f".include {root / NWELL_MODEL}",
+             ".param " + " ".join(NWELL_PARAMETERS),
+             "* The default gmin of 1e-12 S would add currents of the order of a cell's own",
+             ".option gmin=1e-15",
+             f"Xdut {' '.join(port_net(port) for port in ports)} {cell}",
+             *(f"{SOURCE_NAMES[net]} {net} 0 {volts:g}" for net, volts in
+               (("VDD", vdd), ("VSS", 0), ("WL", 0), ("BL", vdd), ("BLB", vdd), ("VNW", vdd), ("VPW", biases[0]))),
+             "* Well junctions, each read by a 0 V source at its cathode. The kit's well diodes have about",
+             "* 1e-9 ohm in series with their anode, and a source on that node reads its current as noise of",
+             "* microamps. The p-well diode's anode therefore takes a source of its own at the VPW voltage.",
+             "Vdnwell VNW dnwell_k 0",
+             f"Xdnwell 0 dnwell_k {DNWELL_DIODE} area={wells.dnwell.area:.4f} perim={wells.dnwell.edge:.4f}",
+             "Vpwell VNW pwell_k 0",
+             f"Vpwell_anode pwell_a 0 {biases[0]:g}",
+             f"Xpwell pwell_a pwell_k {PWELL_DIODE} area={wells.pwell.area:.4f} perim={wells.pwell.edge:.4f}",
+             "Vnwell VNW nwell_k 0",
+             f"Dnwell 0 nwell_k {NWELL_DIODE} area={wells.nwell_outside.area:.4f} pj={wells.nwell_outside.edge:.4f}"]
+
+    # Set every storage node
+    for node in nodes:
+        first, second = node.probes(style)
+        high, low = (vdd, 0) if node.high else (0, vdd)
+        lines.append(f".nodeset v({first})={high:g} v({second})={low:g}")
+
+    # Name the figures once, then solve and print them at each bias
+    figures = [(f"current {source}", f"i({SOURCE_NAMES[source].lower()})") for source in SOURCES]
+    figures += [(f"current {well}", f"i(v{well.lower()})") for well in WELLS]
+    figures += [(f"voltage {probe.removeprefix('xdut.')}", f"v({probe})") for node in nodes for probe in node.probes(style)]
+    lines += [".control", "set num_threads=1"]
+    for index, bias in enumerate(biases):
+        lines += [f"alter vvpw dc = {bias:g}", f"alter vpwell_anode dc = {bias:g}", "op",
+                  f"echo \"leakage point {bias:g}\""]
+        for number, (label, vector) in enumerate(figures):
+            lines += [f"let f{number} = {vector}", f"echo \"leakage {label} $&f{number}\""]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def number(text, where):
+    """A finite float from ngspice's text, or an error naming the line."""
+    if text is None or not NUMBER.fullmatch(text):
+        raise MeasureError(f"{where}: '{text}' is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def read_output(path, biases, nodes, style, vdd):
+    """{bias: {"current": {source: A}, "voltage": {node: V}}} from the deck's printed lines.
+
+    Every bias, source, well and node must be printed once, and each cell's two nodes must end at
+    least 0.8 VDD apart.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    names = [probe.removeprefix("xdut.") for node in nodes for probe in node.probes(style)]
+    expected = {"current": (*SOURCES, *WELLS), "voltage": names}
+    readings, point = {}, None
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.startswith("leakage "):
+            continue
+        where = f"{path}, line {index}"
+        match = LINE.match(line)
+        if not match:
+            raise MeasureError(f"{where}: cannot read '{line}'")
+        kind, name, text = match.groups()
+        if kind == "point":
+            point = number(name, where)
+            if point in readings:
+                raise MeasureError(f"{where}: VPW {point:g} V is printed twice")
+            readings[point] = {"current": {}, "voltage": {}}
+            continue
+        if point is None:
+            raise MeasureError(f"{where}: a figure comes before the first point")
+        if name not in expected[kind] and name.upper() not in expected[kind]:
+            raise MeasureError(f"{where}: unknown {kind} '{name}'")
+        key = name.upper() if kind == "current" else name
+        if key in readings[point][kind]:
+            raise MeasureError(f"{where}: the {kind} of {name} is printed twice at VPW {point:g} V")
+        readings[point][kind][key] = number(text, where)
+
+    # Require every point and figure
+    missing_points = [bias for bias in biases if bias not in readings]
+    if missing_points or not readings:
+        raise MeasureError(f"{path}: no figures at VPW {', '.join(f'{bias:g}' for bias in missing_points)} V")
+    for bias, reading in readings.items():
+        for kind, wanted in expected.items():
+            missing = [name for name in wanted if name not in reading[kind]]
+            if missing:
+                raise MeasureError(f"{path}: no {kind} line at VPW {bias:g} V for {', '.join(missing[:4])}")
+
+        # Refuse a metastable cell
+        least_gap = LEAST_SEPARATION * vdd
+        for node in nodes:
+            first, second = (probe.removeprefix("xdut.") for probe in node.probes(style))
+            gap = abs(reading["voltage"][first] - reading["voltage"][second])
+            if gap < least_gap:
+                raise MeasureError(f"{path}: at VPW {bias:g} V {first} and {second} lie {gap:.4g} V apart, under "
+                                   f"0.8 VDD ({least_gap:.4g} V), so the cell sits at a metastable point")
+    return readings
+
+
+def counted_sources(bias):
+    """The sources whose currents count at a p-well bias, by the Leakage study, section The design."""
+    return [source for source in SOURCES if source not in GROUNDED and (source != "VPW" or bias != 0)]
+
+
+def counted(currents, bias):
+    """The counted standby current in A.
+
+    The p-well diode's anode has a source of its own, so under bias its current is added to VPW's.
+    """
+    total = sum(abs(currents[source]) for source in counted_sources(bias))
+    return total + (abs(currents["PWELL"]) if "VPW" in counted_sources(bias) else 0)
+
+
+def wells_share(currents, bias):
+    """The well diodes' part of the counted current in A. Under bias the p-well diode's current
+    leaves VNW and enters the VPW source, so it counts twice."""
+    pwell = abs(currents["PWELL"]) * (2 if bias != 0 else 1)
+    return abs(currents["DNWELL"]) + abs(currents["NWELL"]) + pwell
+
+
+def least(by_bias):
+    """The (bias, current) pair of the least current in {bias: current}."""
+    if not by_bias:
+        raise MeasureError("no bias to pick the least current from")
+    return min(by_bias.items(), key=lambda item: item[1])
+
+
+def summary(readings):
+    """The figures of a run: i0, the least counted current and its bias, its wells and cells, and the ratio."""
+    if 0 not in readings:
+        raise MeasureError("the ratio needs a run at VPW 0 V")
+    by_bias = {bias: counted(reading["current"], bias) for bias, reading in readings.items()}
+    best, lowest = least(by_bias)
+    if lowest <= 0:
+        raise MeasureError(f"a counted current of {lowest:g} A cannot divide the ratio")
+    wells = wells_share(readings[best]["current"], best)
+    return {"i0_na": by_bias[0] * 1e9, "ibias_na": lowest * 1e9, "best_vpw_v": best, "wells_na": wells * 1e9,
+            "cells_na": (lowest - wells) * 1e9, "array_ratio": by_bias[0] / lowest}
+
+
+def verdict(ratio):
+    """'met' or 'unmet' against the specification's 2x."""
+    return "met" if ratio >= SPEC_RATIO else "unmet"
+
+
+def run_ngspice(folder, text):
+    """Run the deck on one thread in folder and return the path of its output."""
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DECK).write_text(text)
+    output = folder / OUTPUT
+
+    # Remove the output of an earlier run, so that a failed run cannot be read as this one
+    output.unlink(missing_ok=True)
+
+    # Run without a time limit; ngspice's iteration limits end each operating point
+    with output.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if result.returncode != 0:
+        tail = "\n".join(output.read_text(errors="replace").splitlines()[-20:])
+        raise MeasureError(f"{output}: ngspice exited with {result.returncode}\n{tail}")
+    return output
+
+
+def measure(header, netlist, cell, gds_folder, vdd, folder, style="extracted", biases=BIASES, shape=None):
+    """Run the bench on one netlist of sram_RxC and return its readings."""
+    rows, columns = shape or (int(part) for part in cell.removeprefix("sram_").split("x"))
+    nodes = storage_nodes(rows, columns)
+    ports, _ = subcircuit_lines(netlist, cell)
+    if style == "extracted":
+        check_cross_coupled(netlist, cell, nodes)
+    try:
+        wells = block_wells(gds_folder, cell)
+    except LayoutProblem as error:
+        raise MeasureError(str(error)) from None
+    text = deck(header, Path(netlist).resolve(), cell, ports, vdd, wells, nodes, style, biases)
+    output = run_ngspice(folder, text)
+    return read_output(output, biases, nodes, style, vdd)
+
+
+def _biases():
+    """The biases of a run: LEAKAGE_BIASES, in V with spaces between them, or 0 and -0.6 V."""
+    text = os.environ.get("LEAKAGE_BIASES", "").split()
+    if not text:
+        return BIASES
+    values = tuple(number(word, "LEAKAGE_BIASES") for word in text)
+    if 0 not in values:
+        raise MeasureError("LEAKAGE_BIASES must hold 0, the reference")
+    return values
+
+
+def bench(argv=None):
+    """The signoff command: run in $SIGNOFF_DIR on $SIGNOFF_NETLIST with $SIGNOFF_HEADER, and print the figures."""
+    parser = argparse.ArgumentParser(prog="eisberg.analysis.leakage", description=__doc__)
+    parser.add_argument("gds", help="folder of the block's GDS files, for its wells")
+    parser.add_argument("cell", help="the array, sram_RxC")
+    args = parser.parse_args(argv)
+    try:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if name not in os.environ]
+        if missing:
+            raise MeasureError(f"{', '.join(missing)} not set; signoff runs this command")
+        vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+        biases = _biases()
+        print(f"leakage: {args.cell} at {os.environ.get('SIGNOFF_CORNER', 'its corner')}, VPW "
+              f"{', '.join(f'{bias:g}' for bias in biases)} V, in {os.environ['SIGNOFF_DIR']}", flush=True)
+        readings = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.cell, args.gds, vdd,
+                           os.environ["SIGNOFF_DIR"], biases=biases)
+        figures = summary(readings)
+    except MeasureError as error:
+        print(f"leakage: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(bench())

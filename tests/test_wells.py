@@ -1,0 +1,77 @@
+"""Well junctions: drawn shapes against hand calculations, and sram_16x16 as built."""
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from eisberg.analysis import wells
+from eisberg.checks.blocks import LayoutProblem
+from eisberg.tech import LAYERS
+
+
+def drawn(shapes):
+    """A layout of one cell 'case' holding {layer: [polygon points in um]}."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    for layer, polygons in shapes.items():
+        index = layout.layer(*LAYERS[layer])
+        for points in polygons:
+            cell.shapes(index).insert(db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in points]))
+    return layout
+
+
+def box(x0, y0, x1, y1):
+    return [(x0, y0), (x0, y1), (x1, y1), (x1, y0)]
+
+
+def approx(junction, area, edge, islands):
+    print(f"measured {junction}, by hand {area} um2, {edge} um, {islands} islands")
+    assert junction.area == pytest.approx(area, abs=1e-6)
+    assert junction.edge == pytest.approx(edge, abs=1e-6)
+    assert junction.islands == islands
+
+
+def test_rectangle_with_its_ring():
+    # dnwell 10 x 8 um, and a ring 1 um inside and 0.4 um outside it
+    ring = [(-0.4, -0.4), (-0.4, 8.4), (10.4, 8.4), (10.4, -0.4), (-0.4, -0.4),
+            (1, 1), (9, 1), (9, 7), (1, 7), (1, 1)]
+    found = wells.measure(drawn({"dnwell": [box(0, 0, 10, 8)], "nwell": [ring]}), "case")
+    approx(found.dnwell, 80, 36, 1)
+    approx(found.pwell, 8 * 6, 2 * (8 + 6), 1)
+    approx(found.nwell_outside, 10.8 * 8.8 - 80, 2 * (10.8 + 8.8), 1)
+
+
+def test_l_shape_without_nwell():
+    shape = [(0, 0), (10, 0), (10, 4), (4, 4), (4, 8), (0, 8)]
+    found = wells.measure(drawn({"dnwell": [shape]}), "case")
+    approx(found.dnwell, 10 * 4 + 4 * 4, 2 * (10 + 8), 1)
+    approx(found.pwell, 56, 36, 1)
+    approx(found.nwell_outside, 0, 0, 0)
+
+
+def test_column_splits_the_pwell_into_two_islands():
+    found = wells.measure(drawn({"dnwell": [box(0, 0, 10, 8)], "nwell": [box(4, -1, 5, 9)]}), "case")
+    approx(found.pwell, 4 * 8 + 5 * 8, 2 * (4 + 8) + 2 * (5 + 8), 2)
+
+    # Count the column's ends outside dnwell, but not their edge on the dnwell
+    approx(found.nwell_outside, 2, 6, 2)
+
+
+def test_missing_dnwell_fails():
+    with pytest.raises(LayoutProblem, match="no dnwell"):
+        wells.measure(drawn({"nwell": [box(0, 0, 1, 1)]}), "case")
+
+
+def test_sram_16x16_as_built(root, tmp_path):
+    # Build the block as make does and measure it against finding T3 of the design review table
+    subprocess.run([sys.executable, "-m", "eisberg.cli", "--out", str(tmp_path), "--pitch", "16",
+                    "16x16"], cwd=root, check=True)
+    found = wells.block_wells(tmp_path / "gds", "sram_16x16")
+    print(found)
+    assert found.pwell.islands == 19
+    assert found.pwell.area == pytest.approx(1243.45, abs=0.005)
+    assert found.pwell.edge == pytest.approx(1023.04, abs=0.005)
+    assert found.dnwell.area == pytest.approx(2349.43, abs=0.005)
+    assert found.dnwell.edge == pytest.approx(231.36, abs=0.005)
