@@ -69,8 +69,9 @@ cell-leakage: cells
 LEAKAGE_BIASES := 0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8 -0.9 -1 -1.1 -1.2
 ALL_CORNERS = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'] for corner in \
 	tomllib.load(open('signoff/sram.limits.toml', 'rb'))['corner']))")
+# signoff sim exits with 1 while a row is unmet, as the leakage rows are; the table then reads every run
 leakage: all
-	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" signoff sim signoff/sram.toml leakage --corner $(ALL_CORNERS)
+	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" signoff sim signoff/sram.toml leakage --corner $(ALL_CORNERS) || test $$? -eq 1
 	$(PYTHON) -m eisberg.analysis.leakage_table $(BUILD)/signoff/sram.sim.leakage/spec/leakage \
 		--limits signoff/sram.limits.toml --biases "$(LEAKAGE_BIASES)" \
 		--run "make leakage on commit $(COMMIT)" --out doc/leakage-table.rst --plots doc --pwell benches/pwell-load.csv

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7, and its Review of the shared-diffusion change, S1 to S5) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
+This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7, its Review of the shared-diffusion change, S1 to S5, its Review of the well accounting and the out-of-reach claim, T1 to T4, and its Review of the fixed Standby plan, U1 to U4) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
 
 Findings of the design review
 -----------------------------
@@ -15,7 +15,7 @@ Findings of the design review
      - Covered by
    * - R1
      - The netlister writes AD, AS, PD and PS of every device from its drawn diffusion.
-     - ``tests/test_netlist.py::test_pull_down_source_matches_a_hand_calculation`` measures the left pull-down's source in the written GDS of each boundary variant and compares it with a hand calculation and the netlist, and ``test_shared_storage_node_is_halved_between_its_devices`` the shared drain. The cell deck benches/cell_leakage.sp sets gmin to 1e-15 S and a .nodeset on Q and QB, and its reader fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_cell_leakage.py``). The array's leakage bench is not built yet.
+     - ``tests/test_netlist.py::test_pull_down_source_matches_a_hand_calculation`` measures the left pull-down's source in the written GDS of each boundary variant and compares it with a hand calculation and the netlist, and ``test_shared_storage_node_is_halved_between_its_devices`` the shared drain. The cell deck benches/cell_leakage.sp sets gmin to 1e-15 S and a .nodeset on Q and QB, and its reader fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_cell_leakage.py``). The array's leakage bench does the same for every storage node of the extracted sram_16x16, dummies and edge cells included, and fails on a cell 0.79 VDD apart in ``tests/test_leakage.py``. The Leakage study lists each source's current and the cells and wells apart.
    * - R2
      - The DAC string is at most about 0.9 MOhm and its linearity is judged loaded by the extracted array.
      - Not built yet. The DAC does not exist.
@@ -48,8 +48,8 @@ Findings of the review of the shared-diffusion change
      - Covered by
    * - S1
      - sram_16x16's dnwell draws a current from VNW to the substrate that no bias touches, and neither the netlister nor Magic writes well diodes.
-     - The leakage study adds the kit's diode_ps2dn, sized by the drawn dnwell, to its array estimate.
-     - benches/dnwell_diode.sp sizes the diode by the dnwell of sram_16x16 at pitch 16, 2349.43 um2 and 231.36 um, and checks the deck against the failing case's 18.7 nA at the earlier size (``ngspice -b benches/dnwell_diode.sp`` on commit edb7d32). The Leakage study lists cells and dnwell apart. The leakage bench with every well junction sized by the project's own script, the p-well to dnwell diode and the DAC's dnwell are not built yet.
+     - The leakage bench adds a kit diode for each well junction, sized by ``eisberg.analysis.wells`` from the drawn dnwell, p-well and n-well, and lists cells and wells apart.
+     - ``tests/test_wells.py`` checks the sizes on a rectangle, an L and a split p-well by hand and on sram_16x16 as built. ``tests/test_leakage_sims.py`` checks the dnwell diode's current at ff and 125 C against 1.57 pA per um2 and 46.6 pA per um within 2%. The leakage bench runs in every ``signoff run signoff/sram.toml`` of ``.ci/run``. benches/dnwell_diode.sp checks the diode against the failing case's 18.7 nA at the earlier size (``ngspice -b benches/dnwell_diode.sp`` on commit edb7d32). The DAC's dnwell is not built yet.
    * - S2
      - Tap strips and the array's edge end the sharing, 216 cells both, 72 bit line only and 36 none at pitch 8.
      - Tap strips sit at both ends, outside the dummy rows, and after every P rows but the last. sram_16x16 is built at pitch 16, which the shorter cell allows, so only the dummy rows lose the sharing of their outer edge. A row beside a strip keeps its whole contact, its diffusion ending 0.145 um past the contact's centre inside the strip.
@@ -66,6 +66,50 @@ Findings of the review of the shared-diffusion change
      - The halved estimate assumed 0.235 um from the pull-down gate to the shared VSS contact, and the QB jumper's met1 space held the gate 0.325 um from it.
      - The supplies moved to vertical met2, so no met1 rail lies beside the jumper. Every gate now starts 0.14 um from the centre of the shared contact, the least that licon.11 allows.
      - ``tests/test_netlist.py::test_pull_down_source_matches_a_hand_calculation`` and the attempt 1 record in doc/leakage-study.rst.
+
+Findings of the review of the well accounting and of the fixed plan
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The analysis held the channel leakage at today's level. One cell with every NMOS three times wider gives 3.10 at 1.62 V and 3.26 at 1.98 V, so the claim that the leakage row is out of reach was false.
+     - The claim is withdrawn. Attempt 3 widens the pull-down and access devices by the least factor that meets 2x on the extracted array with wells and DAC counted.
+     - Not built yet. The leakage bench that will judge it runs on the extracted sram_16x16 today.
+   * - T2
+     - A rail above VDD was counted as free, though it comes from a pump as VNEG does.
+     - VNW stays at VDD, and any rail outside 0 to VDD counts at its pump's input.
+     - The Leakage study, section The design, states the rule. The leakage bench holds VNW at VDD from its own source and counts that source.
+   * - T3
+     - The p-well diode was sized by the dnwell's outline, about 1 nA, where the 19 p-well islands of sram_16x16 hold 1243.45 um2 and 1023.04 um of edge, 1.53 nA.
+     - ``eisberg.analysis.wells`` takes the p-well as dnwell outside n-well and sums the perimeter of every island.
+     - ``tests/test_wells.py::test_sram_16x16_as_built`` (19 islands, 1243.45 um2, 1023.04 um), and the hand checks of a rectangle, an L and a p-well split in two.
+   * - T4
+     - The DAC's own dnwell of 23 um by 13 um draws 3.83 nA at ff and 125 C, four times the DAC's device budget at code 31.
+     - Every device on VNEG goes into one compact p-well island, and the DAC bench lists its wells apart.
+     - Not built yet. The DAC does not exist.
+   * - U1
+     - On a cell with 2.5 times the NMOS width the widened-access fault's 1.26 um leaves 179.8 mV of read SNM, and read SNM is not monotonic in the access width.
+     - The fault is planted relative to the cell kept, at a width whose run is recorded.
+     - Not built yet. The fault stays at 1.26 um on the starting cell, where signoff's faults check catches it.
+   * - U2
+     - A longer pull-up gained only on an edited netlist. Compiled, the cell grows and the array's ratio falls.
+     - The pull-up stays at 0.35 um, and every size lever is judged on the compiled and extracted array.
+     - The leakage bench runs on the extracted sram_16x16. Attempts 2 and 3 are not built yet.
+   * - U3
+     - Each ngspice run of the extracted sram_16x16 spends about 80 s expanding it, so array-loaded benches at every corner and code overrun CI.
+     - The leakage bench makes one ngspice run a corner, with every bias in it, and ``make leakage`` writes the p-well current table that will load the DAC.
+     - doc/ci-minutes.rst records the CI run with the leakage bench. benches/pwell-load.csv comes from ``make leakage``. The DAC bench is not built yet.
+   * - U4
+     - The string was sized for a nominal load, and at ss and 125 C with high resistors it errs by 0.32 to 0.36 LSB mid-scale.
+     - The string is sized from the p-well load measured at ss and 125 C.
+     - Not built yet. benches/pwell-load.csv holds the measured load at every corner and bias.
 
 Cases of the second review
 --------------------------

@@ -10,7 +10,7 @@ In standby WL is at 0 V, BL, BLB and VNW are held at VDD, and the DAC drives VPW
 
 The current into VNEG counts as well as VDD's. On a chip with one positive supply, VNEG comes from an inverting charge pump, which draws at least the current that it sinks, so the current that flows from VDD through the p-well to VNEG is paid twice (Adaptive Body Biasing technical note, section 5). A rail above VDD would come from a pump too, so VNW stays at VDD. The cell table below lists each source's current apart, so that you can recount for a separate negative supply.
 
-The n+ junctions to the p-well answer the bias poorly, so the study cuts their area and edge in three recorded attempts. This document holds attempt 1, neighbouring rows that share their diffusions. The full sweep of the extracted sram_16x16, the well diodes in the bench, the DAC's current and attempts 2 and 3 are not built yet.
+The n+ junctions to the p-well and the wells answer the bias poorly, so the study cuts their area and edge in three recorded attempts. This document holds attempt 1, neighbouring rows that share their diffusions, on single cells and on the extracted sram_16x16 with its well diodes. The DAC's current and attempts 2 and 3 are not built yet.
 
 Where it started
 ----------------
@@ -181,7 +181,129 @@ The estimate weights the cell runs by the mix as built, and counts the dummy cel
 
 At pitch 8 the cells alone would give 1.89 and 2.15.
 
+The leakage bench
+-----------------
+
+The bench runs the extracted sram_16x16 in standby. It is the command bench ``leakage`` of signoff/sram.toml, ``python3 -m eisberg.analysis.leakage build/gds sram_16x16``, which writes its deck around the header and the extracted netlist that signoff gives it. The deck joins every word line to one source at 0 V, every BL to one source at VDD and every BLB to another, and holds VDD and VNW at VDD from sources of their own. A bench source drives VPW in place of the DAC.
+
+No extraction writes the well junctions, so the bench adds a kit diode for each, sized by ``eisberg.analysis.wells`` from the block's GDS files. The p-well is the dnwell outside the n-well, and its edge is the perimeter of every p-well island.
+
+.. list-table:: Well junctions of sram_16x16, with their currents at ff, 125 C and 1.62 V
+   :header-rows: 1
+
+   * - Junction
+     - Diode model
+     - Nets
+     - Area
+     - Edge
+     - Current
+   * - dnwell to substrate
+     - diode_ps2dn
+     - VNW to ground
+     - 2349.43 um2
+     - 231.36 um
+     - 14.48 nA
+   * - p-well to dnwell, 19 islands
+     - diode_pw2dn
+     - VPW to VNW
+     - 1243.45 um2
+     - 1023.04 um
+     - 1.53 nA
+   * - n-well ring outside the dnwell to substrate
+     - diode_ps2nw
+     - VNW to ground
+     - 93.18 um2
+     - 234.56 um
+     - 0.24 nA
+
+The currents come from the run that doc/leakage-table.rst names, and are the same at 1.98 V and at every bias. By hand, 1.57 pA per um2 and 46.6 pA per um give the dnwell 14.47 nA, and 0.63 pA per um2 and 0.73 pA per um give the p-well 1.53 nA. ``tests/test_leakage_sims.py`` holds the dnwell's figure to the hand calculation within 2%, and ``tests/test_wells.py`` the sizes to hand calculations on drawn shapes. The n-well edge counts only the ring's outer edge, since its inner edge lies on the dnwell.
+
+The combined model library, which every bench loads, has no n-well to substrate diode. The kit's ngspice library has one, sky130_fd_pr__model__parasitic__diode_ps2nw, and the bench includes it from there. Its two corner parameters scale only its capacitance, so the bench sets them to 1.
+
+Each diode is read by a 0 V source at its cathode. The kit's well diodes have about 1e-9 ohm in series with their anode, and a voltage source on the anode's node then reads its current as numerical noise. A first run of the bench read 5.87 uA into VPW at -0.6 V, where the cells draw about 12 nA. The p-well diode's anode therefore takes a source of its own at the VPW voltage, and the bench adds its current to VPW's under bias.
+
+The bench sets gmin to 1e-15 S and a .nodeset on both storage nodes of all 324 cells. The 256 active cells hold a checkerboard. No tie sets the cells of the dummy rows or the edge cells, whose word lines sit at VSS, and their first node is set low. One ngspice run on one thread solves an operating point at VPW 0 V and, after ``alter``, one at -0.6 V, because each run spends about 80 s expanding the array. Before it runs, the bench checks that the labels of every cell name its two cross-coupled nodes in the extracted netlist. It fails when a bias, a source, a well or a node is missing from the output, when a number is garbled or not finite, and when a cell ends with its nodes less than 0.8 VDD apart.
+
+.. list-table:: Figures of the leakage bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - leakage.i0_na
+     - counted current at VPW 0 V, in nA
+   * - leakage.ibias_na
+     - the least counted current over the biases run, in nA
+   * - leakage.best_vpw_v
+     - the bias of that least current, in V
+   * - leakage.wells_na
+     - the well diodes' part of the least current, the p-well diode counted twice under bias
+   * - leakage.cells_na
+     - the rest of the least current
+   * - leakage.array_ratio
+     - i0 over the least current, without the DAC
+
+The specification's leakage.ratio counts the DAC's current as well, and the bench does not print it until the DAC exists. signoff/sram.toml holds array_ratio as a stretch row of the project's own with the specification's bound of 2, so that every sign-off run prints it at ff and 125 C.
+
+A second simulation checks the bench. ``tests/test_leakage_sims.py`` runs it on the extracted sram_16x16 and on the netlister's schematic at ff, 125 C, 1.62 V and VPW 0 V, and holds the cells' parts within 5% of each other. The two netlists hold the same devices, with junctions that ``tests/test_junctions.py`` holds within 1% per net, and the extraction's capacitors carry no current at an operating point, so 5% leaves room for the junctions and still catches a factor of 2. Both gave 54.304 nA in the run of that test on commit b24cf7e.
+
+Attempt 1 on the extracted array
+--------------------------------
+
+.. list-table:: sram_16x16 at ff and 125 C, from ``make leakage`` on commit b24cf7e
+   :header-rows: 1
+
+   * - Supply
+     - At 0 V
+     - At -0.6 V
+     - Wells at -0.6 V
+     - Cells at -0.6 V
+     - Ratio
+   * - 1.62 V
+     - 70.55 nA
+     - 46.86 nA
+     - 17.78 nA
+     - 29.08 nA
+     - 1.51
+   * - 1.98 V
+     - 85.35 nA
+     - 50.33 nA
+     - 17.78 nA
+     - 32.56 nA
+     - 1.70
+
+The wells draw 16.25 nA at 0 V and 17.78 nA at -0.6 V, where the p-well diode's 1.53 nA counts at VNW and again at VPW. No bias reduces them. The cells draw 54.30 nA at 0 V and 29.08 nA at -0.6 V at 1.62 V, and 69.10 and 32.56 nA at 1.98 V.
+
+.. list-table:: Ratio of attempt 1 at ff and 125 C, by method
+   :header-rows: 1
+
+   * - Method
+     - 1.62 V
+     - 1.98 V
+   * - cells weighted by the boundary mix, above
+     - 1.92
+     - 2.18
+   * - schematic array, cells alone
+     - 1.87
+     - 2.12
+   * - extracted array, cells alone
+     - 1.87
+     - 2.12
+   * - cells weighted, with the dnwell
+     - 1.62
+     - 1.82
+   * - extracted array with every well diode
+     - 1.51
+     - 1.70
+
+The schematic rows come from the same bench on build/spice/sram_16x16.spice of commit b24cf7e at ff and 125 C, run with ``eisberg.analysis.leakage.measure`` and the schematic's node names. Its cells drew 54.30 and 29.08 nA at 1.62 V and 69.10 and 32.56 nA at 1.98 V, the same to 0.01 nA as the extracted array's. The weighted estimate counts all 324 cells as cells in standby with their bit lines at VDD. In the array the 72 edge cells have dummy bit lines that float, so their access devices draw less in the reference, and the whole array gives 1.87 against 1.92. The schematic and the extracted array agree, because the extraction reproduces the netlister's junctions. The well diodes then take the ratio from 1.87 to 1.51 at 1.62 V.
+
+The bench's sweep from 0 to -1.2 V at every corner lies in doc/leakage-table.rst, with the p-well current into VPW in benches/pwell-load.csv. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 1.60 at 1.62 V and 1.83 at 1.98 V. At ss and tt at 125 C, and at every corner at -40 C, the least current lies at 0 V, because the current into VPW under bias, about 13.5 nA at 125 C, outweighs what the bias saves. At ff and 27 C the ratio reaches 3.41 at 1.62 V, at -1.1 V, from a current of 0.40 nA.
+
+.. image:: leakage-125c.png
+.. image:: leakage-27c.png
+.. image:: leakage-m40c.png
+
 Result of attempt 1
 ~~~~~~~~~~~~~~~~~~~
 
-Attempt 1 does not meet the specification's 2x. The cells alone reach 1.92 at 1.62 V and 2.18 at 1.98 V, and with the dnwell's 14.5 nA, which no bias touches, 1.62 and 1.82. The row stays open in signoff/pending. The margin rows stay met on the new cell, in the run that doc/margins-table.rst names.
+Attempt 1 does not meet the specification's 2x. On the extracted sram_16x16 with its well diodes, and before the DAC's current is added, it reaches 1.51 at 1.62 V and 1.70 at 1.98 V at -0.6 V. The row stays open in signoff/pending. The margin rows stay met on the new cell, in the run that doc/margins-table.rst names.

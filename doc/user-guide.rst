@@ -74,6 +74,8 @@ You build the arrays with ``make``. It writes build/gds, build/spice and build/m
      - 1.60 to 1.98 V, -40 to 125 C, one of tt, ss, ff, sf, fs
    * - --kit
      - sky130
+   * - --labels
+     - no value; label the storage nodes of every cell in the top cell
 
 An input outside its range is refused with a message that names it, its value and its range, and nothing is written.
 
@@ -99,7 +101,7 @@ An input outside its range is refused with a message that names it, its value an
      - met2, left edge
      - isolated p-well, 0 V or the negative bias
 
-sram_2x2 also carries li labels on Q and QB of each of its four cells, named as the flattened schematic names them, for example Xrow0_Xbit1_QB.
+With ``--labels`` the top cell carries an li label on both storage nodes of every cell, named as the flattened schematic names them, for example Xrow0_Xbit1_QB, and XdummyB_XendL_DQ for an edge cell. ``make`` builds sram_2x2 and sram_16x16 with them, so that the benches can set and probe each node in the extracted netlist. The labels raise the GDS file of sram_16x16's top cell from 9.0 KB to 42.1 KB, under the file check's 50 KB.
 
 Results
 -------
@@ -123,7 +125,7 @@ The netlister writes AD, AS, PD and PS of every device from its drawn diffusion,
 Sign-off
 --------
 
-``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2 and sram_16x16, by DRC, LVS and extraction. It runs the hold, read and write benches on the extracted sram_2x2 at every corner and bias, with 40 mismatch samples of the read bench, and it plants the widened-access fault, which the read row must catch. doc/margins.rst describes the benches and gives their figures. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The leakage, pattern and DAC rows wait for their benches.
+``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2 and sram_16x16, by DRC, LVS and extraction. It runs the hold, read and write benches on the extracted sram_2x2 at every corner and bias, with 40 mismatch samples of the read bench, and the standby leakage bench on the extracted sram_16x16 at the corners of the leakage rows. It plants the widened-access fault, which the read row must catch, and the off-grid edge fault. doc/leakage-study.rst describes the leakage bench and gives its figures. doc/margins.rst describes the benches and gives their figures. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The leakage row waits for the DAC, and the pattern and DAC rows for their benches.
 
 The bitcell, the edge cells, the rows and the tap strips are not listed, because they cannot stand alone. The tapless cells have no tap for the kit's nwell.4, LU.2 and LU.3, and a tap strip holds no device for LVS. They are checked inside each block that holds them. Magic extracts a block's layout flat, so LVS compares every device of every child with its size, and the block's DRC covers every shape of its children.
 

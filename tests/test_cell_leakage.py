@@ -136,9 +136,10 @@ def test_command_line_fails_on_a_bad_output(tmp_path, monkeypatch, capsys):
     netlist.write_text(".subckt cell BL BLB WL VDD VSS VPW VNW\n.ends\n")
 
     # Write a garbled output in place of ngspice's
-    def garbled(folder, top):
+    def garbled(folder, deck, text, output):
+        folder.mkdir(parents=True, exist_ok=True)
         return write_output(folder, current_BL="7.0e-1Z")
-    monkeypatch.setattr(cell_leakage, "run_ngspice", garbled)
+    monkeypatch.setattr(cell_leakage.ngspice, "run", garbled)
     out = tmp_path / "table.rst"
     assert cell_leakage.main(["--run-folder", str(tmp_path / "runs"), f"{netlist}:cell", "--out", str(out),
                               "--run", "test"]) == 1

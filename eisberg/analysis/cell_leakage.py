@@ -3,11 +3,10 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from eisberg.analysis import ngspice
 from eisberg.analysis.rst import simple_table
 from eisberg.analysis.sweep import MeasureError
 
@@ -149,26 +148,6 @@ def top_file(netlist, subcircuit, vdd, vpw):
                       ".end"]) + "\n"
 
 
-def run_ngspice(folder, top):
-    """Run ngspice on one thread in the folder and leave its output in OUTPUT."""
-    if shutil.which("ngspice") is None:
-        raise MeasureError("ngspice is not on PATH")
-    (folder / "top.sp").write_text(top)
-    output = folder / OUTPUT
-
-    # Remove the output of an earlier run, so that a failed run cannot be read as this one
-    output.unlink(missing_ok=True)
-
-    # Run without a time limit; ngspice's iteration limits end the operating point
-    with output.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0:
-        tail = "\n".join(output.read_text(errors="replace").splitlines()[-20:])
-        raise MeasureError(f"{output}: ngspice exited with {result.returncode}\n{tail}")
-    return output
-
-
 def run_point(netlist, subcircuit, vdd, vpw, folder):
     """Run the deck for one cell at one supply and bias in its own folder, and read it."""
     if not DECK.is_file():
@@ -178,7 +157,7 @@ def run_point(netlist, subcircuit, vdd, vpw, folder):
         raise MeasureError(f"{netlist}: {subcircuit} has ports {' '.join(ports)}, the deck needs {' '.join(PORTS)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    reading = read_output(run_ngspice(folder, top_file(netlist, subcircuit, vdd, vpw)))
+    reading = read_output(ngspice.run(folder, "top.sp", top_file(netlist, subcircuit, vdd, vpw), OUTPUT))
 
     # Check that the deck ran at the asked point
     for name, asked in (("VDD", vdd), ("VPW", vpw)):

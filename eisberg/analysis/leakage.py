@@ -3,12 +3,11 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from eisberg.analysis import ngspice
 from eisberg.analysis.sweep import MeasureError
 from eisberg.analysis.wells import DNWELL_DIODE, PWELL_DIODE, block_wells
 from eisberg.checks.blocks import LayoutProblem
@@ -261,28 +260,6 @@ def verdict(ratio):
     return "met" if ratio >= SPEC_RATIO else "unmet"
 
 
-def run_ngspice(folder, text):
-    """Run the deck on one thread in folder and return the path of its output."""
-    if shutil.which("ngspice") is None:
-        raise MeasureError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(text)
-    output = folder / OUTPUT
-
-    # Remove the output of an earlier run, so that a failed run cannot be read as this one
-    output.unlink(missing_ok=True)
-
-    # Run without a time limit; ngspice's iteration limits end each operating point
-    with output.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0:
-        tail = "\n".join(output.read_text(errors="replace").splitlines()[-20:])
-        raise MeasureError(f"{output}: ngspice exited with {result.returncode}\n{tail}")
-    return output
-
-
 def measure(header, netlist, cell, gds_folder, vdd, folder, style="extracted", biases=BIASES, shape=None):
     """Run the bench on one netlist of sram_RxC and return its readings."""
     rows, columns = shape or (int(part) for part in cell.removeprefix("sram_").split("x"))
@@ -295,7 +272,7 @@ def measure(header, netlist, cell, gds_folder, vdd, folder, style="extracted", b
     except LayoutProblem as error:
         raise MeasureError(str(error)) from None
     text = deck(header, Path(netlist).resolve(), cell, ports, vdd, wells, nodes, style, biases)
-    output = run_ngspice(folder, text)
+    output = ngspice.run(folder, DECK, text, OUTPUT)
     return read_output(output, biases, nodes, style, vdd)
 
 

@@ -94,6 +94,7 @@ def plots(runs, known, folder, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -110,6 +111,8 @@ def plots(runs, known, folder, run):
             axes.semilogy(biases, counted, style, marker=".", label=f"{corner['process']}, {corner['vdd']:g} V")
         axes.set_xlabel("VPW (V)")
         axes.set_ylabel("counted current (nA)")
+        axes.yaxis.set_major_formatter(ScalarFormatter())
+        axes.yaxis.set_minor_formatter(NullFormatter())
         axes.set_title(f"sram_16x16 in standby at {temperature:g} C", fontsize=10)
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7)
