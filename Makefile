@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays cells check-files check-grid check-layout signoff test margins mc cell-leakage leakage clean
+.PHONY: all arrays cells check-files check-grid check-layout signoff test margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with local changes')
@@ -75,6 +75,10 @@ leakage: all
 	$(PYTHON) -m eisberg.analysis.leakage_table $(BUILD)/signoff/sram.sim.leakage/spec/leakage \
 		--limits signoff/sram.limits.toml --biases "$(LEAKAGE_BIASES)" \
 		--run "make leakage on commit $(COMMIT)" --out doc/leakage-table.rst --plots doc --pwell benches/pwell-load.csv
+
+# Build and run sram_16x16 at each NMOS width factor, and pick the least that meets the leakage target
+factors: all
+	$(PYTHON) -m eisberg.analysis.factors --jobs 2 --run "make factors on commit $(COMMIT)" --out doc/factor-table.rst
 
 clean:
 	rm -rf $(BUILD)

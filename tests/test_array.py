@@ -37,12 +37,12 @@ def test_tap_strips_follow_the_pitch():
 def test_tap_distance_matches_a_hand_calculation():
     """By hand, for 32 rows at pitch 24: the bottom strip's p+ tap contact spans 0.535 to 0.705 um
     (contact centre 0.62 um up the strip). The next strip starts after the strip (1.58 um), the
-    dummy row and 24 rows (25 x 1.14 um), at 30.08 um, so its contact spans 30.615 to 30.785 um.
-    Midway, 15.660 um, lies in the n-diffusion, which runs on through every row boundary, 14.955 um
-    from both. At pitch 25 the next contact starts at 31.755 um and midway is 15.525 um away.
+    dummy row and 24 rows (25 x 1.12 um), at 29.58 um, so its contact spans 30.115 to 30.285 um.
+    Midway, 15.410 um, lies in the n-diffusion, which runs on through every row boundary, 14.705 um
+    from both. At pitch 25 the next contact starts at 31.235 um and midway is 15.265 um away.
     """
     frame = library().frame
-    for pitch, expected in ((24, 14955), (25, 15525)):
+    for pitch, expected in ((24, 14705), (25, 15265)):
         worst_n, worst_p = tap_distances(frame, 32, pitch)
         print(f"pitch {pitch}: n-diffusion {worst_n} nm, p-diffusion {worst_p} nm from a tap contact")
         assert worst_n == pytest.approx(expected, abs=1)

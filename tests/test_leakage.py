@@ -181,3 +181,28 @@ def test_table_fails_on_a_missing_corner(tmp_path):
     known = {"tt_27_1v80": {"name": "tt_27_1v80", "vdd": 1.8, "temp": 27, "process": "tt"}}
     with pytest.raises(MeasureError, match="no such file"):
         leakage_table.read_runs(tmp_path, known, 1, 1, (0.0, -0.6))
+
+
+@pytest.mark.parametrize("ratios,least", [
+    ({1.0: [1.4, 1.6], 2.0: [1.9, 2.2], 2.5: [2.1, 2.3], 3.0: [2.3, 2.5]}, 2.5),
+    ({3.0: [2.3, 2.5], 2.5: [2.1, 2.3], 2.0: [1.9, 2.2], 1.0: [1.4, 1.6]}, 2.5),
+    ({2.0: [2.11, 2.3], 2.5: [2.12, 2.4]}, 2.0),
+    ({2.5: [2.12, 2.4], 2.0: [2.11, 2.3]}, 2.0),
+    ({2.0: [2.3, 2.099], 2.5: [2.4, 2.101]}, 2.5),
+    ({1.0: [1.4, 1.6], 3.0: [2.0, 2.5]}, None),
+])
+def test_least_factor_reaching_the_target(ratios, least):
+    from eisberg.analysis import factors
+
+    found = factors.least_factor(ratios, 2.1)
+    print(f"{ratios}: least factor {found}")
+    assert found == least
+
+
+def test_factor_sizes_and_allowance():
+    from eisberg.analysis import factors
+
+    sizes = factors.sizes_for(2.5)
+    assert (sizes.pd_width, sizes.ax_width, sizes.pu_width, sizes.pu_length) == (1600, 1050, 420, 350)
+    assert factors.sizes_for(3).ax_width == 1260
+    assert factors.with_allowance(70.0, 30.0) == pytest.approx(70.0 / 35.0)

@@ -1,11 +1,10 @@
 """Well junctions: drawn shapes against hand calculations, and sram_16x16 as built."""
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
+from eisberg import gds
 from eisberg.analysis import wells
+from eisberg.compile.array import compile_array, dnwell_box, library
 from eisberg.checks.blocks import LayoutProblem
 from eisberg.tech import LAYERS
 
@@ -64,14 +63,22 @@ def test_missing_dnwell_fails():
         wells.measure(drawn({"nwell": [box(0, 0, 1, 1)]}), "case")
 
 
-def test_sram_16x16_as_built(root, tmp_path):
-    # Build the block as make does and measure it against finding T3 of the design review table
-    subprocess.run([sys.executable, "-m", "eisberg.cli", "--out", str(tmp_path), "--pitch", "16",
-                    "16x16"], cwd=root, check=True)
-    found = wells.block_wells(tmp_path / "gds", "sram_16x16")
+def test_sram_16x16_as_built(tmp_path):
+    """By hand, for the starting sizes: the array is 86.8 um wide (two 6.76 um edge columns and
+    16 bitcells of 4.58 um) and 23.32 um high (two 1.58 um tap strips and 18 rows of 1.12 um). The
+    ring's inner edge lies 1.595 um in from each side, 0.285 um up from the bottom and 0.625 um
+    down from the top, and the dnwell 1.03 um beyond it, so the dnwell spans 0.565 to 86.235 um
+    and -0.745 to 23.725 um. Inside the ring, 18 n-well columns 2.0 um wide split the p-well into
+    19 islands 22.41 um high whose widths add up to 83.61 - 36.0 = 47.61 um.
+    """
+    top = compile_array(16, 16, 16)
+    gds.write(top, tmp_path)
+    found = wells.block_wells(tmp_path, top.name)
     print(found)
-    assert found.pwell.islands == 19
-    assert found.pwell.area == pytest.approx(1243.45, abs=0.005)
-    assert found.pwell.edge == pytest.approx(1023.04, abs=0.005)
-    assert found.dnwell.area == pytest.approx(2349.43, abs=0.005)
-    assert found.dnwell.edge == pytest.approx(231.36, abs=0.005)
+    width, height = 86.235 - 0.565, 23.725 + 0.745
+    approx(found.dnwell, width * height, 2 * (width + height), 1)
+    approx(found.pwell, 47.61 * 22.41, 2 * (47.61 + 19 * 22.41), 19)
+
+    # Check the hand figures against the compiler's own dnwell rectangle
+    x0, y0, x1, y1 = dnwell_box(library().frame, top.width, top.height)
+    assert (x0, y0, x1, y1) == (565, -745, 86235, 23725)

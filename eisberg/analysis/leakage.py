@@ -262,7 +262,12 @@ def verdict(ratio):
 
 def measure(header, netlist, cell, gds_folder, vdd, folder, style="extracted", biases=BIASES, shape=None):
     """Run the bench on one netlist of sram_RxC and return its readings."""
-    rows, columns = shape or (int(part) for part in cell.removeprefix("sram_").split("x"))
+    if shape is None:
+        match = re.match(r"sram_(\d+)x(\d+)", cell)
+        if not match:
+            raise MeasureError(f"{cell} is not named sram_RxC")
+        shape = (int(match[1]), int(match[2]))
+    rows, columns = shape
     nodes = storage_nodes(rows, columns)
     ports, _ = subcircuit_lines(netlist, cell)
     if style == "extracted":

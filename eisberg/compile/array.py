@@ -10,9 +10,10 @@ from dataclasses import dataclass, field
 
 from eisberg.model import Cell
 from eisberg.primitives.bitcell import HALF_LICON, Boundary, Frame, Sizes, bitcell
-from eisberg.primitives.periphery import (NTAP_Y, OUTER_WIDTH, PTAP_Y, SUPPLY_TRACKS, TAP_HEIGHT, edge, tap,
-                                          tap_end)
+from eisberg.primitives.periphery import (NTAP_Y, OUTER_WIDTH, PTAP_Y, SUPPLY_TRACKS, TAP_HALF, TAP_HEIGHT, edge,
+                                          tap, tap_end)
 from eisberg.primitives.dnwell import draw_dnwell
+from eisberg.tech import RULES as R
 
 SUPPLIES = ["VDD", "VSS", "VPW", "VNW"]
 DUMMY_BIT_LINES = ["DBLL", "DBLBL", "DBLR", "DBLBR"]
@@ -155,6 +156,21 @@ def boundaries(order):
     return found
 
 
+def dnwell_box(frame, width, height):
+    """The least dnwell under an array of this width and height, its ring as close to the rows as the rules allow.
+
+    The ring's inner edge keeps the n-well space to n-diffusion (0.34 um) from the edge cells'
+    dummy bodies and the p+ tap space (0.13 um) from the tap strips' p+ taps, and lies 1.03 um
+    inside the dnwell. The array's outer supplies hold no diffusion, so the ring may cover them.
+    """
+    inside = R["nwell_inside_dnwell"]
+    ptap_left = R["diff_space"] // 2
+    left = OUTER_WIDTH + min(frame.n0 - R["nwell_ndiff_space"], ptap_left - R["nwell_ptap_space"])
+    bottom = PTAP_Y - TAP_HALF - R["nwell_ptap_space"]
+    top = TAP_HEIGHT - (PTAP_Y + TAP_HALF) - R["nwell_ptap_space"]
+    return left - inside, bottom - inside, width - left + inside, height - top + inside
+
+
 def boundary_mix(rows, columns, pitch):
     """How many cells, dummies and edge cells included, share each kind of boundary."""
     mix = {}
@@ -252,7 +268,7 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
     cell.height = y
 
     # Draw dnwell and its n-well ring on VNW
-    draw_dnwell(cell, 0, 0, width, y, nwell_columns(lib, columns))
+    draw_dnwell(cell, dnwell_box(frame, width, y), (0, 0, width, y), nwell_columns(lib, columns))
 
     # Label the ports on metal, the supplies and bit lines in the top strip
     for r, wl_y in wl_places.items():

@@ -79,11 +79,15 @@ class Frame:
         self.gate_contact_y = R["poly_space"] // 2 + HALF_LICON + R["poly_enclose_licon_end"]
         self.q_gate_y = max(self.gate_contact_y, 2 * HALF_LICON + R["li_space"])
         self.q = max(self.gate_low + longest + contact_to_gate, self.gate_contact_y + 2 * HALF_LICON + R["li_space"])
-        self.p_top = self.q + HALF_LICON + R["diff_enclose_licon_end"]
+        # End each diffusion 0.04 um past its contact (licon.5a) where the contact's sides already
+        # hold the 0.06 um of licon.5c, as they do in any diffusion 0.29 um wide or wider
+        side = (min(s.pd_width, s.ax_width, s.pu_width) - R["licon"]) // 2
+        end = R["diff_enclose_licon"] if side >= R["diff_enclose_licon_end"] else R["diff_enclose_licon_end"]
+        self.p_top = self.q + HALF_LICON + end
         self.wl_low = max(self.p_top + R["poly_diff_space"], self.q + contact_to_gate)
         self.wl = self.wl_low + snap(s.ax_length / 2)
         self.height = self.wl_low + s.ax_length + contact_to_gate
-        self.end = HALF_LICON + R["diff_enclose_licon_end"]
+        self.end = HALF_LICON + end
         if s.pd_width >= s.ax_width:
             self.notch = self.gate_low + s.pd_length + R["diff_past_gate"]
         else:

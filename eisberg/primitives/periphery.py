@@ -15,10 +15,9 @@ OUTER_WIDTH = 1700
 SUPPLY_TRACKS = {"VNW": 200, "VPW": 600, "VDD": 1000, "VSS": OUTER_WIDTH}
 
 # Tap strip rows in nm, bottom up. The rows on either side reach into the strip with their shared
-# contacts' diffusion (145), li (165), met1 pads (160) and implants (270), so the taps keep the
+# contacts' diffusion (125), li (165), met1 pads (160) and implants (250), so the taps keep the
 # diffusion space and the rails the met1 space from those.
 TAP_HEIGHT = 1580
-IMPLANT_EDGE = 270
 VSS_STRAP = 430
 PTAP_Y = 620
 NTAP_Y = 960
@@ -109,7 +108,8 @@ def _draw_taps(cell, frame, x=0):
     ptap_edge = frame.p0 - 2 * R["implant_enclose"] - R["implant_space"]
     nsdm_edge = frame.p0 + frame.sizes.pu_width + R["implant_enclose"]
     ntap = (nsdm_edge + R["implant_enclose"], w - nsdm_edge - R["implant_enclose"])
-    implant_top = TAP_HEIGHT - IMPLANT_EDGE
+    implant_edge = frame.end + R["implant_enclose"]
+    implant_top = TAP_HEIGHT - implant_edge
 
     def box(layer, x0, y0, x1, y1):
         cell.box(layer, x + min(x0, x1), y0, x + max(x0, x1), y1)
@@ -117,8 +117,8 @@ def _draw_taps(cell, frame, x=0):
     # Draw the n-well column and implants, clear of the rows' implants at both edges
     box("nwell", frame.nwell, 0, w - frame.nwell, TAP_HEIGHT)
     for x0, x1 in ((0, nsdm_edge), (w, w - nsdm_edge)):
-        box("psdm", x0, IMPLANT_EDGE, x1, implant_top)
-    box("nsdm", nsdm_edge, IMPLANT_EDGE, w - nsdm_edge, implant_top)
+        box("psdm", x0, implant_edge, x1, implant_top)
+    box("nsdm", nsdm_edge, implant_edge, w - nsdm_edge, implant_top)
 
     # Draw p+ taps, with two contacts where they fit, and the n+ tap with one
     edge_space = R["diff_space"] // 2
