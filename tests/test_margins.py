@@ -174,12 +174,13 @@ def _area_inputs(tmp_path):
 
 
 def test_area_of_the_generated_bitcell(tmp_path, capsys):
-    """By hand: the frame is 4.58 um wide, and 1.12 um high from the VSS contact's centre to the
-    bit-line contact's, so one bit takes 5.1296 um2."""
-    print("area: the generated bitcell is placed at 4.58 um by 1.12 um")
+    """By hand: the frame is 6.50 um wide, the starting cell's 4.58 um and twice the 0.96 um by
+    which the pull-down grew from 0.64 to 1.60 um, and 1.12 um high from the VSS contact's centre
+    to the bit-line contact's, so one bit takes 7.28 um2."""
+    print("area: the generated bitcell is placed at 6.50 um by 1.12 um")
     netlist = _area_inputs(tmp_path)
     assert area.main([str(tmp_path), "sram_2x2", str(netlist)]) == 0
-    assert "bitcell_um2 = 5.1296" in capsys.readouterr().out
+    assert "bitcell_um2 = 7.2800" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("case", ["no gds", "garbled gds", "no labels", "no netlist", "no mirrored pair"])

@@ -45,14 +45,14 @@ def test_pull_down_source_matches_a_hand_calculation(tmp_path, boundary):
     """AS and PS of the left pull-down against a hand calculation and the drawn diffusion.
 
     By hand: the pull-down gate starts 0.140 um above the VSS contact's centre, which is the cell's
-    lower edge. Where that edge is shared, the source is the 0.64 um wide strip up to the gate,
-    AS = 0.64 x 0.140 = 0.0896 um2, and its edge is the gate's and both sides', PS = 0.64 + 2 x
-    0.140 = 0.92 um. Where it is not, the diffusion runs 0.125 um on past the contact's centre and
-    its far end counts as well, AS = 0.64 x 0.265 = 0.1696 um2 and PS = 2 x (0.64 + 0.265) = 1.81 um.
+    lower edge. Where that edge is shared, the source is the 1.60 um wide strip up to the gate,
+    AS = 1.60 x 0.140 = 0.224 um2, and its edge is the gate's and both sides', PS = 1.60 + 2 x
+    0.140 = 1.88 um. Where it is not, the diffusion runs 0.125 um on past the contact's centre and
+    its far end counts as well, AS = 1.60 x 0.265 = 0.424 um2 and PS = 2 x (1.60 + 0.265) = 3.73 um.
     """
     cell, frame = bitcell(boundary=boundary)
     device = next(device for device in cell.devices if device.name == "PDL")
-    expected = (0.0896, 0.92) if boundary.vss else (0.1696, 1.81)
+    expected = (0.224, 1.88) if boundary.vss else (0.424, 3.73)
     drawn = _diffusion_piece(tmp_path, cell, frame.n_contact, frame.gate_low // 2, frame, clip=boundary.vss)
     print(f"{cell.name}: hand AS {expected[0]} PS {expected[1]}; drawn {drawn[0]:.4f} {drawn[1]:.4f};"
           f" netlist {device.source_area / 1e6:.4f} {device.source_perimeter / 1000:.4f}")

@@ -64,21 +64,21 @@ def test_missing_dnwell_fails():
 
 
 def test_sram_16x16_as_built(tmp_path):
-    """By hand, for the starting sizes: the array is 86.8 um wide (two 6.76 um edge columns and
-    16 bitcells of 4.58 um) and 23.32 um high (two 1.58 um tap strips and 18 rows of 1.12 um). The
+    """By hand, for the default sizes: the array is 121.36 um wide (two 8.68 um edge columns and
+    16 bitcells of 6.50 um) and 23.32 um high (two 1.58 um tap strips and 18 rows of 1.12 um). The
     ring's inner edge lies 1.595 um in from each side, 0.285 um up from the bottom and 0.625 um
-    down from the top, and the dnwell 1.03 um beyond it, so the dnwell spans 0.565 to 86.235 um
+    down from the top, and the dnwell 1.03 um beyond it, so the dnwell spans 0.565 to 120.795 um
     and -0.745 to 23.725 um. Inside the ring, 18 n-well columns 2.0 um wide split the p-well into
-    19 islands 22.41 um high whose widths add up to 83.61 - 36.0 = 47.61 um.
+    19 islands 22.41 um high whose widths add up to 118.17 - 36.0 = 82.17 um.
     """
     top = compile_array(16, 16, 16)
     gds.write(top, tmp_path)
     found = wells.block_wells(tmp_path, top.name)
     print(found)
-    width, height = 86.235 - 0.565, 23.725 + 0.745
+    width, height = 120.795 - 0.565, 23.725 + 0.745
     approx(found.dnwell, width * height, 2 * (width + height), 1)
-    approx(found.pwell, 47.61 * 22.41, 2 * (47.61 + 19 * 22.41), 19)
+    approx(found.pwell, 82.17 * 22.41, 2 * (82.17 + 19 * 22.41), 19)
 
     # Check the hand figures against the compiler's own dnwell rectangle
     x0, y0, x1, y1 = dnwell_box(library().frame, top.width, top.height)
-    assert (x0, y0, x1, y1) == (565, -745, 86235, 23725)
+    assert (x0, y0, x1, y1) == (565, -745, 120795, 23725)

@@ -18,10 +18,10 @@ POLY_PAD = 135
 
 @dataclass(frozen=True)
 class Sizes:
-    """Device sizes of the bitcell in nm, the starting sizes by default."""
-    pd_width: int = 640
+    """Device sizes of the bitcell in nm, by default the sizes that the leakage study kept."""
+    pd_width: int = 1600
     pd_length: int = 150
-    ax_width: int = 420
+    ax_width: int = 1050
     ax_length: int = 150
     pu_width: int = 420
     pu_length: int = 350
