@@ -9,7 +9,8 @@ export PATH := $(VENV)/bin:$(PATH)
 .PHONY: all arrays cells check-files check-grid check-layout signoff test margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from
-COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with local changes')
+# Generated documents, the p-well load table and the pending list do not change what a run measures, so their edits are not counted
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' ':!benches/pwell-load.csv' ':!signoff/pending' || echo ' with local changes')
 MC_SAMPLES := 1000
 
 BLOCKS := sram_2x2 sram_16x16
