@@ -80,8 +80,8 @@ Findings of the review of the well accounting and of the fixed plan
      - Covered by
    * - T1
      - The analysis held the channel leakage at today's level. One cell with every NMOS three times wider gives 3.10 at 1.62 V and 3.26 at 1.98 V, so the claim that the leakage row is out of reach was false.
-     - The claim is withdrawn. Attempt 3 widens the pull-down and access devices by the least factor that meets 2x on the extracted array with wells and DAC counted.
-     - Not built yet. The leakage bench that will judge it runs on the extracted sram_16x16 today.
+     - The claim is withdrawn. Attempt 3 widens the pull-down and access devices by the least factor that meets 2x on the extracted array with wells and DAC counted, 2.5.
+     - ``make factors`` on commit 6bc43f8 runs the extracted sram_16x16 at factors 1, 2, 2.5 and 3, and the Leakage study records the decision. With 5 nA for the DAC the kept cell gives 2.13 at 1.62 V and 2.34 at 1.98 V. The array_ratio stretch row prints the kept array's ratio in every ``signoff run signoff/sram.toml``. The DAC's own current is not built yet.
    * - T2
      - A rail above VDD was counted as free, though it comes from a pump as VNEG does.
      - VNW stays at VDD, and any rail outside 0 to VDD counts at its pump's input.
@@ -89,19 +89,19 @@ Findings of the review of the well accounting and of the fixed plan
    * - T3
      - The p-well diode was sized by the dnwell's outline, about 1 nA, where the 19 p-well islands of sram_16x16 hold 1243.45 um2 and 1023.04 um of edge, 1.53 nA.
      - ``eisberg.analysis.wells`` takes the p-well as dnwell outside n-well and sums the perimeter of every island.
-     - ``tests/test_wells.py::test_sram_16x16_as_built`` (19 islands, 1243.45 um2, 1023.04 um), and the hand checks of a rectangle, an L and a p-well split in two.
+     - ``tests/test_wells.py::test_sram_16x16_as_built`` holds the 19 islands of the kept array, 1841.43 um2 and 1015.92 um of edge, and its dnwell to a hand calculation and to the compiler's rectangle. The same test gave 19 islands, 1243.45 um2 and 1023.04 um on commit 01101a2, before attempts 2 and 3. ``tests/test_wells.py`` also checks a rectangle, an L and a p-well split in two by hand.
    * - T4
      - The DAC's own dnwell of 23 um by 13 um draws 3.83 nA at ff and 125 C, four times the DAC's device budget at code 31.
      - Every device on VNEG goes into one compact p-well island, and the DAC bench lists its wells apart.
      - Not built yet. The DAC does not exist.
    * - U1
      - On a cell with 2.5 times the NMOS width the widened-access fault's 1.26 um leaves 179.8 mV of read SNM, and read SNM is not monotonic in the access width.
-     - The fault is planted relative to the cell kept, at a width whose run is recorded.
-     - Not built yet. The fault stays at 1.26 um on the starting cell, where signoff's faults check catches it.
+     - The fault widens the access device of the kept cell from 1.05 um to 2.10 um, and its patch is written against the landed sizes.
+     - ``signoff sim signoff/sram.toml read`` on a copy of commit 822950d's tree with the access at 2.10 um gave a least read SNM of 64.3 mV at ff, 125 C and 1.98 V with VPW at 0 V, 9 of 57 points under 120 mV. At 3.15 um it gave 56.4 mV. signoff's faults check plants the patch in every run of ``.ci/run``, where spec:read_snm must fail.
    * - U2
      - A longer pull-up gained only on an edited netlist. Compiled, the cell grows and the array's ratio falls.
      - The pull-up stays at 0.35 um, and every size lever is judged on the compiled and extracted array.
-     - The leakage bench runs on the extracted sram_16x16. Attempts 2 and 3 are not built yet.
+     - Attempts 2 and 3 of the Leakage study are measured on the extracted sram_16x16 only, by ``make factors`` and ``make leakage``.
    * - U3
      - Each ngspice run of the extracted sram_16x16 spends about 80 s expanding it, so array-loaded benches at every corner and code overrun CI.
      - The leakage bench makes one ngspice run a corner, with every bias in it, and ``make leakage`` writes the p-well current table that will load the DAC.
@@ -109,7 +109,7 @@ Findings of the review of the well accounting and of the fixed plan
    * - U4
      - The string was sized for a nominal load, and at ss and 125 C with high resistors it errs by 0.32 to 0.36 LSB mid-scale.
      - The string is sized from the p-well load measured at ss and 125 C.
-     - Not built yet. benches/pwell-load.csv holds the measured load at every corner and bias.
+     - Not built yet. benches/pwell-load.csv holds the kept array's measured load at every corner and bias, and the Leakage study gives the string's largest nominal resistance for it.
 
 Cases of the second review
 --------------------------

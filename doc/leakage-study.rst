@@ -10,7 +10,7 @@ In standby WL is at 0 V, BL, BLB and VNW are held at VDD, and the DAC drives VPW
 
 The current into VNEG counts as well as VDD's. On a chip with one positive supply, VNEG comes from an inverting charge pump, which draws at least the current that it sinks, so the current that flows from VDD through the p-well to VNEG is paid twice (Adaptive Body Biasing technical note, section 5). A rail above VDD would come from a pump too, so VNW stays at VDD. The cell table below lists each source's current apart, so that you can recount for a separate negative supply.
 
-The n+ junctions to the p-well and the wells answer the bias poorly, so the study cuts their area and edge in three recorded attempts. This document holds attempt 1, neighbouring rows that share their diffusions, on single cells and on the extracted sram_16x16 with its well diodes. The DAC's current and attempts 2 and 3 are not built yet.
+The n+ junctions to the p-well and the wells answer the bias poorly, so the study cuts their area and edge in three recorded attempts. This document holds the three attempts, each measured on the extracted sram_16x16 with its well diodes, and the decision. The DAC's own current is not built yet, and the study adds 5 nA for it.
 
 Where it started
 ----------------
@@ -87,10 +87,7 @@ The netlist of each row counts the junctions for its own edges. The cell has fou
 Cell runs
 ~~~~~~~~~
 
-.. include:: cell-leakage-table.rst
-   :start-line: 4
-
-.. list-table:: Counted current of one cell, from the table above
+.. list-table:: Counted current of one cell, from ``make cell-leakage`` on commit 6662ae3
    :header-rows: 1
 
    * - Variant
@@ -297,13 +294,161 @@ The wells draw 16.25 nA at 0 V and 17.78 nA at -0.6 V, where the p-well diode's 
 
 The schematic rows come from the same bench on build/spice/sram_16x16.spice of commit b24cf7e at ff and 125 C, run with ``eisberg.analysis.leakage.measure`` and the schematic's node names. Its cells drew 54.30 and 29.08 nA at 1.62 V and 69.10 and 32.56 nA at 1.98 V, the same to 0.01 nA as the extracted array's. The weighted estimate counts all 324 cells as cells in standby with their bit lines at VDD. In the array the 72 edge cells have dummy bit lines that float, so their access devices draw less in the reference, and the whole array gives 1.87 against 1.92. The schematic and the extracted array agree, because the extraction reproduces the netlister's junctions. The well diodes then take the ratio from 1.87 to 1.51 at 1.62 V.
 
-The bench's sweep from 0 to -1.2 V at every corner lies in doc/leakage-table.rst, with the p-well current into VPW in benches/pwell-load.csv. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 1.60 at 1.62 V and 1.83 at 1.98 V. At ss and tt at 125 C, and at every corner at -40 C, the least current lies at 0 V, because the current into VPW under bias, about 13.5 nA at 125 C, outweighs what the bias saves. At ff and 27 C the ratio reaches 3.41 at 1.62 V, at -1.1 V, from a current of 0.40 nA.
-
-.. image:: leakage-125c.png
-.. image:: leakage-27c.png
-.. image:: leakage-m40c.png
+The bench's sweep of attempt 1 from 0 to -1.2 V at every corner, ``make leakage`` on commit b24cf7e, gave the figures below. doc/leakage-table.rst and benches/pwell-load.csv now hold the sweep of the kept cell. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 1.60 at 1.62 V and 1.83 at 1.98 V. At ss and tt at 125 C, and at every corner at -40 C, the least current lies at 0 V, because the current into VPW under bias, about 13.5 nA at 125 C, outweighs what the bias saves. At ff and 27 C the ratio reaches 3.41 at 1.62 V, at -1.1 V, from a current of 0.40 nA.
 
 Result of attempt 1
 ~~~~~~~~~~~~~~~~~~~
 
-Attempt 1 does not meet the specification's 2x. On the extracted sram_16x16 with its well diodes, and before the DAC's current is added, it reaches 1.51 at 1.62 V and 1.70 at 1.98 V at -0.6 V. The row stays open in signoff/pending. The margin rows stay met on the new cell, in the run that doc/margins-table.rst names.
+Attempt 1 does not meet the specification's 2x. On the extracted sram_16x16 with its well diodes, and before the DAC's current is added, it reaches 1.51 at 1.62 V and 1.70 at 1.98 V at -0.6 V.
+
+Attempt 2, the least junction edge
+----------------------------------
+
+Attempt 2 cuts every extension that the rules leave slack, in the bitcell and around the array, and keeps the pull-up at 0.42/0.35. A 0.5 um pull-up leaks less on an edited netlist, but compiled it makes the cell taller and its storage-node diffusion longer (Design review table, finding U2).
+
+.. list-table:: Distances of attempt 2
+   :header-rows: 1
+
+   * - Distance
+     - Before
+     - After
+     - What sets it
+   * - diffusion end past a contact, along the diffusion
+     - 0.06 um
+     - 0.04 um
+     - licon.5a, since every contact's sides hold the 0.06 um of licon.5c in a diffusion 0.42 um wide or wider
+   * - gate to the contact beside it
+     - 0.055 um
+     - 0.055 um
+     - licon.11
+   * - pull-down diffusion past its gate before it narrows to the access width
+     - 0.25 um
+     - 0.25 um
+     - the kit's diffusion extension past poly. The pull-down is wider than the access device, so the diffusion cannot run straight
+   * - word line to the pull-up's diffusion end
+     - 0.075 um
+     - 0.075 um
+     - poly to diffusion space
+   * - ring's inner edge to the edge cells' n-diffusion
+     - 2.205 um
+     - 0.34 um
+     - the kit's n+ diffusion to n-well space
+   * - ring's inner edge to the bottom strip's p+ taps
+     - 0.685 um
+     - 0.13 um
+     - the kit's p+ tap to n-well space
+   * - ring inside and outside the dnwell
+     - 1.03 and 0.4 um
+     - 1.03 and 0.4 um
+     - the kit's n-well overlap of dnwell at the ring and its enclosure of dnwell
+
+The pull-up's drain now runs 0.055 um from its gate to its contact and 0.04 um past it, and the cell is 1.12 um tall instead of 1.14 um. The dnwell no longer reaches 1.3 um past the array. Its ring covers the outer supplies, which hold no diffusion, and the dnwell spans 0.565 um inside the array's sides, 0.745 um below it and 0.405 um above it. The top strip's p+ taps lie lower in the strip than the bottom strip's, so the ring comes 0.625 um into the top strip and 0.285 um into the bottom one.
+
+.. list-table:: Attempt 2 against attempt 1
+   :header-rows: 1
+
+   * - Figure
+     - Attempt 1
+     - Attempt 2
+   * - bitcell
+     - 4.58 x 1.14 um, 5.2212 um2
+     - 4.58 x 1.12 um, 5.1296 um2
+   * - n+ area and edge in the p-well per bit
+     - 0.8772 um2, 8.04 um
+     - 0.8604 um2, 7.96 um
+   * - dnwell of sram_16x16
+     - 2349.43 um2, 231.36 um
+     - 2096.34 um2, 220.28 um
+   * - p-well of sram_16x16
+     - 1243.45 um2, 1023.04 um
+     - 1066.94 um2, 946.80 um
+   * - sram_16x16 footprint
+     - 2442.6 um2
+     - 2191.7 um2
+   * - at 1.62 V, 0 V and -0.6 V
+     - 70.55 and 46.86 nA
+     - 69.25 and 45.13 nA
+   * - at 1.98 V, 0 V and -0.6 V
+     - 85.35 and 50.33 nA
+     - 84.05 and 48.60 nA
+   * - wells at -0.6 V
+     - 17.78 nA
+     - 16.52 nA
+   * - ratio at 1.62 and 1.98 V
+     - 1.51 and 1.70
+     - 1.53 and 1.73
+
+The n+ figures sum the AD, AS, PD and PS that the netlister writes for the four n-channel devices of sram_bitcell, and ``tests/test_netlist.py`` holds the pull-down's source to a hand calculation from the drawn cell. The dnwell and p-well come from ``python3 -m eisberg.analysis.wells``, which ``tests/test_wells.py`` holds to the compiler's drawn rectangle and to a hand calculation. The footprints come from the area figures of ``signoff run signoff/sram.toml --only drc,lvs,pex``. The bench figures of attempt 2 come from ``make factors`` on commit 6bc43f8, at its factor 1. Attempt 2 gains 0.03 at each supply, and does not meet the specification's 2x.
+
+Attempt 3, stronger NMOS devices
+--------------------------------
+
+The wells hardly answer the cell's size, so a cell whose channel leakage is a larger share of its current answers the bias better. Attempt 3 widens the pull-down and the access device together, by the same factor, through the compiler's size input, on the cell of attempt 2. ``make factors`` builds sram_16x16 at each factor, extracts it with ``signoff extract``, runs the cell deck on its bitcell and the leakage bench on the extracted array at ff and 125 C, and picks the least factor whose ratio reaches 2.1 at both supplies with 5 nA added to the biased current as the DAC's allowance.
+
+.. include:: factor-table.rst
+   :start-line: 4
+
+Factor 2.5 is the least that reaches 2.1, with 2.13 at 1.62 V and 2.34 at 1.98 V. Factor 2 reaches 2.13 at 1.98 V but only 1.92 at 1.62 V. The compiler's default sizes are now the pull-down at 1.60/0.15, the access device at 1.05/0.15 and the pull-up at 0.42/0.35. ``signoff run signoff/sram.toml`` passes drc, lvs and pex on both blocks with these sizes, and every margin row stays met, in the run that doc/margins-table.rst names.
+
+.. include:: cell-leakage-table.rst
+   :start-line: 4
+
+The cost of each attempt
+------------------------
+
+.. list-table:: Each attempt on the extracted sram_16x16
+   :header-rows: 1
+
+   * - Figure
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3, kept
+   * - bitcell
+     - 5.2212 um2
+     - 5.1296 um2
+     - 7.28 um2
+   * - sram_16x16
+     - 2442.6 um2
+     - 2191.7 um2
+     - 3065.0 um2
+   * - ff, 125 C, 1.62 V, at 0 V and -0.6 V
+     - 70.55 and 46.86 nA
+     - 69.25 and 45.13 nA
+     - 185.31 and 82.08 nA
+   * - ff, 125 C, 1.98 V, at 0 V and -0.6 V
+     - 85.35 and 50.33 nA
+     - 84.05 and 48.60 nA
+     - 231.10 and 93.81 nA
+   * - cells, wells and DAC allowance at -0.6 V, 1.62 V
+     - 29.08, 17.78 and 5 nA
+     - 28.61, 16.52 and 5 nA
+     - 59.87, 22.21 and 5 nA
+   * - ratio at 1.62 and 1.98 V
+     - 1.51 and 1.70
+     - 1.53 and 1.73
+     - 2.26 and 2.46
+   * - ratio with the DAC allowance
+     - 1.36 and 1.54
+     - 1.38 and 1.57
+     - 2.13 and 2.34
+   * - per bit at tt, 27 C and 1.8 V, at 0 V and -0.6 V
+     - 2.09 and 1.94 pA
+     - 2.09 and 1.94 pA
+     - 3.05 and 2.00 pA
+   * - current out of VPW at -0.6 V and 125 C, ff and ss
+     - 13.46 and 13.46 nA
+     - 13.03 and 13.03 nA
+     - 23.72 and 23.71 nA
+
+The runs are ``make leakage`` on commit b24cf7e for attempt 1 and on commit 822950d for attempt 3, and ``make factors`` on commit 6bc43f8 with ``signoff sim signoff/sram.toml leakage`` at tt_27_1v80, ss_125_1v62 and ss_125_1v98 on the same tree for attempt 2. The current out of VPW holds the cells' p-well current and the p-well diode's. It hardly changes with the FET corner, because the n+ junctions and the p-well diode carry most of it, and ss and 125 C with high resistors is where the DAC's string errs most. The string must keep that load's mid-scale error under 0.25 LSB, 4.84 mV, and its Thevenin resistance there is a quarter of its own, which reads 20% above nominal at ss and 125 C, so its nominal resistance may be at most 4 x 4.84 mV / (1.2 x 23.71 nA), 0.68 MOhm. The 1.2 is the ratio of one 9 um segment's resistance at 125 C with high resistors to its resistance at tt and 27 C, 10722.8 against 8922.9 ohm in ngspice with the kit's models.
+
+Decision
+--------
+
+The study keeps attempt 3 at factor 2.5, on the cell of attempts 1 and 2. It is the only attempt that reaches the specification's 2x on the extracted array with its wells, and with 5 nA for the DAC it still gives 2.13 at 1.62 V and 2.34 at 1.98 V. Every margin row stays met, and drc, lvs and pex stay clean. The price is a bitcell 42% larger than attempt 2's, an array 40% larger, about 2.7 times the current at VPW 0 V and 1.8 times at -0.6 V, and a heavier load on the DAC. The leakage row stays open in signoff/pending only for the DAC, which must add its own current at the chosen code. You can still build the smaller cell of attempt 2 through the compiler's size input, ``--pd 0.64/0.15 --ax 0.42/0.15``, for the least absolute current where the bias is not used.
+
+The kept cell's sweep from 0 to -1.2 V at every corner, ``make leakage`` on commit 822950d, lies in doc/leakage-table.rst and in the plots below. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 2.71 at 1.62 V and 3.09 at 1.98 V. At tt and 125 C it reaches 1.26 and 1.43 there. At ss and 125 C the least current lies at 0 V, because the p-well's 23.7 nA into VPW outweighs what the bias saves, so the best code there is 0. At 27 C and below the currents are under 3.3 nA at every corner.
+
+.. image:: leakage-125c.png
+.. image:: leakage-27c.png
+.. image:: leakage-m40c.png

@@ -58,7 +58,7 @@ The tables come from the generated doc/margins-table.rst, which names its run. E
 .. include:: margins-table.rst
    :start-line: 4
 
-The bitcell takes 4.58 um by 1.14 um, 5.2212 um2, in ``signoff run signoff/sram.toml`` on commit 13e4649, against the specification's stretch row of 4.0 um2. It took 9.7554 um2 before neighbouring rows shared their contacts. The area bench prints this figure at every corner, and signoff reports the stretch row as missed without gating on it. The bench reads the placement pitch and not the cell's bounding box, because the shapes around a shared contact reach past the cell's frame.
+The bitcell takes 6.50 um by 1.12 um, 7.28 um2, at the default sizes, against the specification's stretch row of 4.0 um2. At the starting sizes it took 5.1296 um2, and 9.7554 um2 before neighbouring rows shared their contacts. The area bench prints this figure at every corner, and signoff reports the stretch row as missed without gating on it. The bench reads the placement pitch and not the cell's bounding box, because the shapes around a shared contact reach past the cell's frame.
 
 Mismatch
 --------
@@ -73,20 +73,20 @@ Checks of the figures
 
 ``tests/test_margin_sims.py`` runs each bench on the schematic at tt, 27 C and 1.8 V with VPW at 0 V and compares it with a second simulation built from the netlister's device lines of sram_bitcell. The hold and read SNMs are compared with Seevinck's noise-source flip, in which a DC voltage raises one inverter's input and lowers the other's until the cell flips, in 0.5 mV steps. The write margin is compared with a word-line sweep of a lone cell whose crossing ngspice's own ``.meas`` finds. The test allows 5 mV for the SNMs and 3 mV for the write margin.
 
-.. list-table:: Figures of ``python3 -m pytest -s tests/test_margin_sims.py`` on commit 6abe854
+.. list-table:: Figures of ``python3 -m pytest -s tests/test_margin_sims.py`` on commit 822950d
    :header-rows: 1
 
    * - Figure
      - Bench (mV)
      - Second simulation (mV)
    * - hold SNM
-     - 687.3
-     - 687.5
+     - 646.5
+     - 646.5
    * - read SNM
-     - 337.9
-     - 337.5
+     - 311.8
+     - 311.5
    * - write margin
-     - 814.8
-     - 814.3
+     - 933.6
+     - 933.8
 
-The fault tests/faults/access_widened.patch widens the access device from 0.42 um to 1.26 um in the bitcell's sizes. signoff's faults check plants it in a copy of the project, rebuilds the arrays and must see spec:read_snm fail on the read figure. In the CI run on commit 3dfe55c that doc/ci-minutes.rst records, 28 of the fault's 57 read SNMs fell under 120 mV, the least 60.7 mV at tt, 125 C and 1.98 V with VPW at -0.3 V. The labels on Q and QB of every cell of sram_2x2 keep the nodes that the bench probes in the top cell, so the fault fails the figure and not a missing node (Design review table, finding R7).
+The fault tests/faults/access_widened.patch widens the access device from the kept 1.05 um to 2.10 um in the bitcell's sizes. signoff's faults check plants it in a copy of the project, rebuilds the arrays and must see spec:read_snm fail on the read figure. Read SNM is not monotonic in the access width on a cell with wide NMOS devices (Design review table, finding U1), so the width comes from runs of the read bench on copies of the tree of commit 822950d with the fault's sizes, ``signoff sim signoff/sram.toml read``. At 2.10 um the least read SNM was 64.3 mV at ff, 125 C and 1.98 V with VPW at 0 V, 9 of 57 points under 120 mV, and at 3.15 um it was 56.4 mV. The labels on the storage nodes of every cell of sram_2x2 keep the nodes that the bench probes in the top cell, so the fault fails the figure and not a missing node (Design review table, finding R7).

@@ -10,23 +10,53 @@ The bitcell is a thin cell on logic rules. Its two n-diffusion columns sit at th
 
 The cell's lower edge runs through the centres of its VSS and VDD contacts and its upper edge through the centres of its bit-line contacts. The compiler mirrors every other row, so two neighbouring rows share one diffusion and one contact for VSS, VDD or each bit line. Every gate starts 0.14 um from the centre of the shared contact beside it, the contact's half width and the kit's contact-to-gate space (licon.11). Shapes around a shared contact reach past the cell's frame, and the mirrored cell draws the same shapes in the same place. The VSS met2 line of the column edge is shared the same way with the mirrored column beside it.
 
-.. list-table:: Starting device sizes (W/L in um)
+.. list-table:: Device sizes (W/L in um)
    :header-rows: 1
 
    * - Device
      - Model
-     - Size
+     - Default
+     - Starting size
    * - pull-down
      - sky130_fd_pr__nfet_01v8
+     - 1.60/0.15
      - 0.64/0.15
    * - access
      - sky130_fd_pr__nfet_01v8
+     - 1.05/0.15
      - 0.42/0.15
    * - pull-up
      - sky130_fd_pr__pfet_01v8
      - 0.42/0.35
+     - 0.42/0.35
 
-An array of R rows and C columns stacks, from the bottom up, a tap strip, a dummy row, the R bitcell rows with a tap strip after every P rows but the last, a dummy row and a tap strip. Each row holds an edge cell, the C bitcells and the edge cell mirrored. Columns alternate in x and rows in y, so that neighbouring rows meet on like edges and share their diffusions there. A tap strip ends that sharing for the rows on both of its sides, whose diffusion then ends 0.145 um past the contact's centre inside the strip. At the default pitch, which is the row count for up to 16 rows, only the dummy rows lose the sharing of their outer edge.
+The default sizes are the starting sizes with both NMOS devices 2.5 times wider, the least factor with which sram_16x16 meets the leakage study's target. The compiler keeps the sizes as inputs, so you can build the smaller cell with ``--pd 0.64/0.15 --ax 0.42/0.15``.
+
+.. list-table:: What each choice of sizes costs, on the extracted sram_16x16 at ff and 125 C
+   :header-rows: 1
+
+   * - Sizes
+     - Bitcell
+     - sram_16x16
+     - At VPW 0 V, 1.62 V
+     - At VPW -0.6 V, 1.62 V
+     - Ratio at 1.62 and 1.98 V
+   * - default
+     - 6.50 x 1.12 um, 7.28 um2
+     - 3065.0 um2
+     - 185.31 nA
+     - 82.08 nA
+     - 2.26 and 2.46
+   * - starting
+     - 4.58 x 1.12 um, 5.1296 um2
+     - 2191.7 um2
+     - 69.25 nA
+     - 45.13 nA
+     - 1.53 and 1.73
+
+The figures come from ``make factors`` on commit 6bc43f8 and include the well diodes but not the DAC. The smaller cell draws less at every bias, but its current falls too little with the bias to meet the specification's 2x. doc/leakage-study.rst gives the rest of each choice's cost, the per-bit current at 27 C and the load on the DAC among them.
+
+An array of R rows and C columns stacks, from the bottom up, a tap strip, a dummy row, the R bitcell rows with a tap strip after every P rows but the last, a dummy row and a tap strip. Each row holds an edge cell, the C bitcells and the edge cell mirrored. Columns alternate in x and rows in y, so that neighbouring rows meet on like edges and share their diffusions there. A tap strip ends that sharing for the rows on both of its sides, whose diffusion then ends 0.125 um past the contact's centre inside the strip. At the default pitch, which is the row count for up to 16 rows, only the dummy rows lose the sharing of their outer edge.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -106,19 +136,21 @@ With ``--labels`` the top cell carries an li label on both storage nodes of ever
 Results
 -------
 
-.. list-table:: Footprints of the cells, from the area figures and the area bench of ``signoff run signoff/sram.toml`` on commit 13e4649.
+.. list-table:: Footprints of the cells at the default sizes, from the area figures and the area bench of ``signoff run signoff/sram.toml`` on commit 822950d
    :header-rows: 1
 
    * - Cell
      - Footprint
    * - sram_bitcell
-     - 4.58 um x 1.14 um, 5.2212 um2, the pitch at which the rows place it
+     - 6.50 um x 1.12 um, 7.28 um2, the pitch at which the rows place it
    * - sram_2x2
-     - 290.0 um2, the n-well ring included
+     - 30.29 um x 9.59 um, 290.48 um2, the n-well ring included
    * - sram_16x16
-     - 90.2 um x 27.1 um, 2442.6 um2, the n-well ring included
+     - 121.29 um x 25.27 um, 3065.0 um2, the n-well ring included
 
-The bitcell is over the specification's stretch area of 4.0 um2. Logic rules, the poly contact between the two pull-ups and the 0.235 um from that contact to p-diffusion set its width. Before the rows shared their diffusions it was 4.58 um x 2.13 um, 9.7554 um2.
+The bitcell is over the specification's stretch area of 4.0 um2. Logic rules, the poly contact between the two pull-ups and the 0.235 um from that contact to p-diffusion set the width of the cell's middle, and the NMOS widths set its sides. At the starting sizes it is 4.58 um x 1.12 um, 5.1296 um2, and before the rows shared their diffusions it was 4.58 um x 2.13 um, 9.7554 um2.
+
+The dnwell lies as close to the rows as the rules allow. Its n-well ring's inner edge keeps the kit's n+ diffusion to n-well space of 0.34 um from the edge cells' dummy bodies and its p+ tap to n-well space of 0.13 um from the tap strips' p+ taps, and the ring covers the outer supplies, which hold no diffusion.
 
 The netlister writes AD, AS, PD and PS of every device from its drawn diffusion, the perimeter including the gate edge. The diffusion between pull-down and access is shared, and each device takes half. Where a cell's edge is shared, each device takes the diffusion from its gate to the edge and no edge is counted across it. Where a tap strip ends the sharing, the device also takes the diffusion's end past the contact. ``tests/test_netlist.py`` compares the left pull-down's source in each variant with a hand calculation and with the drawn GDS. ``tests/test_junctions.py`` builds sram_4x2 at pitch 2 and sram_3x1 at pitch 1, which hold all four kinds of boundary, extracts them with ``signoff extract`` and compares the junction area and edge of every source or drain net, for each device model, with the netlister's within 1%. The planted fault tests/faults/sharing_dropped.patch makes the netlister count every edge as unshared, and the same comparison must then fail.
 
