@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays cells check-files check-grid check-layout signoff test margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles cells check-files check-grid check-layout check-dummies signoff test margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from
 # Generated documents, the p-well load table and the pending list do not change what a run measures, so their edits are not counted
@@ -14,13 +14,18 @@ COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . '
 MC_SAMPLES := 1000
 
 BLOCKS := sram_2x2 sram_16x16
+TILES := res_string_5b
 
-all: arrays check-files check-grid check-layout
+all: arrays tiles check-files check-grid check-layout check-dummies
 
 # Compile each array with its own tap pitch, then write the Magic views
 arrays:
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag --labels 2x2
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag --labels 16x16
+
+# Draw the DAC's resistor string
+tiles:
+	$(PYTHON) -m eisberg.strings --out $(BUILD) --mag --bits 5
 
 # Write the bitcell's netlist for each kind of boundary
 cells:
@@ -28,19 +33,24 @@ cells:
 		[netlist.write(bitcell(boundary=boundary)[0], '$(BUILD)/cells') for boundary in BOUNDARIES]"
 
 # Check the generated views and the file check's passing cases
-check-files: arrays
+check-files: arrays tiles
 	$(PYTHON) -m eisberg.checks.files $(BUILD)/gds $(BUILD)/mag $(BUILD)/spice tests/cases/files
 
-# Check that every block lies on the kit's grid
-check-grid: arrays
-	$(PYTHON) -m eisberg.checks.grid $(BUILD)/gds $(BLOCKS)
+# Check that every block and tile lies on the kit's grid
+check-grid: arrays tiles
+	$(PYTHON) -m eisberg.checks.grid $(BUILD)/gds $(BLOCKS) $(TILES)
 
-# Check that each block's GDS equals what Magic writes back from its views
-check-layout: arrays
-	$(PYTHON) -m eisberg.checks.same_layout --gds $(BUILD)/gds --mag $(BUILD)/mag --out $(BUILD)/same-layout $(BLOCKS)
+# Check that each block's and tile's GDS equals what Magic writes back from its views
+check-layout: arrays tiles
+	$(PYTHON) -m eisberg.checks.same_layout --gds $(BUILD)/gds --mag $(BUILD)/mag --out $(BUILD)/same-layout $(BLOCKS) $(TILES)
+
+# Check that every row of the string ends in a dummy at both sides
+check-dummies: tiles
+	$(PYTHON) -m eisberg.checks.dummies $(BUILD)/gds $(TILES)
 
 signoff: all
 	signoff run signoff/sram.toml
+	signoff run signoff/tiles.toml
 
 test:
 	$(PYTHON) -m pytest -v -s tests
@@ -58,6 +68,12 @@ mc: all
 		--samples $(MC_SAMPLES) --title "Read static noise margin over mismatch" \
 		--run "signoff sim signoff/sram.toml read --corner tt_27_1v80 --samples $(MC_SAMPLES) on commit $(COMMIT)" \
 		--out doc/read-snm-mc.rst
+	signoff sim signoff/tiles.toml string --corner tt_27_1v80 --samples $(MC_SAMPLES)
+	$(foreach figure,inl dnl,$(PYTHON) -m eisberg.analysis.distribution $(BUILD)/signoff/tiles.sim.string/spec/values.csv \
+		string_$(figure)_mc --samples $(MC_SAMPLES) --worst greatest \
+		--title "String $(shell echo $(figure) | tr a-z A-Z) over mismatch" \
+		--run "signoff sim signoff/tiles.toml string --corner tt_27_1v80 --samples $(MC_SAMPLES) on commit $(COMMIT)" \
+		--out doc/string-$(figure)-mc.rst &&) true
 
 # Run the standby leakage deck on each boundary variant and write its table
 VARIANTS = sram_bitcell sram_bitcell_bl sram_bitcell_vss sram_bitcell_none

@@ -48,6 +48,17 @@ class Device:
 
 
 @dataclass
+class Resistor:
+    """A two-terminal resistor of the kit with its substrate terminal, its body length in nm."""
+    name: str
+    model: str
+    plus: str
+    minus: str
+    substrate: str
+    length: int
+
+
+@dataclass
 class Instance:
     name: str
     cell: "Cell"
@@ -75,6 +86,7 @@ class Cell:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
     instances: list = field(default_factory=list)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -89,6 +101,11 @@ class Cell:
         device = Device(*args, **kwargs)
         self.devices.append(device)
         return device
+
+    def resistor(self, *args, **kwargs):
+        resistor = Resistor(*args, **kwargs)
+        self.resistors.append(resistor)
+        return resistor
 
     def add(self, name, cell, x, y, flip_x=False, flip_y=False, **nets):
         missing = set(cell.ports) - set(nets)

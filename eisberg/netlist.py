@@ -26,6 +26,11 @@ def subcircuit(cell):
             f" ad={_um2(device.drain_area)} as={_um2(device.source_area)}"
             f" pd={_um(device.drain_perimeter)} ps={_um(device.source_perimeter)}")
 
+    # Write kit resistors by their body length
+    for resistor in cell.resistors:
+        lines.append(f"X{resistor.name} {resistor.plus} {resistor.minus} {resistor.substrate} {resistor.model}"
+                     f" l={_um(resistor.length)}")
+
     # Write children, one instance each and no m=
     for instance in cell.instances:
         nets = " ".join(instance.nets[port] for port in instance.cell.ports)

@@ -9,6 +9,8 @@ LAYERS = {
     "poly": (66, 20),
     "licon": (66, 44),
     "npc": (95, 20),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "li": (67, 20),
@@ -16,6 +18,8 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
     "boundary": (235, 4),
 }
 
@@ -27,6 +31,7 @@ LABELS = {
     "li": (67, 5),
     "met1": (68, 5),
     "met2": (69, 5),
+    "met3": (70, 5),
 }
 PINS = {
     "nwell": (64, 16),
@@ -35,6 +40,7 @@ PINS = {
     "li": (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
+    "met3": (70, 16),
 }
 
 # Drawing rules in nm (sky130 periphery rules)
@@ -84,6 +90,20 @@ RULES = {
     "implant_space": 380,
     "nwell_past_dnwell": 400,
     "nwell_inside_dnwell": 1030,
+    "via2": 200,
+    "met2_enclose_via2": 40,
+    "met2_enclose_via2_end": 85,
+    "met3_enclose_via2": 65,
+    "met3_width": 300,
+    "met3_space": 300,
+    "res_width": 350,
+    "res_space": 480,
+    "res_slot": (190, 2000),
+    "res_poly_enclose_slot": 80,
+    "res_min_length": 500,
+    "res_npc_enclose": 95,
+    "res_psdm_enclose": 110,
+    "res_rpm_enclose": 200,
 }
 
 # Devices of the kit that the array draws

@@ -26,6 +26,20 @@ def reference(name, x, y):
     return f"SREF\nSNAME {name}\nXY {x}: {y}\nENDEL\n"
 
 
+def string_row(name, wired):
+    """A row of resistor segments: poly, body marker and li at both ends, an mcon on the ends of each wired one."""
+    body = ""
+    for index, is_wired in enumerate(wired):
+        x = index * 830
+        body += boundary(66, 20, [(x, 0), (x, 3000), (x + 350, 3000), (x + 350, 0)])
+        body += boundary(66, 13, [(x, 1000), (x, 2000), (x + 350, 2000), (x + 350, 1000)])
+        for y in (0, 2500):
+            body += boundary(67, 20, [(x, y), (x, y + 500), (x + 350, y + 500), (x + 350, y)])
+            if is_wired:
+                body += boundary(67, 44, [(x + 90, y + 165), (x + 90, y + 335), (x + 260, y + 335), (x + 260, y + 165)])
+    return structure(name, body)
+
+
 CASES = {
     # One square on met1, on the grid and with one vertex 1 nm off
     "grid_on": structure("grid_on", boundary(68, 20, SQUARE)),
@@ -40,6 +54,11 @@ CASES = {
     # A square on met1 and a poly bar, and the same with the square moved 5 nm
     "same_square": structure("same", boundary(68, 20, SQUARE) + boundary(66, 20, POLY)),
     "same_square_moved": structure("same", boundary(68, 20, [(x + 5, y) for x, y in SQUARE]) + boundary(66, 20, POLY)),
+
+    # A row of a resistor string with its dummies, and without its left or its right one
+    "dummies_both": string_row("dummies_both", [False, True, True, False]),
+    "dummies_no_left": string_row("dummies_no_left", [True, True, True, False]),
+    "dummies_no_right": string_row("dummies_no_right", [False, True, True, True]),
 }
 
 

@@ -1,7 +1,7 @@
 """Input checks of the command line: each refused just past its limit, and nothing written."""
 import pytest
 
-from eisberg import cli
+from eisberg import cli, strings
 
 REFUSED = [
     (["33x16"], "rows 33 is outside 1 to 32"),
@@ -58,3 +58,32 @@ def test_limits_themselves_are_accepted(arguments, tmp_path):
 def test_garbled_shape_is_refused(tmp_path, capsys):
     assert cli.main(["--out", str(tmp_path / "build"), "16by16"]) == 2
     assert "shape: '16by16' is not ROWSxCOLUMNS" in capsys.readouterr().err
+
+
+STRING_REFUSED = [
+    (["--bits", "3"], "bits: 3 is outside 4 to 6"),
+    (["--bits", "7"], "bits: 7 is outside 4 to 6"),
+    (["--length", "0.495"], "segment length: 0.495 um is under the kit's least 0.5 um for sky130_fd_pr__res_high_po_0p35"),
+    (["--length", "9.0001"], "segment length: 9.0001 um is off the 0.001 um grid"),
+    (["--length", "9.001"], "segment length: 9.001 um is off the 0.005 um grid"),
+]
+
+
+@pytest.mark.parametrize("arguments,message", STRING_REFUSED, ids=[" ".join(a) for a, _ in STRING_REFUSED])
+def test_string_refused_with_its_range_and_nothing_written(arguments, message, tmp_path, capsys):
+    out = tmp_path / "build"
+    code = strings.main(["--out", str(out)] + arguments)
+    error = capsys.readouterr().err
+    print(f"{' '.join(arguments)} -> {error.strip()}")
+    assert code == 2
+    assert message in error
+    assert "nothing was written" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("bits,length", [(4, "0.5"), (6, "9")])
+def test_string_accepted_at_its_limits(bits, length, tmp_path):
+    assert strings.main(["--out", str(tmp_path), "--bits", str(bits), "--length", length]) == 0
+    written = sorted(path.name for path in (tmp_path / "gds").iterdir())
+    print(f"{bits} bits, {length} um: {written}")
+    assert any(name.startswith(f"res_string_{bits}b") for name in written)

@@ -1,4 +1,4 @@
-"""The grid check and the same-layout check, on the cases of tests/cases/layout and on a planted fault."""
+"""The grid, same-layout and dummy checks, on the cases of tests/cases/layout and on planted faults."""
 import subprocess
 import sys
 
@@ -6,8 +6,10 @@ import klayout.db as db
 import pytest
 
 from conftest import project_copy
-from eisberg.checks import grid, same_layout
+from eisberg import gds
+from eisberg.checks import dummies, grid, same_layout
 from eisberg.checks.blocks import LayoutProblem
+from eisberg.primitives.resistors import res_string
 
 CASES = "tests/cases/layout"
 FAULT = "tests/faults/edge_offgrid.patch"
@@ -122,3 +124,41 @@ def test_edge_offgrid_fault_is_caught(root, tmp_path):
                           capture_output=True, text=True)
     print(done.stdout + done.stderr)
     assert done.returncode == 1
+
+
+@pytest.mark.parametrize("case,fails,says", [("dummies_both", 0, "a dummy at both ends"),
+                                             ("dummies_no_left", 1, "its left end segment is wired"),
+                                             ("dummies_no_right", 1, "its right end segment is wired")])
+def test_dummy_check_cases(root, tmp_path, capsys, case, fails, says):
+    _, top = gds_from_case(root, case, tmp_path)
+    assert dummies.check_block(tmp_path, top) == fails
+    output = capsys.readouterr().out
+    print(output)
+    assert says in output
+
+
+def test_dummy_check_fails_on_unreadable_and_missing_files(tmp_path, capsys):
+    (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"\xff" * 40)
+    assert dummies.check_block(tmp_path, "garbled") == 1
+    assert dummies.check_block(tmp_path, "absent") == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert "not readable" in output and "no such file" in output
+
+
+def test_dummy_check_on_the_drawn_string(tmp_path, capsys):
+    top = res_string(4)
+    gds.write(top, tmp_path)
+    assert dummies.check_block(tmp_path, top.name) == 0
+    assert capsys.readouterr().out.count("a dummy at both ends") == 2
+
+
+def test_dac_dummies_gone_fault_is_caught(root, tmp_path):
+    folder = project_copy(root, tmp_path, "tests/faults/dac_dummies_gone.patch")
+    subprocess.run([sys.executable, "-m", "eisberg.strings", "--out", "build"], cwd=folder, check=True,
+                   stdin=subprocess.DEVNULL)
+    done = subprocess.run([sys.executable, "-m", "eisberg.checks.dummies", "build/gds", "res_string_5b"], cwd=folder,
+                          capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1
+    assert "its left end segment is wired, so it has no dummy there" in done.stdout

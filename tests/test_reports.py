@@ -31,6 +31,15 @@ def test_distribution_least_in_both_orders(tmp_path, first, second):
     assert sigma == pytest.approx(70.711, abs=1e-3)
 
 
+@pytest.mark.parametrize("first, second", [(0.07, 0.02), (0.02, 0.07)])
+def test_distribution_greatest_in_both_orders(tmp_path, first, second):
+    print(f"distribution: INL samples {first} and {second} give the greatest, 0.07")
+    lines = [f"string_inl_mc,tt_27_1v80 sample 1,{first},LSB,layout", f"string_inl_mc,tt_27_1v80 sample 2,{second},LSB,layout"]
+    values = read_values(values_file(tmp_path, lines), {"string_inl_mc"})
+    ((_, summary),) = distribution.summarise(values, 2, "greatest").items()
+    assert summary[1:3] == (0.07, 1 if first == 0.07 else 2)
+
+
 def test_distribution_counts_samples(tmp_path):
     print("distribution: a bias with a sample missing fails")
     values = read_values(values_file(tmp_path, samples(200, 300)), {"read_snm_mc"})
