@@ -18,7 +18,7 @@ Findings of the design review
      - ``tests/test_netlist.py::test_pull_down_source_matches_a_hand_calculation`` measures the left pull-down's source in the written GDS of each boundary variant and compares it with a hand calculation and the netlist, and ``test_shared_storage_node_is_halved_between_its_devices`` the shared drain. The cell deck benches/cell_leakage.sp sets gmin to 1e-15 S and a .nodeset on Q and QB, and its reader fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_cell_leakage.py``). The array's leakage bench does the same for every storage node of the extracted sram_16x16, dummies and edge cells included, and fails on a cell 0.79 VDD apart in ``tests/test_leakage.py``. The Leakage study lists each source's current and the cells and wells apart.
    * - R2
      - The DAC string is at most about 0.9 MOhm and its linearity is judged loaded by the extracted array.
-     - Not built yet. The DAC does not exist.
+     - The string res_string_5b is 614.9 kOhm at tt and 27 C, and its bench judges its unloaded INL and DNL at every corner of signoff/tiles.toml (doc/dac.rst). The DAC block and its loaded bench are not built yet.
    * - R3
      - CI prints the time of each stage.
      - ``.ci/run`` prints each stage's time, and doc/ci-minutes.rst records a run. The pattern bench is not built yet.
@@ -109,7 +109,7 @@ Findings of the review of the well accounting and of the fixed plan
    * - U4
      - The string was sized for a nominal load, and at ss and 125 C with high resistors it errs by 0.32 to 0.36 LSB mid-scale.
      - The string is sized from the p-well load measured at ss and 125 C.
-     - Not built yet. benches/pwell-load.csv holds the kept array's measured load at every corner and bias, and the Leakage study gives the string's largest nominal resistance for it.
+     - res_string_5b is sized for the kept array's 23.71 nA at ss and 125 C from benches/pwell-load.csv: at most 0.68 MOhm nominal, drawn at 614.9 kOhm, which errs by 4.38 mV or 0.23 LSB mid-scale there by hand (doc/dac.rst). The string_total row of signoff/tiles.toml binds it at 680 kOhm. The DAC bench's loaded error is not built yet.
 
 Cases of the second review
 --------------------------

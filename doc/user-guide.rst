@@ -166,7 +166,7 @@ Each SPICE file holds one subcircuit and starts with an ``.include`` line for ea
 Layout checks
 -------------
 
-``make`` runs three checks of its own on the views it writes. Each fails on a missing, empty or unreadable file.
+``make`` runs four checks of its own on the views it writes. Each fails on a missing, empty or unreadable file.
 
 .. list-table:: Layout checks
    :header-rows: 1
@@ -180,6 +180,9 @@ Layout checks
    * - grid, ``eisberg.checks.grid``
      - the GDS files of each block and of every cell below it
      - any vertex of a shape, any label or any instance's origin lies off the kit's 5 nm grid, or an instance is scaled or turned by other than a right angle
+   * - dummy, ``eisberg.checks.dummies``
+     - the GDS files of each resistor string
+     - a row of segments lacks an unwired dummy at either end
    * - same layout, ``eisberg.checks.same_layout``
      - each block's GDS files, flattened, and the GDS that Magic writes back from the block's .mag into build/same-layout
      - any layer differs between the two by an XOR, labels aside
