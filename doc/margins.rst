@@ -63,7 +63,7 @@ The bitcell takes 6.50 um by 1.12 um, 7.28 um2, at the default sizes, against th
 Mismatch
 --------
 
-The row read_snm_mc holds the read SNM of 40 fixed-seed samples at tt, 27 C and 1.8 V, at VPW 0 V and -0.6 V. ``make mc`` runs 1000 samples at the same points. Their least read SNM, 233.0 mV at VPW 0 V in sample 937, lies 3.5 sigma under the mean and 113 mV above the specification's 120 mV. The least of the 40 samples was 243.1 mV, in sample 27, in ``signoff run signoff/sram.toml`` on commit 13e4649.
+The row read_snm_mc holds the read SNM of 40 fixed-seed samples at tt, 27 C and 1.8 V, at VPW 0 V and -0.6 V. On the kept cell their least was 285.8 mV, in sample 10 at VPW 0 V, in the run that doc/margins-table.rst names. ``make mc`` runs 1000 samples at the same points. The table below comes from its run on the starting cell, whose least read SNM, 233.0 mV at VPW 0 V in sample 937, lay 3.5 sigma under the mean. The 1000-sample run has not been repeated on the kept cell. A start of it on commit c97fdfa finished 318 of its 2000 runs in about 17 minutes on six cores beside a CI run, and was stopped, since the whole would take about two hours.
 
 .. include:: read-snm-mc.rst
    :start-line: 4
