@@ -6,22 +6,23 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles cells check-files check-grid check-layout check-dummies signoff test margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles cells check-files check-grid check-layout check-dummies check-taps check-dnwell signoff test margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from
 # Generated documents, the p-well load table and the pending list do not change what a run measures, so their edits are not counted
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' ':!benches/pwell-load.csv' ':!signoff/pending' || echo ' with local changes')
 MC_SAMPLES := 1000
 
-BLOCKS := sram_2x2 sram_16x16
+BLOCKS := sram_2x2 sram_8x8 sram_16x16 sram_32x8
 TILES := res_string_5b
 
-all: arrays tiles check-files check-grid check-layout check-dummies
+all: arrays tiles check-files check-grid check-layout check-dummies check-taps check-dnwell
 
 # Compile each array with its own tap pitch, then write the Magic views
 arrays:
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag --labels 2x2
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag --labels 16x16
+	$(PYTHON) -m eisberg.cli --out $(BUILD) --mag 8x8 32x8
 
 # Draw the DAC's resistor string
 tiles:
@@ -43,6 +44,14 @@ check-grid: arrays tiles
 # Check that each block's and tile's GDS equals what Magic writes back from its views
 check-layout: arrays tiles
 	$(PYTHON) -m eisberg.checks.same_layout --gds $(BUILD)/gds --mag $(BUILD)/mag --out $(BUILD)/same-layout $(BLOCKS) $(TILES)
+
+# Check that no run of rows exceeds its compiled pitch and every diffusion lies near a tap
+check-taps: arrays
+	$(PYTHON) -m eisberg.checks.taps $(BUILD)/gds --records $(BUILD)/records $(BLOCKS)
+
+# Check that every nfet of the arrays lies in dnwell, closed by its n-well ring
+check-dnwell: arrays
+	$(PYTHON) -m eisberg.checks.dnwell $(BUILD)/gds $(BLOCKS)
 
 # Check that every row of the string ends in a dummy at both sides
 check-dummies: tiles

@@ -136,7 +136,7 @@ With ``--labels`` the top cell carries an li label on both storage nodes of ever
 Results
 -------
 
-.. list-table:: Footprints of the cells at the default sizes, from the area figures and the area bench of ``signoff run signoff/sram.toml`` on commit 822950d
+.. list-table:: Footprints of the cells at the default sizes, from the area figures and the area bench of the CI run that doc/ci-minutes.rst records
    :header-rows: 1
 
    * - Cell
@@ -145,8 +145,43 @@ Results
      - 6.50 um x 1.12 um, 7.28 um2, the pitch at which the rows place it
    * - sram_2x2
      - 30.29 um x 9.59 um, 290.48 um2, the n-well ring included
+   * - sram_8x8
+     - 69.29 um x 16.31 um, 1130.1 um2, the n-well ring included
    * - sram_16x16
      - 121.29 um x 25.27 um, 3065.0 um2, the n-well ring included
+   * - sram_32x8
+     - 69.29 um x 44.77 um, 3102.1 um2, the n-well ring included
+
+.. list-table:: Cells of each array by the edges that they share, dummy rows and edge cells included, from the compiler's ``boundary_mix``
+   :header-rows: 1
+
+   * - Array
+     - Tap pitch
+     - Both edges
+     - Bit-line edge only
+     - VSS edge only
+   * - sram_2x2
+     - 2
+     - 8
+     - 8
+     - 0
+   * - sram_8x8
+     - 8
+     - 80
+     - 20
+     - 0
+   * - sram_16x16
+     - 16
+     - 288
+     - 36
+     - 0
+   * - sram_32x8
+     - 16
+     - 300
+     - 20
+     - 20
+
+In sram_32x8 the middle strip ends the sharing of the two rows beside it, which share only their VSS edge with the row beyond.
 
 The bitcell is over the specification's stretch area of 4.0 um2. Logic rules, the poly contact between the two pull-ups and the 0.235 um from that contact to p-diffusion set the width of the cell's middle, and the NMOS widths set its sides. At the starting sizes it is 4.58 um x 1.12 um, 5.1296 um2, and before the rows shared their diffusions it was 4.58 um x 2.13 um, 9.7554 um2.
 
@@ -157,7 +192,7 @@ The netlister writes AD, AS, PD and PS of every device from its drawn diffusion,
 Sign-off
 --------
 
-``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2 and sram_16x16, by DRC, LVS and extraction. It runs the hold, read and write benches on the extracted sram_2x2 at every corner and bias, with 40 mismatch samples of the read bench, and the standby leakage bench on the extracted sram_16x16 at the corners of the leakage rows. It plants the widened-access fault, which the read row must catch, and the off-grid edge fault. doc/leakage-study.rst describes the leakage bench and gives its figures. doc/margins.rst describes the benches and gives their figures. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The leakage row waits for the DAC, and the pattern and DAC rows for their benches.
+``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2, sram_8x8, sram_16x16 and sram_32x8, by DRC, LVS and extraction. It runs the hold, read and write benches on the extracted sram_2x2 at every corner and bias, with 40 mismatch samples of the read bench, and the standby leakage bench on the extracted sram_16x16 at the corners of the leakage rows. It plants the widened-access fault, which the read row must catch, and the off-grid edge fault. doc/leakage-study.rst describes the leakage bench and gives its figures. doc/margins.rst describes the benches and gives their figures. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The leakage row waits for the DAC, and the pattern and DAC rows for their benches.
 
 The bitcell, the edge cells, the rows and the tap strips are not listed, because they cannot stand alone. The tapless cells have no tap for the kit's nwell.4, LU.2 and LU.3, and a tap strip holds no device for LVS. They are checked inside each block that holds them. Magic extracts a block's layout flat, so LVS compares every device of every child with its size, and the block's DRC covers every shape of its children.
 
@@ -166,7 +201,7 @@ Each SPICE file holds one subcircuit and starts with an ``.include`` line for ea
 Layout checks
 -------------
 
-``make`` runs four checks of its own on the views it writes. Each fails on a missing, empty or unreadable file.
+``make`` runs six checks of its own on the views it writes. Each fails on a missing, empty or unreadable file.
 
 .. list-table:: Layout checks
    :header-rows: 1
@@ -180,6 +215,12 @@ Layout checks
    * - grid, ``eisberg.checks.grid``
      - the GDS files of each block and of every cell below it
      - any vertex of a shape, any label or any instance's origin lies off the kit's 5 nm grid, or an instance is scaled or turned by other than a right angle
+   * - tap, ``eisberg.checks.taps``
+     - the GDS files of each array, and its pitch from the compiler's record in build/records
+     - a run of active rows between two tap strips, or between a strip and the array's end, is longer than the compiled pitch, or any n diffusion in the p-well lies more than 15 um from a p+ tap, or any p diffusion more than 15 um from an n+ tap
+   * - dnwell, ``eisberg.checks.dnwell``
+     - the GDS files of each array
+     - any nfet gate, poly over n diffusion, lies outside dnwell, or the n-well leaves an edge of the dnwell uncovered, which opens the p-well
    * - dummy, ``eisberg.checks.dummies``
      - the GDS files of each resistor string
      - a row of segments lacks an unwired dummy at either end
@@ -190,5 +231,9 @@ Layout checks
 signoff checks build/mag, and Magic holds a layout on its own 5 nm grid. It snaps an off-grid shape when it reads the GDS, so a shape 1 nm off would pass sign-off while build/gds kept it. The grid check prints each offender's file, cell, layer and place, and the same-layout check each differing layer with its area and extent. tests/faults/edge_offgrid.patch places the edge cells 1 nm low, and ``tests/test_layout_checks.py`` builds sram_2x2 under it and expects both checks to fail. The patch is also a [[fault]] of signoff/sram.toml, whose command ``make check-grid`` must print the edge cell's origin 1 nm off the grid.
 
 Magic also derives nsdm, psdm and npc from its diffusion and contact types when it writes GDS. scripts/gds2mag.tcl therefore reads the GDS with ``gds maskhints yes``, so that each .mag keeps the drawn implants and Magic writes them back. Where Magic's own implants reach past the drawn ones, the same-layout check fails. It found such a place at every tap strip, where Magic bridged the gap between a p+ tap's psdm and the pull-ups' psdm of the row beside the strip and reached 10 nm into the row's nsdm. Each p+ tap now ends so that its psdm stays the implant space of 0.38 um from the pull-ups' psdm.
+
+The tap check counts a block's active rows by the word-line labels of its top cell and finds its strips by their taps. It measures each distance as the larger of the x and y separations, to 5 nm, and prints the longest run and the farthest diffusion of each well with their places. The compiler writes the record of each array, its shape, tap pitch and sizes, to build/records, so the check holds the layout to the pitch that it was compiled with and not to one read back from it. The dnwell check prints the place of each nfet outside dnwell, and of each stretch of the dnwell's edge that the n-well leaves open.
+
+Two planted faults guard these checks, each a [[fault]] of signoff/sram.toml. tests/faults/tap_rows_dropped.patch makes the compiler drop every second tap strip, counted from the bottom, which leaves sram_16x16 without its top strip and sram_32x8 without its middle one, and ``make check-taps`` must fail. tests/faults/dnwell_removed.patch draws the arrays without their dnwell, and ``make check-dnwell`` must fail. ``tests/test_tap_checks.py`` builds sram_16x16 and sram_32x8 under each and expects both blocks to fail. In a side run of ``signoff run --only drc,lvs`` under each fault, the kit's DRC caught the dropped strips on sram_16x16 only, among them LU.2.1, where the n-well ring now crosses the top dummy row, and LVS found VSS and VNW shorted there. On sram_32x8 both passed. Under the removed dnwell both passed on both blocks, so only the dnwell check catches it.
 
 The tests run the file check on tests/cases/bad, its own failing inputs, and the grid and same-layout checks on the GDS2 text cases of tests/cases/layout. None of the checks reads signoff's own output under build/signoff and build/extracted.

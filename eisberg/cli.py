@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from eisberg import gds, netlist
-from eisberg.compile.array import TAP_DISTANCE, compile_array, max_pitch
+from eisberg.compile.array import TAP_DISTANCE, compile_array, max_pitch, record
 from eisberg.primitives.bitcell import Frame, Sizes
 from eisberg.tech import CORNERS, KIT, MAX_SHAPE, MIN_LENGTH, MIN_WIDTH, NFET, PFET, SUPPLY_RANGE, TEMPERATURE_RANGE
 
@@ -97,6 +97,8 @@ def build(args):
         top = compile_array(rows, columns, pitch, sizes, storage_labels=args.labels)
         gds.write(top, out / "gds")
         netlist.write(top, out / "spice")
+        (out / "records").mkdir(parents=True, exist_ok=True)
+        (out / "records" / f"{top.name}.toml").write_text(record(top, rows, columns, pitch, sizes))
         tops.append(top)
     if args.mag:
         write_mag(tops, out)

@@ -285,6 +285,15 @@ def compile_array(rows, columns, pitch, sizes=Sizes(), storage_labels=False):
     return cell
 
 
+def record(top, rows, columns, pitch, sizes):
+    """The compiler's record of an array, as the text of a TOML file that the layout checks read."""
+    lines = [f"# Record of {top.name}, written by eisberg.compile.array", f'block = "{top.name}"',
+             f"rows = {rows}", f"columns = {columns}", f"pitch = {pitch}"]
+    lines += [f"{field} = {getattr(sizes, field)}" for field in
+              ("pd_width", "pd_length", "ax_width", "ax_length", "pu_width", "pu_length")]
+    return "\n".join(lines) + "\n"
+
+
 def place_storage_labels(cell, lib, stack):
     """Plain li labels on both storage nodes of every bitcell and edge cell, named as in the flattened schematic.
 

@@ -1,0 +1,79 @@
+"""Dnwell check: every nfet of an array lies inside dnwell, and the n-well ring closes the p-well."""
+import argparse
+import sys
+
+import klayout.db as db
+
+from eisberg.checks.blocks import LayoutProblem, flat_layout
+from eisberg.tech import LAYERS
+
+MOST_PRINTED = 10
+
+
+def _region(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _where(layout, box):
+    centre = box.center()
+    return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f}) um"
+
+
+def check_layout(layout, top):
+    """(problems, report) of one block as printable lines; no problem passes."""
+    cell = layout.cell(top)
+    if cell is None:
+        raise LayoutProblem(f"no cell {top}")
+    poly, diff, nsdm = _region(layout, cell, "poly"), _region(layout, cell, "diff"), _region(layout, cell, "nsdm")
+    dnwell, nwell = _region(layout, cell, "dnwell"), _region(layout, cell, "nwell")
+    gates = (poly & diff & nsdm).merged()
+    if gates.is_empty():
+        raise LayoutProblem(f"{top} has no nfet")
+    problems = []
+
+    # Find every nfet gate that lies outside dnwell, even in part
+    outside = [piece.bbox() for piece in gates.each() if not (db.Region(piece) - dnwell).is_empty()]
+    for box in outside[:MOST_PRINTED]:
+        problems.append(f"nfet gate at {_where(layout, box)} lies outside dnwell")
+    if len(outside) > MOST_PRINTED:
+        problems.append(f"and {len(outside) - MOST_PRINTED} more nfet gates outside dnwell")
+
+    # Require the n-well to cover every edge of the dnwell, which closes the p-well inside it
+    if dnwell.is_empty():
+        problems.append("the block has no dnwell")
+    else:
+        gaps = dnwell.edges() - nwell
+        for edge in list(gaps.each())[:MOST_PRINTED]:
+            problems.append(f"the n-well ring is open along the dnwell's edge at {_where(layout, edge.bbox())}, "
+                            f"{edge.length() * layout.dbu:.3f} um")
+    report = [f"{gates.count()} nfet gates inside dnwell, {dnwell.count()} dnwell closed by its n-well ring"]
+    return problems, ([] if problems else report)
+
+
+def check_block(gds_folder, block):
+    """Check one block and print its state; return 1 when it fails or cannot be read."""
+    try:
+        problems, report = check_layout(flat_layout(gds_folder, block), block)
+    except LayoutProblem as error:
+        print(f"FAIL {block}: {error}")
+        return 1
+    for line in problems:
+        print(f"FAIL {block}: {line}")
+    for line in report:
+        print(f"ok   {block}: {line}")
+    print(f"dnwell check: {block}, {'fails' if problems else 'passes'}")
+    return 1 if problems else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="eisberg.checks.dnwell", description=__doc__)
+    parser.add_argument("folder", help="folder of the GDS files, one cell a file")
+    parser.add_argument("blocks", nargs="+", help="arrays to check")
+    args = parser.parse_args(argv)
+    failed = sum(check_block(args.folder, block) for block in args.blocks)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,9 +9,9 @@ On a fresh machine of the project's kind, run these two commands from the projec
     bash scripts/setup.sh && make
     make test
 
-The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2, sram_16x16 and the resistor string res_string_5b as GDS, Magic views and SPICE under build/, then checks their files, that every shape lies on the kit's grid, and that the GDS equals what Magic writes back from the views that signoff checks. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
+The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2, sram_8x8, sram_16x16, sram_32x8 and the resistor string res_string_5b as GDS, Magic views and SPICE under build/, then checks their files, that every shape lies on the kit's grid, and that the GDS equals what Magic writes back from the views that signoff checks. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off sram_2x2 and sram_16x16 by DRC, LVS and extraction and runs the hold, read and write margin benches on the extracted sram_2x2 and the standby leakage bench, with its well diodes, on the extracted sram_16x16. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. `make signoff` also runs `signoff run signoff/tiles.toml`, which signs off the resistor string by DRC, LVS and extraction and runs its linearity bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off the four arrays by DRC, LVS and extraction, plants the project's faults and runs the hold, read and write margin benches on the extracted sram_2x2 and the standby leakage bench, with its well diodes, on the extracted sram_16x16. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. `make signoff` also runs `signoff run signoff/tiles.toml`, which signs off the resistor string by DRC, LVS and extraction and runs its linearity bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Blocks
 
@@ -19,6 +19,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 |---|---|---|
 | sram_16x16 | 16 bitcell rows, a dummy ring, a tap strip at the top and the bottom, one dnwell with its n-well ring, and the storage nodes of every cell labelled | WL0..WL15, BL0..BL15, BLB0..BLB15, VDD, VSS, VPW, VNW |
 | sram_2x2 | the same compiler at its smallest size, with the storage nodes of every cell labelled | WL0..WL1, BL0..BL1, BLB0..BLB1, VDD, VSS, VPW, VNW |
+| sram_8x8, sram_32x8 | the same compiler at two more sizes, at the default tap pitch, with a middle tap strip in sram_32x8 | as above |
 | res_string_5b | the DAC's resistor string: 31 units of two res_high_po_0p35 segments, interleaved across two rows with a dummy at each row's ends, in a p+ tap ring | VLO, T1..T30, VHI, VSUB |
 
 Neighbouring rows are mirrored and share the diffusion and contacts of their bit lines on one edge and of VSS and VDD on the other. In standby you hold VNW at VDD and drive VPW below ground. VDD runs on met2 down the middle of each column and VSS down each column edge, and the tap strips join them on met1 rails. VPW and VNW run as li rails in the tap strips. All four join vertical met2 supplies at both ends of the array.
@@ -27,7 +28,7 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 
 | Command | Result |
 |---|---|
-| make | sram_2x2, sram_16x16 and res_string_5b under build/gds, build/mag and build/spice, and the file, grid, same-layout and dummy checks |
+| make | the four arrays and res_string_5b under build/gds, build/mag and build/spice, each array's record under build/records, and the file, grid, same-layout, dummy, tap and dnwell checks |
 | make signoff | signoff run on signoff/sram.toml and on signoff/tiles.toml |
 | make test | pytest |
 | make margins | the spec checks, and the margin tables in doc/margins-table.rst |
