@@ -8,6 +8,7 @@ import pytest
 
 from conftest import project_copy
 from eisberg.analysis import dac_linearity, ngspice
+from eisberg.analysis.cell_leakage import subcircuit_ports
 from eisberg.analysis.sweep import MeasureError
 from eisberg.primitives.resistors import placement
 
@@ -104,7 +105,7 @@ def test_extracted_total_against_a_hand_calculation(root, tmp_path):
     header = tmp_path / "header.spice"
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     header.write_text(f".lib {models} tt\n.temp 27\n")
-    ports = dac_linearity.ports_of(netlist, "res_string_5b")
+    ports = subcircuit_ports(netlist, "res_string_5b")
     output = ngspice.run(tmp_path / "run", dac_linearity.DECK,
                          dac_linearity.deck(header, netlist, "res_string_5b", ports), dac_linearity.OUTPUT)
     resistances = dac_linearity.read_output(output, [port for port in ports if port != "VSUB"])

@@ -88,8 +88,8 @@ def test_missing_source_fails(tmp_path):
         read(output(tmp_path, drop="VNW"))
 
 
-@pytest.mark.parametrize("text,message", [("1.0E-9x", "is not a number"), ("nan", "is not a number"),
-                                          ("inf", "is not a number"), ("", "cannot read|is not a number")])
+@pytest.mark.parametrize("text,message", [("1.0E-9x", "is not a number"), ("nan", "is not a finite number"),
+                                          ("inf", "is not a finite number"), ("", "cannot read|is not a number")])
 def test_garbled_or_non_finite_number_fails(tmp_path, text, message):
     with pytest.raises(MeasureError, match=message):
         read(output(tmp_path, text_for={"VDD": text}))

@@ -1,6 +1,5 @@
 """Standby leakage of one bitcell at ff and 125 C."""
 import argparse
-import math
 import os
 import re
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 from eisberg.analysis import ngspice
 from eisberg.analysis.rst import simple_table
-from eisberg.analysis.sweep import MeasureError
+from eisberg.analysis.sweep import MeasureError, number
 
 DECK = Path(__file__).resolve().parents[2] / "benches" / "cell_leakage.sp"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -25,20 +24,6 @@ OUTPUT = "leakage.out"
 LEAST_SEPARATION = 0.8
 
 LINE = re.compile(r"^leakage (current|voltage) (\S+)(?: +(\S+))?\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-def number(text, where):
-    """A finite float from ngspice's text, or an error naming the line."""
-    try:
-        value = float(text)
-    except ValueError:
-        value = None
-    if value is not None and not math.isfinite(value):
-        raise MeasureError(f"{where}: '{text}' is not a finite number")
-    if value is None or not NUMBER.fullmatch(text):
-        raise MeasureError(f"{where}: '{text}' is not a number")
-    return value
 
 
 def read_output(path):

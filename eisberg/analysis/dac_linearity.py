@@ -1,6 +1,5 @@
 """Linearity of the DAC's resistor string from the resistance of each unit."""
 import argparse
-import math
 import os
 import re
 import sys
@@ -9,26 +8,16 @@ from pathlib import Path
 import numpy as np
 
 from eisberg.analysis import ngspice
-from eisberg.analysis.sweep import MeasureError
+from eisberg.analysis.cell_leakage import subcircuit_ports
+from eisberg.analysis.sweep import MeasureError, number
 
 OUTPUT = "string.out"
 DECK = "string.sp"
 LINE = re.compile(r"^string (tap|current) (\S+)(?: +(\S+))?\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FULL_SCALE = 1.0
 
 # The DAC rows' bound on INL and DNL
 LIMIT_LSB = 0.5
-
-
-def number(text, where):
-    """A finite float, or an error naming where the text came from."""
-    if text is None or not NUMBER.fullmatch(text):
-        raise MeasureError(f"{where}: '{text}' is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: '{text}' is not a finite number")
-    return value
 
 
 def linearity(resistances, units=None):
@@ -123,19 +112,6 @@ def read_output(path, taps):
     return [(voltages[high] - voltages[low]) / current for low, high in zip(taps, taps[1:])]
 
 
-def ports_of(netlist, cell):
-    """The ports of a subcircuit, upper case."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise MeasureError(f"{netlist}: no such file")
-    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
-            return [field.upper() for field in fields[2:]]
-    raise MeasureError(f"{netlist}: no subcircuit {cell}")
-
-
 def bench(argv=None):
     """The signoff command: run the extracted string in $SIGNOFF_DIR and print its linearity."""
     parser = argparse.ArgumentParser(prog="eisberg.analysis.dac_linearity", description=__doc__)
@@ -149,7 +125,7 @@ def bench(argv=None):
             missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if name not in os.environ]
             if missing:
                 raise MeasureError(f"{', '.join(missing)} not set; signoff runs this command")
-            ports = ports_of(os.environ["SIGNOFF_NETLIST"], args.cell)
+            ports = subcircuit_ports(os.environ["SIGNOFF_NETLIST"], args.cell)
             taps = [port for port in ports if port != "VSUB"]
             if taps[0] != "VLO" or taps[-1] != "VHI":
                 raise MeasureError(f"{args.cell}: its ports run {taps[0]} to {taps[-1]}, not VLO to VHI")

@@ -1,6 +1,5 @@
 """Standby leakage of an array with its well junctions."""
 import argparse
-import math
 import os
 import re
 import sys
@@ -8,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eisberg.analysis import ngspice
-from eisberg.analysis.sweep import MeasureError
+from eisberg.analysis.cell_leakage import least
+from eisberg.analysis.sweep import MeasureError, number
 from eisberg.analysis.wells import DNWELL_DIODE, PWELL_DIODE, block_wells
 from eisberg.checks.blocks import LayoutProblem
 
@@ -29,7 +29,6 @@ NWELL_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 NWELL_PARAMETERS = (f"{NWELL_DIODE}__ajunction_mult=1", f"{NWELL_DIODE}__pjunction_mult=1")
 
 LINE = re.compile(r"^leakage (point|current|voltage) (\S+)(?: +(\S+))?\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 @dataclass(frozen=True)
@@ -148,16 +147,6 @@ def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, 
     return "\n".join(lines) + "\n"
 
 
-def number(text, where):
-    """A finite float from ngspice's text, or an error naming the line."""
-    if text is None or not NUMBER.fullmatch(text):
-        raise MeasureError(f"{where}: '{text}' is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: '{text}' is not a finite number")
-    return value
-
-
 def read_output(path, biases, nodes, style, vdd):
     """{bias: {"current": {source: A}, "voltage": {node: V}}} from the deck's printed lines.
 
@@ -233,13 +222,6 @@ def wells_share(currents, bias):
     leaves VNW and enters the VPW source, so it counts twice."""
     pwell = abs(currents["PWELL"]) * (2 if bias != 0 else 1)
     return abs(currents["DNWELL"]) + abs(currents["NWELL"]) + pwell
-
-
-def least(by_bias):
-    """The (bias, current) pair of the least current in {bias: current}."""
-    if not by_bias:
-        raise MeasureError("no bias to pick the least current from")
-    return min(by_bias.items(), key=lambda item: item[1])
 
 
 def summary(readings):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from eisberg.analysis import leakage
 from eisberg.analysis.rst import simple_table
-from eisberg.analysis.sweep import MeasureError
+from eisberg.analysis.sweep import MeasureError, number
 
 PROCESSES = ("ss", "tt", "ff")
 SUPPLIES = (1.62, 1.98)
@@ -138,7 +138,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows, columns = (int(part) for part in args.shape.split("x"))
-        biases = tuple(leakage.number(word, "--biases") for word in args.biases.split())
+        biases = tuple(number(word, "--biases") for word in args.biases.split())
         known = corners(args.limits)
         runs = read_runs(args.runs, known, rows, columns, biases)
     except (MeasureError, ValueError) as error:

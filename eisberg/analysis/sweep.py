@@ -1,10 +1,26 @@
-"""Reader of the sweep tables that ngspice's wrdata writes."""
+"""Reader of the sweep tables that ngspice's wrdata writes, and of the numbers that ngspice prints."""
 import math
+import re
 from pathlib import Path
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class MeasureError(ValueError):
     """A table or curve that cannot give a figure."""
+
+
+def number(text, where):
+    """A finite float from ngspice's text, or an error naming the line."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = None
+    if value is not None and not math.isfinite(value):
+        raise MeasureError(f"{where}: '{text}' is not a finite number")
+    if value is None or not NUMBER.fullmatch(text):
+        raise MeasureError(f"{where}: '{text}' is not a number")
+    return value
 
 
 def read_table(path, columns):

@@ -60,3 +60,13 @@ def flat_layout(folder, block):
     if ghosts:
         raise LayoutProblem(f"{folder}: cells {', '.join(sorted(ghosts))} of {block} stay unread")
     return layout
+
+
+def print_outcome(check, block, problems, notes):
+    """Print a check's problems and notes for one block and its verdict; return 1 when it fails."""
+    for line in problems:
+        print(f"FAIL {block}: {line}")
+    for line in notes:
+        print(f"ok   {block}: {line}")
+    print(f"{check}: {block}, {'fails' if problems else 'passes'}")
+    return 1 if problems else 0

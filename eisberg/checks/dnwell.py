@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from eisberg.checks.blocks import LayoutProblem, flat_layout
+from eisberg.checks.blocks import LayoutProblem, flat_layout, print_outcome
 from eisberg.tech import LAYERS
 
 MOST_PRINTED = 10
@@ -58,12 +58,7 @@ def check_block(gds_folder, block):
     except LayoutProblem as error:
         print(f"FAIL {block}: {error}")
         return 1
-    for line in problems:
-        print(f"FAIL {block}: {line}")
-    for line in report:
-        print(f"ok   {block}: {line}")
-    print(f"dnwell check: {block}, {'fails' if problems else 'passes'}")
-    return 1 if problems else 0
+    return print_outcome("dnwell check", block, problems, report)
 
 
 def main(argv=None):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from eisberg.checks.blocks import LayoutProblem, flat_layout
+from eisberg.checks.blocks import LayoutProblem, flat_layout, print_outcome
 from eisberg.tech import LABELS, LAYERS
 
 TAP_DISTANCE = 15000
@@ -128,12 +128,7 @@ def check_block(gds_folder, block, pitch=None, records=None):
     except LayoutProblem as error:
         print(f"FAIL {block}: {error}")
         return 1
-    for line in problems:
-        print(f"FAIL {block}: {line}")
-    for line in report:
-        print(f"ok   {block}: {line}")
-    print(f"tap check: {block}, {'fails' if problems else 'passes'}")
-    return 1 if problems else 0
+    return print_outcome("tap check", block, problems, report)
 
 
 def main(argv=None):
