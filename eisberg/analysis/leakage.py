@@ -104,9 +104,9 @@ def port_net(port):
     raise MeasureError(f"port {port} of the array is not one that the bench drives")
 
 
-def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, models_root=None):
+def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES):
     """The text of the bench's deck: the array in standby, its well diodes, and one operating point a bias."""
-    root = Path(models_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     lines = [f"* standby leakage of {cell}, written by eisberg.analysis.leakage",
              f".include {header}", f".include {netlist}", f".include {root / NWELL_MODEL}",
              ".param " + " ".join(NWELL_PARAMETERS),

@@ -1,11 +1,4 @@
-"""The DAC's resistor string: res_high_po_0p35 units interleaved across two rows, with dummies.
-
-Every unit is two equal segments in series, one in each row, placed point-symmetric about the
-array's centre, so that a linear gradient in either direction cancels to first order. Unit k
-runs from the bottom of its lower segment A, in column k + 1 of row 0, through a net in the
-middle channel to its upper segment B, in the mirrored column of row 1, and on to the top of B.
-Each row ends in a dummy segment at both sides, drawn like the others and wired to nothing.
-"""
+"""The DAC's resistor string: res_high_po_0p35 units interleaved across two rows, with dummies."""
 from eisberg.model import Cell
 from eisberg.tech import RULES as R
 
@@ -51,7 +44,11 @@ def check(bits, length):
 
 
 def placement(units):
-    """{unit: ((row, column) of A, (row, column) of B)}; columns 0 and units + 1 hold the dummies."""
+    """{unit: ((row, column) of A, (row, column) of B)}; columns 0 and units + 1 hold the dummies.
+
+    Each unit's two segments sit point-symmetric about the array's centre, so that a linear
+    gradient in either direction adds the same to every unit.
+    """
     return {k: ((0, k + 1), (1, units - k)) for k in range(units)}
 
 
