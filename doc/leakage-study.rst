@@ -388,7 +388,7 @@ The wells hardly answer the cell's size, so a cell whose channel leakage is a la
 .. include:: factor-table.rst
    :start-line: 4
 
-Factor 2.5 is the least that reaches 2.1, with 2.13 at 1.62 V and 2.34 at 1.98 V. Factor 2 reaches 2.13 at 1.98 V but only 1.92 at 1.62 V. The compiler's default sizes are now the pull-down at 1.60/0.15, the access device at 1.05/0.15 and the pull-up at 0.42/0.35. ``signoff run signoff/sram.toml`` passes drc, lvs and pex on both blocks with these sizes, and every margin row stays met, in the run that doc/margins-table.rst names.
+Factor 2.5 is the least that reaches 2.1, with 2.13 at 1.62 V and 2.34 at 1.98 V. Factor 2 reaches 2.13 at 1.98 V but only 1.92 at 1.62 V. The compiler's default sizes are now the pull-down at 1.60/0.15, the access device at 1.05/0.15 and the pull-up at 0.42/0.35. ``signoff run signoff/sram.toml`` passed drc, lvs and pex on both blocks with these sizes in the CI run on commit 39337d3, and every margin row stays met in the run that doc/margins-table.rst names.
 
 .. include:: cell-leakage-table.rst
    :start-line: 4
