@@ -7,15 +7,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eisberg.analysis import ngspice
-from eisberg.analysis.cell_leakage import least
+from eisberg.analysis.cell_leakage import SOURCES, counted_sources, least
 from eisberg.analysis.sweep import MeasureError, number
 from eisberg.analysis.wells import DNWELL_DIODE, PWELL_DIODE, block_wells
 from eisberg.checks.blocks import LayoutProblem
 
 BIASES = (0.0, -0.6)
-SOURCES = ("VDD", "BL", "BLB", "VNW", "VPW", "VSS", "WL")
 SOURCE_NAMES = {"VDD": "Vvdd", "BL": "Vbl", "BLB": "Vblb", "VNW": "Vvnw", "VPW": "Vvpw", "VSS": "Vvss", "WL": "Vwl"}
-GROUNDED = ("VSS", "WL")
 WELLS = ("DNWELL", "PWELL", "NWELL")
 LEAST_SEPARATION = 0.8
 SPEC_RATIO = 2.0
@@ -203,18 +201,14 @@ def read_output(path, biases, nodes, style, vdd):
     return readings
 
 
-def counted_sources(bias):
-    """The sources whose currents count at a p-well bias, by the Leakage study, section The design."""
-    return [source for source in SOURCES if source not in GROUNDED and (source != "VPW" or bias != 0)]
-
-
 def counted(currents, bias):
-    """The counted standby current in A.
+    """The counted standby current in A, by the cell deck's counting rule.
 
     The p-well diode's anode has a source of its own, so under bias its current is added to VPW's.
     """
-    total = sum(abs(currents[source]) for source in counted_sources(bias))
-    return total + (abs(currents["PWELL"]) if "VPW" in counted_sources(bias) else 0)
+    sources = counted_sources(bias)
+    total = sum(abs(currents[source]) for source in sources)
+    return total + (abs(currents["PWELL"]) if "VPW" in sources else 0)
 
 
 def wells_share(currents, bias):
