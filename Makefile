@@ -6,11 +6,10 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs decks pictures dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell signoff test margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles dacs decks pictures dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell signoff test datasheet margins mc cell-leakage leakage factors clean
 
-# Name the commit that a generated document's figures come from
-# Generated documents, the p-well load table and the pending list do not change what a run measures, so their edits are not counted
-COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' ':!benches/pwell-load.csv' ':!signoff/pending' || echo ' with local changes')
+# Name the commit that a generated document's figures come from, and any local change to the design
+COMMIT = $(shell $(PYTHON) -m eisberg.analysis.runs)
 MC_SAMPLES := 1000
 
 BLOCKS := sram_2x2 sram_8x8 sram_16x16 sram_32x8
@@ -33,10 +32,11 @@ tiles:
 dacs:
 	$(PYTHON) -m eisberg.compile.dac --out $(BUILD) --mag --bits 5
 
-# Write the leakage deck, which holds the built sram_16x16 and dac_5b, and the pattern deck, which
-# signoff reads from build/benches
+# Write the leakage and wake-up decks, which hold the built sram_16x16 and dac_5b, and the pattern
+# deck, which signoff reads from build/benches
 decks: arrays dacs
 	$(PYTHON) -m eisberg.analysis.leakage_dac deck --out $(BUILD)/benches/leakage.sp
+	$(PYTHON) -m eisberg.analysis.wakeup deck --out $(BUILD)/benches/wakeup.sp
 	$(PYTHON) -m eisberg.analysis.pattern deck --out $(BUILD)/benches/pattern.sp
 
 # Draw the DAC's layout for doc/dac.rst
@@ -81,6 +81,11 @@ signoff: all
 
 test:
 	$(PYTHON) -m pytest -v -s tests
+
+# Write doc/datasheet.rst and its plots from the sign-off run of make signoff and the tables of make
+# leakage and make mc, which must all be runs of the checked-out design
+datasheet:
+	$(PYTHON) -m eisberg.datasheet --signoff $(BUILD)/signoff/sram --out doc/datasheet.rst
 
 # Write doc/margins-table.rst from the margin rows of a sign-off run of the spec checks
 margins: all

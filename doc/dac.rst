@@ -162,6 +162,8 @@ The bench ``dac`` of signoff/sram.toml, ``python3 -m eisberg.analysis.dac_bench 
 
 It prints dac.inl_lsb, dac.dnl_lsb, dac.static_ua, the largest current that VDD and VNEG draw together over the codes, dac.error_mv, the largest loaded output error against the ideal tap, dac.stuck_bits and dac.model_gap_lsb, the largest difference of step 4. The project's own binding row dac_switching holds dac.stuck_bits at 0 at every corner. The static current at code 31 includes the array's current, which returns to VNEG through the DAC.
 
+The bench also holds the DAC's well diodes, sized from build/gds as in the leakage bench: the p-well island to its dnwell, whose anode takes a source of its own at VNEG's voltage, and the n-wells at VDD. Each is read at its cathode, so the wells draw nothing through the DAC's nodes and leave its outputs as they were. The bench writes codes.csv in its run folder, with each code's model and transistor-level output, its loaded error, dac.static_ua's sum, the VDD and VNEG currents apart, the array's current that the load source drew into OUT and the two wells' currents. ``make datasheet`` counts every code from it.
+
 The string's dummy segments float by design, and their nodes leave the operating point's matrix singular. ngspice's gmin and source stepping then fail, and at ff, -40 C and 1.62 V a run of ``signoff sim signoff/sram.toml dac --samples 0`` without it, on commit d966a6d with the bench's files added, read an enable of -140 ohm from the point that ngspice gave up on. The bench's decks therefore set ``rshunt`` to 1 TOhm, which draws about 2 pA from each node at VDD.
 
 .. include:: dac-table.rst

@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from eisberg.analysis import dac_bench, dac_linearity, dac_table, load_check
+from eisberg.analysis.dac_bench import CODE_COLUMNS
 from eisberg.analysis.sweep import MeasureError
 from eisberg.primitives.hv import NFET_HV, PFET_HV
 from eisberg.tech import NFET, PFET
@@ -168,7 +169,7 @@ def test_stuck_bits_at_the_ten_percent_edge(s_final, stuck):
     assert found == stuck
 
 
-def output_text(bits=2, drop_code=None, garble=False):
+def output_text(bits=2, drop_code=None, garble=False, drop_well=False):
     taps = ["VLO", "T1", "T2", "VHI"]
     lines = ["dac read string"] + [f"dac tap {tap} {-0.2 * index:.6E}" for index, tap in enumerate(taps)]
     lines.append("dac current VNEG 1.000000E-06")
@@ -177,7 +178,9 @@ def output_text(bits=2, drop_code=None, garble=False):
             continue
         lines += [f"dac tree {code}", f"dac tap {taps[code]} {-0.2 * code:.6E}", f"dac out OUT {-0.2 * code + 0.003:.6E}"]
         lines += [f"dac code {code}", f"dac out OUT {'-0.2x' if garble else f'{-0.2 * code:.6E}'}",
-                  "dac current VDD -1.000000E-09", "dac current VNEG 1.000000E-06", "dac nodes",
+                  "dac current VDD -1.000000E-09", "dac current VNEG 1.000000E-06",
+                  *([] if drop_well and code == 1 else ["dac current PWELL 9.0E-10"]),
+                  "dac current NWELL -2.0E-10", "dac nodes",
                   "xdut.n1_0 = -1.00000e-01", "dac nodes end"]
     return "\n".join(lines) + "\n"
 
@@ -196,10 +199,12 @@ def test_bench_output_and_its_elements_by_hand(tmp_path):
     assert figures["codes"][2]["nodes"]["xdut.n1_0"] == pytest.approx(-0.1)
 
 
-@pytest.mark.parametrize("kind,message", [("drop", "no tree path at code 2"), ("garble", "is not a number")])
+@pytest.mark.parametrize("kind,message", [("drop", "no tree path at code 2"), ("garble", "is not a number"),
+                                          ("well", "no loaded output at code 1")])
 def test_bench_output_with_a_gap_fails(tmp_path, kind, message):
     path = tmp_path / "dac.out"
-    path.write_text(output_text(drop_code=2) if kind == "drop" else output_text(garble=True))
+    path.write_text(output_text(drop_code=2 if kind == "drop" else None, garble=kind == "garble",
+                                drop_well=kind == "well"))
     with pytest.raises(MeasureError, match=message):
         dac_bench.read_output(path, 2)
 
@@ -212,11 +217,12 @@ def spec_folder(tmp_path, corners, garble=None):
         lines += [f"dac_inl,{corner},0.1,LSB,layout", f"dac_dnl,{corner},0.2,LSB,layout"]
         folder = spec / "dac" / corner
         folder.mkdir(parents=True)
-        rows = ["code,model_v,transistor_v,error_mv,static_ua"]
+        rows = [",".join(CODE_COLUMNS)]
         for code, (model, transistor, error) in enumerate(((0.0, 0.0, 0.0), (-0.2, -0.201, -1.5), (-0.4, -0.4, 2.5),
                                                            (-0.6, -0.6, 0.0))):
             static = 0.001 if code in (0, 3) else 1.0
-            rows.append(f"{code},{model},{transistor},{'2.5x' if garble == corner and code == 2 else error},{static}")
+            rows.append(f"{code},{model},{transistor},{'2.5x' if garble == corner and code == 2 else error},{static},"
+                        f"0.4,{static * 1e3 - 0.4},0,0.9,0.2")
         (folder / "codes.csv").write_text("\n".join(rows) + "\n")
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
     limits = tmp_path / "limits.toml"
@@ -260,10 +266,10 @@ def load_check_folder(tmp_path, array_code16, drop=None):
                                                    if code != drop) + "ratio = 2.4\n")
     dac = spec / "dac" / "ff_125_1v98"
     dac.mkdir(parents=True)
-    rows = ["code,model_v,transistor_v,error_mv,static_ua"]
+    rows = [",".join(CODE_COLUMNS)]
     for code in range(32):
         volts = -0.3056 if code == 16 else -0.6 * code / 31
-        rows.append(f"{code},{volts},{volts},0,1")
+        rows.append(f"{code},{volts},{volts},0,1,0.4,999.6,0,0.9,0.2")
     dac.joinpath("codes.csv").write_text("\n".join(rows) + "\n")
     return spec
 

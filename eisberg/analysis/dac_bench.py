@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from eisberg.analysis import dac_linearity, ngspice
-from eisberg.analysis.dac_points import VNEG, bits_of, port_net, tap_names
+from eisberg.analysis.dac_points import VNEG, bits_of, port_net, tap_names, dac_wells, well_lines
 from eisberg.analysis.leakage import subcircuit_lines
 from eisberg.analysis.shifter import LIMIT_STEPS, STEP_NS, STEPS, flip_step
 from eisberg.analysis.sweep import MeasureError, number, read_table, require_signoff
@@ -20,6 +20,10 @@ from eisberg.tech import NFET, PFET
 DECK = "dac.sp"
 OUTPUT = "dac.out"
 LOAD_TABLE = "benches/pwell-load.csv"
+GDS = "build/gds"
+SOURCES = ("VDD", "VNEG", "PWELL", "NWELL")
+CODE_COLUMNS = ["code", "model_v", "transistor_v", "error_mv", "static_ua", "vdd_na", "vneg_na", "load_na", "pwell_na",
+                "nwell_na"]
 TEST_CURRENT = 1e-7
 MODEL_TOLERANCE_LSB = 0.05
 LINE = re.compile(r"^dac (read|tree|code|tap|out|current) (\S+)(?: +(\S+))?\s*$")
@@ -117,9 +121,9 @@ def bit_lines(bits, code, vdd):
     return [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(bits)]
 
 
-def deck(header, netlist, cell, ports, vdd, load, bits):
+def deck(header, netlist, cell, ports, vdd, load, bits, wells):
     """The operating points: the string read unloaded at the middle code, then at each code the
-    tree's path under a test current and the loaded output with every node."""
+    tree's path under a test current and the loaded output with every node and the well diodes' currents."""
     taps = tap_names(bits)
     full = 2 ** bits - 1
     lines = [f"* DAC bench of {cell}, written by eisberg.analysis.dac_bench", f".include {header}",
@@ -127,7 +131,7 @@ def deck(header, netlist, cell, ports, vdd, load, bits):
              f"Xdut {' '.join(port_net(port) for port in ports)} {cell}",
              f"Vvdd vdd 0 {vdd:g}", f"Vvneg vneg 0 {VNEG:g}", "Vvss vss 0 0",
              *(f"Vb{bit} b{bit} 0 0" for bit in range(bits)),
-             "Vloadon loadon 0 0", "Itest 0 out dc 0", load_source(*load),
+             "Vloadon loadon 0 0", "Itest 0 out dc 0", load_source(*load), *well_lines(wells, vdd),
              ".control", "set num_threads=1"]
 
     # Read every unit and both enables with the load off
@@ -144,8 +148,10 @@ def deck(header, netlist, cell, ports, vdd, load, bits):
 
         # Load OUT with the array and print every node
         lines += ["alter itest dc = 0", "alter vloadon dc = 1", "op", f"echo \"dac code {code}\"",
-                  "let f = v(out)", "echo \"dac out OUT $&f\"", "let f = i(vvdd)", "echo \"dac current VDD $&f\"",
-                  "let f = i(vvneg)", "echo \"dac current VNEG $&f\"", "echo \"dac nodes\"", "print all",
+                  "let f = v(out)", "echo \"dac out OUT $&f\""]
+        for source in SOURCES:
+            lines += [f"let f = i(v{source.lower()})", f"echo \"dac current {source} $&f\""]
+        lines += ["echo \"dac nodes\"", "print all",
                   "echo \"dac nodes end\"", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -214,7 +220,7 @@ def read_output(path, bits):
     for code in range(full + 1):
         if code not in tree or set(tree[code]) != {"tap", "out"}:
             raise MeasureError(f"{path}: no tree path at code {code}")
-        if code not in codes or codes[code]["out"] is None or set(codes[code]["current"]) != {"VDD", "VNEG"}:
+        if code not in codes or codes[code]["out"] is None or set(codes[code]["current"]) != set(SOURCES):
             raise MeasureError(f"{path}: no loaded output at code {code}")
         if not codes[code]["nodes"]:
             raise MeasureError(f"{path}: no node voltages at code {code}")
@@ -261,25 +267,32 @@ def stuck_bits(rows, bits, end, vdd):
     return stuck
 
 
-def write_codes(path, outputs, figures, errors):
-    """Each code's model and transistor-level output and supply current, for doc/."""
+def write_codes(path, outputs, figures, errors, load):
+    """Each code's model and transistor-level output, its supply and well currents and the array's
+    current that the load source drew into OUT, for doc/ and the datasheet."""
+    volts, amps = load
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "model_v", "transistor_v", "error_mv", "static_ua"])
+        writer.writerow(CODE_COLUMNS)
         for code, output in enumerate(outputs):
             point = figures["codes"][code]
-            static = abs(point["current"]["VDD"]) + abs(point["current"]["VNEG"])
-            writer.writerow([code, f"{output:.7f}", f"{point['out']:.7f}", f"{errors[code] * 1e3:.4f}", f"{static * 1e6:.5f}"])
+            current = {name: abs(value) for name, value in point["current"].items()}
+            static = current["VDD"] + current["VNEG"]
+            drawn = abs(float(np.interp(point["out"], volts, amps)))
+            writer.writerow([code, f"{output:.7f}", f"{point['out']:.7f}", f"{errors[code] * 1e3:.4f}",
+                             f"{static * 1e6:.5f}", *(f"{current[name] * 1e9:.5f}" for name in SOURCES[:2]),
+                             f"{drawn * 1e9:.5f}", *(f"{current[name] * 1e9:.5f}" for name in SOURCES[2:])])
 
 
-def measure(header, netlist, cell, vdd, corner, folder, table=LOAD_TABLE):
+def measure(header, netlist, cell, vdd, corner, folder, table=LOAD_TABLE, gds=GDS):
     """Run every part of the bench on one netlist; returns (figures, problems)."""
     bits = bits_of(cell)
     ports, _ = subcircuit_lines(netlist, cell)
     load = dac_linearity.read_load(table, corner)
+    wells = dac_wells(gds, cell)
     netlist = Path(netlist).resolve()
     folder = Path(folder)
-    output = ngspice.run(folder, DECK, deck(header, netlist, cell, ports, vdd, load, bits), OUTPUT)
+    output = ngspice.run(folder, DECK, deck(header, netlist, cell, ports, vdd, load, bits, wells), OUTPUT)
     figures = read_output(output, bits)
 
     # Model every code from the series elements and compare the codes where the enables and carries act
@@ -310,7 +323,7 @@ def measure(header, netlist, cell, vdd, corner, folder, table=LOAD_TABLE):
 
     ideal = VNEG * np.arange(len(outputs)) / (len(outputs) - 1)
     errors = outputs - ideal
-    write_codes(folder / "codes.csv", outputs, figures, errors)
+    write_codes(folder / "codes.csv", outputs, figures, errors, load)
     statics = [abs(point["current"]["VDD"]) + abs(point["current"]["VNEG"]) for point in figures["codes"].values()]
     worst_unit = int(np.argmax(np.abs(dnl)))
     result = {"inl_lsb": dac_linearity.worst(inl), "dnl_lsb": dac_linearity.worst(dnl),
@@ -324,6 +337,7 @@ def bench(argv=None):
     parser = argparse.ArgumentParser(prog="eisberg.analysis.dac_bench", description=__doc__)
     parser.add_argument("cell", help="the DAC, dac_Nb")
     parser.add_argument("--table", default=LOAD_TABLE, help="the p-well current table of the array")
+    parser.add_argument("--gds", default=GDS, help="the folder of the built GDS files, for the DAC's wells")
     args = parser.parse_args(argv)
     try:
         require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
@@ -331,7 +345,7 @@ def bench(argv=None):
         corner = os.environ["SIGNOFF_CORNER"]
         print(f"dac: {args.cell} at {corner}, VNEG {VNEG:g} V, in {os.environ['SIGNOFF_DIR']}", flush=True)
         figures, problems = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.cell, vdd,
-                                    corner, os.environ["SIGNOFF_DIR"], args.table)
+                                    corner, os.environ["SIGNOFF_DIR"], args.table, args.gds)
     except MeasureError as error:
         print(f"dac: {error}", file=sys.stderr)
         return 1

@@ -39,24 +39,27 @@ def port_net(port):
     raise MeasureError(f"port {port} of the DAC is not one that the bench drives")
 
 
+def well_lines(wells, vdd, vneg=VNEG):
+    """The DAC's well diodes, each read at its cathode: the p-well to its dnwell on VSS, whose anode
+    takes a source of its own at VNEG's voltage because the kit's well diodes have about 1e-9 ohm in
+    series with their anode, and the n-wells at VDD to the substrate."""
+    pwell, nwell = wells
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return [f".include {root / NWELL_MODEL}", ".param " + " ".join(NWELL_PARAMETERS),
+            f"Vpwell_anode pwell_a 0 {vneg:g}", "Vpwell vss pwell_k 0",
+            f"Xpwell pwell_a pwell_k {PWELL_DIODE} area={pwell.area:.4f} perim={pwell.edge:.4f}",
+            f"Vnwell nwell_k 0 {vdd:g}", f"Dnwell 0 nwell_k {NWELL_DIODE} area={nwell.area:.4f} pj={nwell.edge:.4f}"]
+
+
 def deck(header, netlist, cell, ports, vdd, codes, wells, vneg=VNEG):
     """The deck: the DAC unloaded, its well diodes, and one operating point a code. The taps are
     nets of the top cell, so both the extracted netlist and the schematic name them alike."""
     bits = bits_of(cell)
-    pwell, nwell = wells
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     lines = [f"* operating points of {cell}, written by eisberg.analysis.dac_points",
-             f".include {header}", f".include {netlist}", f".include {root / NWELL_MODEL}",
-             ".param " + " ".join(NWELL_PARAMETERS), ".option gmin=1e-15",
+             f".include {header}", f".include {netlist}", ".option gmin=1e-15",
              f"Xdut {' '.join(port_net(port) for port in ports)} {cell}",
              f"Vvdd vdd 0 {vdd:g}", f"Vvneg vneg 0 {vneg:g}", "Vvss vss 0 0",
-             *(f"Vb{bit} b{bit} 0 0" for bit in range(bits)),
-             "* The p-well diode's anode takes a source of its own at VNEG's voltage, because the kit's",
-             "* well diodes have about 1e-9 ohm in series with their anode. Each diode is read at its cathode.",
-             f"Vpwell_anode pwell_a 0 {vneg:g}", "Vpwell vss pwell_k 0",
-             f"Xpwell pwell_a pwell_k {PWELL_DIODE} area={pwell.area:.4f} perim={pwell.edge:.4f}",
-             f"Vnwell nwell_k 0 {vdd:g}",
-             f"Dnwell 0 nwell_k {NWELL_DIODE} area={nwell.area:.4f} pj={nwell.edge:.4f}",
+             *(f"Vb{bit} b{bit} 0 0" for bit in range(bits)), *well_lines(wells, vdd, vneg),
              ".control", "set num_threads=1"]
     taps = tap_names(bits)
     for code in codes:
@@ -123,15 +126,20 @@ def currents(point):
             "nwell": abs(current["NWELL"])}
 
 
+def dac_wells(gds_folder, cell):
+    """The DAC's p-well island and its n-wells, from the built GDS files."""
+    try:
+        return supply_wells(flat_layout(gds_folder, cell), cell)
+    except LayoutProblem as error:
+        raise MeasureError(str(error)) from None
+
+
 def measure(header, netlist, cell, gds_folder, vdd, folder, codes=None):
     """Run the deck on one netlist of the DAC and return its points."""
     bits = bits_of(cell)
     codes = list(range(2 ** bits)) if codes is None else list(codes)
     ports, _ = subcircuit_lines(netlist, cell)
-    try:
-        wells = supply_wells(flat_layout(gds_folder, cell), cell)
-    except LayoutProblem as error:
-        raise MeasureError(str(error)) from None
+    wells = dac_wells(gds_folder, cell)
     text = deck(header, Path(netlist).resolve(), cell, ports, vdd, codes, wells)
     output = ngspice.run(folder, DECK, text, OUTPUT)
     return read_output(output, codes, bits)

@@ -4,14 +4,13 @@ import csv
 import sys
 from pathlib import Path
 
-from eisberg.analysis.dac_bench import check_codes
+from eisberg.analysis.dac_bench import CODE_COLUMNS as COLUMNS, check_codes
 from eisberg.analysis.leakage_table import corners
 from eisberg.analysis.rst import simple_table
 from eisberg.analysis.sweep import MeasureError, number
 from eisberg.analysis.values import read_values
 
 ROWS = ("dac_inl", "dac_dnl")
-COLUMNS = ["code", "model_v", "transistor_v", "error_mv", "static_ua"]
 
 
 def read_codes(path):

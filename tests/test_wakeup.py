@@ -1,0 +1,120 @@
+"""Wake-up bench: its deck, its reader, and the settling time, charge and idle period of a known step."""
+import math
+
+import numpy as np
+import pytest
+
+from eisberg.analysis import wakeup
+from eisberg.analysis.leakage import storage_nodes
+from eisberg.analysis.sweep import MeasureError
+from eisberg.analysis.wells import Junction, Wells
+
+FINAL = -0.599
+TAU = 100e-9
+CHARGE = 1e-12
+
+
+def points_text(start_na=188.0, end_na=84.0, drop=None, garble=False):
+    lines = []
+    for point, total in (("start", start_na), ("end", end_na)):
+        lines.append(f"wakeup point {point}")
+        for index, name in enumerate(wakeup.SOURCES):
+            if (point, name) == drop:
+                continue
+            value = total * 1e-9 if index == 0 else 0.0
+            lines.append(f"wakeup current {name} {'1.0x' if garble and index == 1 else f'{-value:.6E}'}")
+        lines.append(f"wakeup voltage VPW {0.0009 if point == 'start' else FINAL}")
+    return "\n".join(lines) + "\n"
+
+
+def waves(tau=TAU, steps=wakeup.STEPS):
+    """An RC step from 0 V to FINAL after the code step, VNEG passing CHARGE on top of its final current."""
+    times = np.arange(steps + 1) * wakeup.STEP_NS * 1e-9
+    step = wakeup.START * wakeup.STEP_NS * 1e-9
+    decay = np.where(times >= step, np.exp(-(times - step) / tau), 1.0)
+    vpw = FINAL * (1 - decay)
+    currents = {name: np.zeros_like(times) for name in wakeup.SOURCES}
+    currents["VNEG"] = 84e-9 + np.where(times >= step, CHARGE / tau * decay, 0.0)
+    return times, vpw, currents
+
+
+def points():
+    return {"start": {"current": {name: 0.0 for name in wakeup.SOURCES} | {"VDD": 188e-9}, "VPW": 0.0009},
+            "end": {"current": {name: 0.0 for name in wakeup.SOURCES} | {"VNEG": 84e-9}, "VPW": FINAL}}
+
+
+def test_deck_mirrors_the_pwell_diode_into_vpw():
+    junction = Junction(100.0, 40.0, 1)
+    text = wakeup.deck(["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"], ["B0", "B1", "B2", "B3", "B4", "OUT",
+                       "VDD", "VSS", "VNEG"], Wells(junction, junction, junction), (junction, junction),
+                       storage_nodes(1, 1))
+    print(text[:600])
+    assert "Fpwell 0 VPW Vpwell 1" in text and "Xdac b0 b1 b2 b3 b4 VPW dacvdd 0 vneg dac_5b" in text
+    assert "method=gear" in text
+    assert f"tran {wakeup.STEP_NS}n {wakeup.STEPS * wakeup.STEP_NS}n 0 {wakeup.STEP_NS}n" in text
+    assert text.count("Bb") == 5
+
+
+def test_deck_refuses_an_unknown_port():
+    junction = Junction(1.0, 1.0, 1)
+    with pytest.raises(MeasureError, match="ports TRIM of dac_5b"):
+        wakeup.deck(["VPW"], ["OUT", "TRIM"], Wells(junction, junction, junction), (junction, junction), [])
+
+
+def test_settling_time_and_charge_of_a_known_step():
+    # An RC step settles into half an LSB of 0.6 V after tau ln(0.6 V / BAND), ln 62 for 31 codes,
+    # and VNEG passes the charge of the exponential on top of its final current
+    times, vpw, currents = waves()
+    settle, charge, vneg = wakeup.transition(times, vpw, currents, points())
+    expected = TAU * math.log(abs(FINAL) / wakeup.BAND)
+    print(f"step: settles in {settle * 1e9:.2f} ns against {expected * 1e9:.2f} ns by hand, {charge * 1e12:.4f} pC")
+    assert settle == pytest.approx(expected, abs=1e-9)
+    assert charge == pytest.approx(CHARGE, rel=1e-3) and vneg == pytest.approx(charge)
+    found = wakeup.figures(points(), settle, charge, vneg)
+    assert found["idle_us"] == pytest.approx(CHARGE / 104e-9 * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau,settles", [(200e-9, True), (215e-9, False)])
+def test_unsettled_run_fails(tau, settles):
+    # The last tenth of the run starts 1.33 us after the step, where 0.599 V e^(-1.33 us / tau) is a
+    # twentieth of an LSB, 0.97 mV, at tau of 207 ns
+    times, vpw, currents = waves(tau)
+    print(f"tau {tau * 1e9:.0f} ns: {'settles' if settles else 'does not settle'}")
+    if settles:
+        wakeup.transition(times, vpw, currents, points())
+    else:
+        with pytest.raises(MeasureError, match="has not settled"):
+            wakeup.transition(times, vpw, currents, points())
+
+
+def test_short_run_fails():
+    times, vpw, currents = waves(steps=wakeup.STEPS // 2)
+    with pytest.raises(MeasureError, match="before its"):
+        wakeup.transition(times, vpw, currents, points())
+
+
+@pytest.mark.parametrize("start,end", [(84.0, 188.0), (84.0, 84.0)])
+def test_no_saving_fails(start, end):
+    found = points()
+    found["start"]["current"]["VDD"], found["end"]["current"]["VNEG"] = start * 1e-9, end * 1e-9
+    with pytest.raises(MeasureError, match="saves nothing"):
+        wakeup.figures(found, 400e-9, CHARGE, CHARGE)
+
+
+def test_points_by_hand(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(points_text())
+    found = wakeup.read_points(path)
+    print(f"points: {wakeup.counted(found['start']['current']) * 1e9:.1f} nA at the start")
+    assert wakeup.counted(found["start"]["current"]) == pytest.approx(188e-9)
+    assert found["end"]["VPW"] == pytest.approx(FINAL)
+
+
+@pytest.mark.parametrize("kind,message", [("drop", "the end point lacks VNEG"), ("garble", "is not a number"),
+                                          ("missing", "no such file")])
+def test_points_with_a_gap_fail(tmp_path, kind, message):
+    path = tmp_path / "run.log"
+    if kind != "missing":
+        path.write_text(points_text(drop=("end", "VNEG")) if kind == "drop" else points_text(garble=True))
+    with pytest.raises(MeasureError, match=message):
+        wakeup.read_points(path)

@@ -2,6 +2,8 @@
 
 eisberg-tiles builds a 6T SRAM array on SKY130 whose NMOS body sits in an isolated p-well over deep n-well, so that you can reverse-bias it in standby, and the 5-bit resistor-string DAC that sets that bias. A Python library draws every cell from primitives into one placement model. The GDS writer and the SPICE netlister read only that model, one cell a file.
 
+Read doc/datasheet.rst first. It gives the pins and footprints of sram_16x16 and dac_5b, the standby current against p-well bias at every corner with the DAC counted, the chosen code, the margins and pattern test at that code, the DAC's figures and the time and charge to bias the p-well.
+
 ## Set up and run
 
 On a fresh machine of the project's kind, run these two commands from the project's root.
@@ -11,7 +13,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 
 The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2, sram_8x8, sram_16x16, sram_32x8, the resistor string res_string_5b and the DAC dac_5b as GDS, Magic views and SPICE under build/, then checks their files, that every shape lies on the kit's grid, and that the GDS equals what Magic writes back from the views that signoff checks. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off the four arrays and dac_5b by DRC, LVS and extraction, plants the project's faults and runs the hold, read and write margin benches on the extracted sram_2x2, the standby leakage bench, with its well diodes, on the extracted sram_16x16 driven by the extracted dac_5b, the write-and-read pattern bench on the extracted sram_16x16, and the DAC bench, loaded by the array's p-well current, on the extracted dac_5b. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. `make signoff` also runs `signoff run signoff/tiles.toml`, which signs off the resistor string by DRC, LVS and extraction and runs its linearity bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off the four arrays and dac_5b by DRC, LVS and extraction, plants the project's faults and runs the hold, read and write margin benches on the extracted sram_2x2, the standby leakage bench, with its well diodes, on the extracted sram_16x16 driven by the extracted dac_5b, the write-and-read pattern bench on the extracted sram_16x16, the wake-up bench, which steps the extracted dac_5b from code 0 to code 31 with the extracted sram_16x16 on its output, and the DAC bench, loaded by the array's p-well current, on the extracted dac_5b. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. `make signoff` also runs `signoff run signoff/tiles.toml`, which signs off the resistor string by DRC, LVS and extraction and runs its linearity bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Blocks
 
@@ -38,6 +40,7 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 | make pattern-compare | the pattern bench at tt on the extracted sram_16x16 and on its schematic, and the comparison of their least read differentials |
 | make dac-table | the DAC bench at every corner, its table in doc/dac-table.rst and its plot at ss, 125 C and 1.62 V in doc/dac-ss125.png |
 | make leakage | the leakage bench of signoff/sweep.toml, without the DAC, at every corner from VPW 0 to -1.2 V, its table in doc/leakage-table.rst, its plots in doc/ and the p-well load in benches/pwell-load.csv |
+| make datasheet | doc/datasheet.rst and its plots doc/datasheet-m40c.png, doc/datasheet-27c.png and doc/datasheet-125c.png, from the sign-off run that `make signoff` leaves in build/signoff/sram and the tables of make leakage and make mc. It writes nothing unless every source is a run of the same design as the checked-out commit |
 | make cell-leakage | the standby leakage deck on the bitcell's four boundary variants at ff and 125 C, and its table in doc/cell-leakage-table.rst |
 | .venv/bin/python -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip at both ends and after every P rows, and with --labels its storage nodes labelled |
 | .venv/bin/python -m eisberg.strings --bits N --length L | the string of 2^N - 1 units, N from 4 to 6, of segments L um long |
@@ -45,4 +48,4 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 
 The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row count or so long that a diffusion lies 15 um or more from a tap, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
 
-See doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/leakage-study.rst for the standby leakage study, doc/dac.rst for the DAC and its resistor string, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
+See doc/datasheet.rst for the blocks' figures, doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/leakage-study.rst for the standby leakage study, doc/dac.rst for the DAC and its resistor string, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
