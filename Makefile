@@ -6,17 +6,18 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs decks pictures dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles dacs decks pictures dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.analysis.runs)
 MC_SAMPLES := 1000
 
 BLOCKS := sram_2x2 sram_8x8 sram_16x16 sram_32x8
-TILES := res_string_5b
+STRINGS := res_string_5b
+TILES := $(STRINGS) guard_ring_p guard_ring_n pair_nfet mirror_nfet
 DACS := dac_5b
 
-all: arrays tiles dacs decks check-files check-grid check-layout check-dummies check-taps check-dnwell
+all: arrays tiles dacs decks check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings
 
 # Compile each array with its own tap pitch, then write the Magic views
 arrays:
@@ -24,9 +25,10 @@ arrays:
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag --labels 16x16
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --mag 8x8 32x8
 
-# Draw the DAC's resistor string
+# Draw the DAC's resistor string and the analog tiles at their default sizes
 tiles:
 	$(PYTHON) -m eisberg.strings --out $(BUILD) --mag --bits 5
+	$(foreach tile,guard_ring_p guard_ring_n pair_nfet mirror_nfet,$(PYTHON) -m eisberg.tiles --out $(BUILD) --mag $(tile) &&) true
 
 # Compile the bias DAC around its string
 dacs:
@@ -73,7 +75,12 @@ check-dnwell: arrays dacs
 
 # Check that every row of the string ends in a dummy at both sides, alone and in the DACs
 check-dummies: tiles dacs
-	$(PYTHON) -m eisberg.checks.dummies $(BUILD)/gds $(TILES) $(DACS)
+	$(PYTHON) -m eisberg.checks.dummies $(BUILD)/gds $(STRINGS) $(DACS)
+
+# Check that every analog tile's guard ring is one closed loop, and give its li resistance
+RINGS := guard_ring_p guard_ring_n pair_nfet mirror_nfet
+check-rings: tiles
+	$(PYTHON) -m eisberg.checks.rings $(BUILD)/gds $(RINGS)
 
 signoff: all
 	signoff run signoff/sram.toml

@@ -114,11 +114,11 @@ def across(x0, x1, pitch=CONTACT_PITCH):
     return tuple(first + index * pitch for index in range(count))
 
 
-def strip(cell, name, model, body, x0, x1, y0, rows, endcap=R["poly_endcap"]):
+def strip(cell, name, model, body, x0, x1, y0, rows, endcap=R["poly_endcap"], draw_contact=contact):
     """Draw one strip from y0 up and add its devices. Returns {row index: y of its centre}.
 
-    Contacts reach li only; the caller routes them. Gates are drawn over the strip with their end
-    caps, and the caller extends them to their contacts.
+    Contacts reach li only, each drawn by draw_contact(cell, x, y); the caller routes them. Gates
+    are drawn over the strip with their end caps, and the caller extends them to their contacts.
     """
     if rows[0].kind != "contact" or rows[-1].kind != "contact":
         raise ValueError(f"{name}: a strip begins and ends with a contact row")
@@ -153,7 +153,7 @@ def strip(cell, name, model, body, x0, x1, y0, rows, endcap=R["poly_endcap"]):
             cell.box("poly", x0 - endcap, low, x1 + endcap, low + height)
         elif row.kind == "contact":
             for x in row.xs or across(x0, x1):
-                contact(cell, x, centres[index])
+                draw_contact(cell, x, centres[index])
         low += height
 
     # Add a device for every gate, its terminals the nets of the rows on either side
