@@ -164,7 +164,7 @@ It prints dac.inl_lsb, dac.dnl_lsb, dac.static_ua, the largest current that VDD 
 
 The bench also holds the DAC's well diodes, sized from build/gds as in the leakage bench: the p-well island to its dnwell, whose anode takes a source of its own at VNEG's voltage, and the n-wells at VDD. Each is read at its cathode, so the wells draw nothing through the DAC's nodes and leave its outputs as they were. The bench writes codes.csv in its run folder, with each code's model and transistor-level output, its loaded error, dac.static_ua's sum, the VDD and VNEG currents apart, the array's current that the load source drew into OUT and the two wells' currents. ``make datasheet`` counts every code from it.
 
-The string's dummy segments float by design, and their nodes leave the operating point's matrix singular. ngspice's gmin and source stepping then fail, and at ff, -40 C and 1.62 V a run of ``signoff sim signoff/sram.toml dac --samples 0`` without it, on commit d966a6d with the bench's files added, read an enable of -140 ohm from the point that ngspice gave up on. The bench's decks therefore set ``rshunt`` to 1 TOhm, which draws about 2 pA from each node at VDD.
+The string's dummy segments float by design, and their nodes leave the operating point's matrix singular. ngspice's gmin and source stepping then fail, and at ff, -40 C and 1.62 V a run of ``signoff sim signoff/sram.toml dac --samples 0`` without it, on commit d966a6d with the bench's files added, read an enable of -140 ohm from the point that ngspice gave up on. The bench's decks therefore set ``rshunt``, now to 1000 TOhm, and gmin to 1e-15 S. ngspice puts the shunt on the kit models' inner nodes too, and at 1 TOhm the shunts drew 0.22 nA from VDD and 0.35 nA from VNEG at tt, 27 C and code 31, where the DAC's devices draw 3 pA. ``make datasheet`` found this when it held the DAC's share against the leakage bench's. At 1000 TOhm a run of ``signoff sim signoff/sram.toml dac --samples 0`` gave the same INL, DNL and model gap at every corner to the printed digits, and 0.486 nA for the devices at ff, 125 C and 1.62 V, where the leakage bench gives 0.485 nA.
 
 .. include:: dac-table.rst
    :start-line: 4
