@@ -369,7 +369,7 @@ def document(figures, plots):
               "that the DAC draws added, at the code's loaded output from the DAC bench. The shaded band is the "
               "DAC's range at VNEG -0.6 V. A star marks the least current inside it, which sets the chosen code.", "",
               "Between the swept biases, 0.1 V apart, the array's currents are read by linear interpolation. The "
-              "chosen code lies at 0 V or within 1 mV of -0.6 V at every corner, where no interpolation is needed.",
+              f"chosen code's VPW lies within {_nearest(figures) * 1e3:.2f} mV of a swept bias at every corner.",
               ""]
     for path in plots:
         lines += [f".. image:: {path.name}", ""]
@@ -479,6 +479,12 @@ def document(figures, plots):
               simple_table(["Corner", "VPW at the end (mV)", "Time (ns)", "Charge (pC)", "From VNEG (pC)",
                             "At code 0 (nA)", f"At code {WAKE_CODE} (nA)", "Shortest idle period (us)"], rows), ""]
     return "\n".join(lines).rstrip() + "\n"
+
+
+def _nearest(figures):
+    """The largest distance in V of any corner's chosen VPW from the nearest swept bias."""
+    return max(min(abs(item["split"]["vpw"] - bias) for bias in figures["sweep"][name])
+               for name, item in figures["corners"].items())
 
 
 def _section(title):
