@@ -77,7 +77,7 @@ def read_report(folder, root):
 
 def area(report, cell):
     figure = report["figures"].get(f"{cell}.area_um2")
-    value = figure.get("value") if isinstance(figure, dict) else None
+    value = figure.get("value") if isinstance(figure, dict) else figure
     if not isinstance(value, (int, float)) or value <= 0:
         raise MeasureError(f"the sign-off report has no area of {cell}")
     return float(value)
