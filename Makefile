@@ -14,7 +14,7 @@ MC_SAMPLES := 1000
 
 BLOCKS := sram_2x2 sram_8x8 sram_16x16 sram_32x8
 STRINGS := res_string_5b
-TILES := $(STRINGS) guard_ring_p guard_ring_n pair_nfet mirror_nfet
+TILES := $(STRINGS) guard_ring_p guard_ring_n pair_nfet mirror_nfet decap_mim diode_pnp
 DACS := dac_5b
 
 all: arrays tiles dacs decks check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings
@@ -28,7 +28,7 @@ arrays:
 # Draw the DAC's resistor string and the analog tiles at their default sizes
 tiles:
 	$(PYTHON) -m eisberg.strings --out $(BUILD) --mag --bits 5
-	$(foreach tile,guard_ring_p guard_ring_n pair_nfet mirror_nfet,$(PYTHON) -m eisberg.tiles --out $(BUILD) --mag $(tile) &&) true
+	$(foreach tile,guard_ring_p guard_ring_n pair_nfet mirror_nfet decap_mim diode_pnp,$(PYTHON) -m eisberg.tiles --out $(BUILD) --mag $(tile) &&) true
 
 # Compile the bias DAC around its string
 dacs:
@@ -78,7 +78,7 @@ check-dummies: tiles dacs
 	$(PYTHON) -m eisberg.checks.dummies $(BUILD)/gds $(STRINGS) $(DACS)
 
 # Check that every analog tile's guard ring is one closed loop, and give its li resistance
-RINGS := guard_ring_p guard_ring_n pair_nfet mirror_nfet
+RINGS := guard_ring_p guard_ring_n pair_nfet mirror_nfet diode_pnp
 check-rings: tiles
 	$(PYTHON) -m eisberg.checks.rings $(BUILD)/gds $(RINGS)
 

@@ -59,6 +59,27 @@ class Resistor:
 
 
 @dataclass
+class Capacitor:
+    """A two-plate capacitor of the kit, its top plate first, its drawn sizes in nm."""
+    name: str
+    model: str
+    top: str
+    bottom: str
+    width: int
+    length: int
+
+
+@dataclass
+class Bipolar:
+    """A bipolar transistor of the kit, whose model fixes its drawn size."""
+    name: str
+    model: str
+    collector: str
+    base: str
+    emitter: str
+
+
+@dataclass
 class Instance:
     name: str
     cell: "Cell"
@@ -87,6 +108,8 @@ class Cell:
     labels: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    bipolars: list = field(default_factory=list)
     instances: list = field(default_factory=list)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -106,6 +129,16 @@ class Cell:
         resistor = Resistor(*args, **kwargs)
         self.resistors.append(resistor)
         return resistor
+
+    def capacitor(self, *args, **kwargs):
+        capacitor = Capacitor(*args, **kwargs)
+        self.capacitors.append(capacitor)
+        return capacitor
+
+    def bipolar(self, *args, **kwargs):
+        bipolar = Bipolar(*args, **kwargs)
+        self.bipolars.append(bipolar)
+        return bipolar
 
     def add(self, name, cell, x, y, flip_x=False, flip_y=False, **nets):
         missing = set(cell.ports) - set(nets)

@@ -31,6 +31,15 @@ def subcircuit(cell):
         lines.append(f"X{resistor.name} {resistor.plus} {resistor.minus} {resistor.substrate} {resistor.model}"
                      f" l={_um(resistor.length)}")
 
+    # Write kit capacitors by their drawn plate, top plate first
+    for capacitor in cell.capacitors:
+        lines.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} {capacitor.model}"
+                     f" w={_um(capacitor.width)} l={_um(capacitor.length)}")
+
+    # Write kit bipolars, collector, base and emitter
+    for bipolar in cell.bipolars:
+        lines.append(f"X{bipolar.name} {bipolar.collector} {bipolar.base} {bipolar.emitter} {bipolar.model}")
+
     # Write children, one instance each and no m=
     for instance in cell.instances:
         nets = " ".join(instance.nets[port] for port in instance.cell.ports)

@@ -20,6 +20,10 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "pnp": (82, 44),
     "hvi": (75, 20),
     "hvntm": (125, 20),
     "boundary": (235, 4),
@@ -34,6 +38,7 @@ LABELS = {
     "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
+    "met4": (71, 5),
 }
 PINS = {
     "nwell": (64, 16),
@@ -43,6 +48,7 @@ PINS = {
     "met1": (68, 16),
     "met2": (69, 16),
     "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 # Drawing rules in nm (sky130 periphery rules)
@@ -98,6 +104,12 @@ RULES = {
     "met3_enclose_via2": 65,
     "met3_width": 300,
     "met3_space": 300,
+    "via3": 200,
+    "met4_enclose_via3": 65,
+    "capm_width": 1000,
+    "capm_enclose_via3": 140,
+    "met3_enclose_capm": 140,
+    "bottom_plate_space": 1200,
     "res_width": 350,
     "res_space": 480,
     "res_slot": (190, 2000),

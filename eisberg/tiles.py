@@ -6,6 +6,8 @@ from pathlib import Path
 from eisberg import gds, netlist
 from eisberg.cli import write_mag
 from eisberg.primitives.analog import InputError, guard_ring_tile, mirror_nfet, pair_nfet
+from eisberg.primitives.decap import decap_mim
+from eisberg.primitives.pnp import diode_pnp
 
 
 def parser():
@@ -24,6 +26,14 @@ def parser():
         command.add_argument("--length", type=float, default=length, help="finger length, um")
     pair.add_argument("--fingers", type=int, default=4, help="fingers per device, 4 to 16 in steps of 4")
     mirror.add_argument("--ratio", type=int, default=2, help="N of the ratio 1:N, 1 to 4")
+    decap = tiles.add_parser("decap_mim", help="cap_mim_m3_1 units between VDD on met4 and VSS on met3")
+    decap.add_argument("--width", type=float, default=10.0, help="unit plate width, 2 to 30 um")
+    decap.add_argument("--length", type=float, default=10.0, help="unit plate length, 2 to 30 um")
+    decap.add_argument("--columns", type=int, default=2, help="units in x, 1 to 16")
+    decap.add_argument("--rows", type=int, default=2, help="units in y, 1 to 16")
+    diode = tiles.add_parser("diode_pnp", help="pnp_05v5 diodes in a row inside a p+ ring")
+    diode.add_argument("--emitter", type=float, default=3.4, help="emitter side, the kit's 0.68 or 3.4 um")
+    diode.add_argument("--count", type=int, default=1, help="devices in parallel, 1 to 8")
     return top
 
 
@@ -32,6 +42,10 @@ def draw(args):
         return guard_ring_tile(args.tile[-1], args.width, args.height)
     if args.tile == "pair_nfet":
         return pair_nfet(args.width, args.length, args.fingers)
+    if args.tile == "decap_mim":
+        return decap_mim(args.width, args.length, args.columns, args.rows)
+    if args.tile == "diode_pnp":
+        return diode_pnp(args.emitter, args.count)
     return mirror_nfet(args.width, args.length, args.ratio)
 
 
@@ -43,7 +57,8 @@ def main(argv=None):
         print(f"eisberg: refused: {error}; nothing was written", file=sys.stderr)
         return 2
     out = Path(args.out)
-    print(f"eisberg: drawing {cell.name}, {len(cell.devices)} devices, {cell.width / 1000:g} x {cell.height / 1000:g} um")
+    devices = len(cell.devices) + len(cell.capacitors) + len(cell.bipolars) + len(cell.instances)
+    print(f"eisberg: drawing {cell.name}, {devices} devices and units, {cell.width / 1000:g} x {cell.height / 1000:g} um")
     gds.write(cell, out / "gds")
     netlist.write(cell, out / "spice")
     if args.mag:

@@ -1,4 +1,5 @@
 """Analog tiles: their inputs, their centroids under a gradient, the ring check and the benches' readers."""
+import math
 import subprocess
 import sys
 
@@ -7,12 +8,16 @@ import numpy as np
 import pytest
 
 from conftest import project_copy
-from eisberg import gds
-from eisberg.analysis import tile_benches
+from eisberg import gds, netlist
+from eisberg.analysis import ngspice, tile_benches
 from eisberg.analysis.sweep import MeasureError
 from eisberg.checks import rings
-from eisberg.primitives import analog
+from eisberg.checks.blocks import flat_layout
+from eisberg.primitives import analog, decap, pnp
 from eisberg.model import Cell
+from eisberg.tech import LAYERS
+
+BOLTZMANN_OVER_Q = 8.617333e-5
 
 
 @pytest.mark.parametrize("call,message", [
@@ -179,3 +184,162 @@ def test_output_devices_read_either_diffusion(tmp_path):
 @pytest.mark.parametrize("cell,ratio", [("mirror_nfet", 2), ("mirror_nfet_w2000_l1000_4", 4)])
 def test_ratio_from_the_name(cell, ratio):
     assert tile_benches.ratio_of(cell) == ratio
+
+
+@pytest.mark.parametrize("call,message", [
+    (lambda: decap.decap_mim(1.995, 10, 2, 2), "unit width: 1.995 um is outside 2 to 30 um"),
+    (lambda: decap.decap_mim(10, 30.005, 2, 2), "unit length: 30.005 um is outside 2 to 30 um"),
+    (lambda: decap.decap_mim(10.0025, 10, 2, 2), "unit width: 10.0025 um is off the 5 nm grid"),
+    (lambda: decap.decap_mim(10, 10, 0, 2), "units in x: 0 is outside 1 to 16"),
+    (lambda: decap.decap_mim(10, 10, 2, 17), "units in y: 17 is outside 1 to 16"),
+    (lambda: pnp.diode_pnp(3.39, 1), "emitter: 3.39 um is not one of the kit's drawn sizes, 0.68 or 3.4 um"),
+    (lambda: pnp.diode_pnp(0.7, 1), "emitter: 0.7 um is not one of the kit's drawn sizes"),
+    (lambda: pnp.diode_pnp(3.4, 0), "devices: 0 is outside 1 to 8"),
+    (lambda: pnp.diode_pnp(0.68, 9), "devices: 9 is outside 1 to 8")])
+def test_decap_and_diode_inputs_out_of_range_are_refused(call, message):
+    with pytest.raises(analog.InputError, match=message):
+        call()
+    print(f"refused: {message}")
+
+
+@pytest.mark.parametrize("tile,option", [("decap_mim", ["--columns", "17"]), ("diode_pnp", ["--count", "9"])])
+def test_decap_and_diode_commands_refuse_and_write_nothing(tmp_path, tile, option):
+    done = subprocess.run([sys.executable, "-m", "eisberg.tiles", "--out", str(tmp_path), tile] + option,
+                          capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode == 2 and "is outside" in done.stderr
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("side", [2000, 3000, 10000, 30000])
+def test_decap_gap_is_the_least_under_the_density_bound(side):
+    gap = decap.least_gap(side, side)
+    here, closer = decap.Unit(side, side, gap), decap.Unit(side, side, gap - decap.GAP_STEP)
+    print(f"{side / 1000:g} um units: gap {gap / 1000:g} um, met3 {here.density('met3'):.4f}, "
+          f"met4 {here.density('met4'):.4f}, one step closer met3 {closer.density('met3'):.4f}")
+    assert gap >= 1200
+    assert max(here.density("met3"), here.density("met4")) <= decap.DENSITY_BOUND
+    assert gap == 1200 or closer.density("met3") > decap.DENSITY_BOUND
+
+
+def test_decap_density_from_the_drawn_shapes(tmp_path):
+    # Merge each metal over the written tile, as the kit's density deck does
+    cell = decap.decap_mim(10, 10, 3, 2)
+    gds.write(cell, tmp_path)
+    layout = flat_layout(tmp_path, cell.name)
+    top = layout.cell(cell.name)
+    tile = cell.width * cell.height
+    met3, met4 = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged().area() / tile
+                  for layer in ("met3", "met4"))
+    unit = decap.Unit(10000, 10000, decap.least_gap(10000, 10000))
+    print(f"decap 3x2: met3 {met3:.4f}, met4 {met4:.4f}, the generator's own {unit.density('met3'):.4f}")
+    assert met3 == pytest.approx(unit.density("met3")) and met4 == pytest.approx(unit.density("met4"))
+    assert top.bbox().width() * top.bbox().height() == tile and cell.width == 3 * unit.pitch[0]
+
+
+def test_decap_and_diode_netlists(tmp_path):
+    netlist.write(decap.decap_mim(), tmp_path)
+    netlist.write(pnp.diode_pnp(0.68, 3), tmp_path)
+    unit = (tmp_path / "decap_mim_unit_w10000_l10000.spice").read_text()
+    device = (tmp_path / "pnp_05v5_e680.spice").read_text()
+    diode = (tmp_path / "diode_pnp_e680_3.spice").read_text()
+    print(unit + device + diode)
+    assert "XC0 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in unit
+    assert "XQ0 C B E sky130_fd_pr__pnp_05v5_W0p68L0p68" in device
+    assert diode.count("VSS VSS E pnp_05v5_e680") == 3
+
+
+def test_ring_check_takes_the_ring_around_the_base_rings(tmp_path, capsys):
+    gds.write(pnp.diode_pnp(3.4, 2), tmp_path)
+    assert rings.check(tmp_path, ["diode_pnp_e3400_2"]) == 0
+    print(capsys.readouterr().out)
+
+
+def test_diode_without_its_guard_ring_fails(tmp_path, capsys):
+    # Only the base rings stay, and neither lies around the other
+    cell = pnp.diode_pnp(3.4, 2)
+    cell.shapes = [box for box in cell.shapes if box.layer != "tap"]
+    gds.write(cell, tmp_path)
+    assert rings.check(tmp_path, ["diode_pnp_e3400_2"]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert "no closed loop of the tap of diode_pnp_e3400_2 lies around all the rest of its tap" in out
+
+
+def test_diode_ring_opened_fault_is_caught(root, tmp_path):
+    folder = project_copy(root, tmp_path, "tests/faults/ring_opened.patch")
+    subprocess.run([sys.executable, "-m", "eisberg.tiles", "--out", "build", "diode_pnp"], cwd=folder, check=True,
+                   stdin=subprocess.DEVNULL)
+    done = subprocess.run([sys.executable, "-m", "eisberg.checks.rings", "build/gds", "diode_pnp"], cwd=folder,
+                          capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1 and "so its ring is open" in done.stdout
+
+
+def test_decap_figures_by_hand():
+    # 1 pF over 100 um2 is 10 fF a um2
+    print(tile_benches.decap_figures(1e-12, 2e-13, 100.0))
+    assert tile_benches.decap_figures(1e-12, 2e-13, 100.0) == pytest.approx((1.0, 10.0, 0.2))
+    assert str(tile_benches.decap_figures(1e-12, -0.0, 100.0)[2]) == "0.0"
+
+
+@pytest.mark.parametrize("capacitance,leak,area,message", [(-1e-15, 0, 100, "not positive"),
+                                                           (1e-12, 0, 0, "area is 0 um2"),
+                                                           (1e-12, -1e-15, 100, "back into VDD")])
+def test_decap_figures_refuse_what_no_capacitor_gives(capacitance, leak, area, message):
+    with pytest.raises(MeasureError, match=message):
+        tile_benches.decap_figures(capacitance, leak, area)
+
+
+def test_pnp_figures_by_hand():
+    # 3.8 mV over the two steps of one kelvin is -1.9 mV/K
+    found = tile_benches.pnp_figures(0.680, 0.740, 0.6819, 0.6781)
+    print(found)
+    assert found["vbe_mv"] == pytest.approx((680, 740)) and found["dvbe_mv"] == pytest.approx(60)
+    assert found["slope_mv_per_k"] == pytest.approx(-1.9)
+
+
+@pytest.mark.parametrize("low,high,colder,warmer,message", [(0.74, 0.68, 0.682, 0.678, "no forward diode gives"),
+                                                            (0.68, 0.68, 0.682, 0.678, "no forward diode gives"),
+                                                            (0.68, 0.74, 0.678, 0.682, "rises with temperature"),
+                                                            (0.68, 0.74, 0.68, 0.68, "rises with temperature")])
+def test_pnp_figures_refuse_a_swapped_current_or_sense(low, high, colder, warmer, message):
+    with pytest.raises(MeasureError, match=message):
+        tile_benches.pnp_figures(low, high, colder, warmer)
+
+
+def test_run_from_the_transient_fallback_fails(tmp_path):
+    output = tmp_path / "pnp.out"
+    output.write_text("tile vbe_low 0.68\n")
+    (tmp_path / "pnp.out.err").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError, match="Transient op started"):
+        tile_benches.require_direct_op(output)
+    (tmp_path / "pnp.out.err").write_text("Note: Starting dynamic gmin stepping\n")
+    tile_benches.require_direct_op(output)
+
+
+def test_decap_deck_reads_a_known_capacitor(tmp_path):
+    # Second simulation: the bench's deck around an ideal 1 pF with 1 TOhm across reads 1 pF and 1.8 pA
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "known.spice").write_text(".subckt known VDD VSS\nC1 VDD VSS 1p\nR1 VDD VSS 1e12\n.ends\n")
+    text = tile_benches.decap_deck(tmp_path / "header.spice", tmp_path / "known.spice", "known", ["VDD", "VSS"])
+    found = tile_benches.read_figures(ngspice.run(tmp_path, "decap.sp", text, "decap.out"), ("leak", "c"))
+    print(found)
+    assert found["c"] == pytest.approx(1e-12, rel=1e-3) and found["leak"] == pytest.approx(1.8e-12, rel=1e-3)
+
+
+def test_pnp_deck_reads_a_known_diode(tmp_path):
+    # Second simulation: an ideal junction (n = 1, eg = 1.11, xti = 3) at 27 C gives kT/q ln 10 between the
+    # currents and a slope of (V - eg - xti kT/q) / T
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "known.spice").write_text(".subckt known E VSS\nD1 E VSS ideal\n.model ideal d is=1e-16 n=1 eg=1.11 "
+                                          "xti=3\n.ends\n")
+    text = tile_benches.pnp_deck(tmp_path / "header.spice", tmp_path / "known.spice", "known", ["E", "VSS"], 27)
+    found = tile_benches.read_figures(ngspice.run(tmp_path, "pnp.sp", text, "pnp.out"),
+                                      ("vbe_low", "vbe_high", "vbe_colder", "vbe_warmer"))
+    figures = tile_benches.pnp_figures(*found.values())
+    thermal = BOLTZMANN_OVER_Q * 300.15
+    hand = (found["vbe_low"] - 1.11 - 3 * thermal) / 300.15 * 1e3
+    print(f"{figures}, by hand {thermal * math.log(10) * 1e3:.3f} mV and {hand:.4f} mV/K")
+    assert figures["dvbe_mv"] == pytest.approx(thermal * math.log(10) * 1e3, rel=1e-3)
+    assert figures["slope_mv_per_k"] == pytest.approx(hand, rel=1e-3)

@@ -1,4 +1,4 @@
-"""Benches of the analog tiles: the pair's offset and the mirror's ratio and output resistance."""
+"""Benches of the analog tiles: the pair's offset, the mirror's ratio, the decap's capacitance and the PNP's Vbe."""
 import argparse
 import os
 import re
@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from eisberg.analysis import ngspice
+from eisberg.checks.blocks import LayoutProblem, flat_layout
 from eisberg.analysis.leakage import subcircuit_lines
 from eisberg.analysis.sweep import MeasureError, number, read_table, require_signoff, tagged_lines
 
@@ -19,6 +20,16 @@ MIRROR_CURRENT = 10e-6
 OUT_RANGE = (0.5, 1.2)
 OUT_STEP = 0.01
 LINE = re.compile(r"^tile (\S+) (\S+)\s*$")
+
+# The decap's one AC frequency, far below the plates' own RC corner
+DECAP_FREQUENCY = 1e6
+
+# The PNP's two emitter currents, and the step either side of the run's temperature for its slope
+PNP_CURRENTS = (1e-6, 10e-6)
+PNP_STEP_K = 1.0
+
+# ngspice's note when gmin and source stepping both failed and it took a transient's end as the operating point
+FALLBACK = "Transient op started"
 
 
 def ratio_of(cell):
@@ -107,6 +118,115 @@ def mirror_figures(volts, currents, ratio, reference=MIRROR_CURRENT):
     return float(worst), float(1 / slope / 1e3)
 
 
+def decap_deck(header, netlist, cell, ports):
+    """VDD at the corner's supply with an AC volt on it, VSS at ground: the DC current and the capacitance."""
+    nets = {"VDD": "vdd", "VSS": "0"}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise MeasureError(f"ports {', '.join(missing)} of {cell} are not ones that the bench drives")
+    lines = [f"* capacitance of {cell}, written by eisberg.analysis.tile_benches", f".include {header}",
+             f".include {netlist}", f"Xdut {' '.join(nets[port] for port in ports)} {cell}",
+             "Vdd vdd 0 dc {vdd} ac 1",
+             ".control", "set num_threads=1", "op", "let f = -i(vdd)", "echo \"tile leak $&f\"",
+             f"ac lin 1 {DECAP_FREQUENCY:g} {DECAP_FREQUENCY:g}",
+             f"let f = -imag(i(vdd)) / (2 * pi * {DECAP_FREQUENCY:g})", "echo \"tile c $&f\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pnp_deck(header, netlist, cell, ports, temperature):
+    """The emitter fed at each of PNP_CURRENTS with base and collector at ground, then at the first current
+    an operating point one step either side of the run's temperature.
+
+    The steps set the temperature by option temp. ngspice's dc sweep of temp moved an ideal diode's voltage
+    2% less than two operating points at the same temperatures did, past the first point of the sweep.
+    """
+    nets = {"E": "e", "VSS": "0"}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise MeasureError(f"ports {', '.join(missing)} of {cell} are not ones that the bench drives")
+    low, high = PNP_CURRENTS
+    lines = [f"* Vbe of {cell}, written by eisberg.analysis.tile_benches", f".include {header}",
+             f".include {netlist}", f"Xdut {' '.join(nets[port] for port in ports)} {cell}",
+             f"Ie 0 e {low:g}", ".control", "set num_threads=1",
+             "op", "let f = v(e)", "echo \"tile vbe_low $&f\"",
+             f"alter ie dc = {high:g}", "op", "let f = v(e)", "echo \"tile vbe_high $&f\"",
+             f"alter ie dc = {low:g}",
+             f"option temp = {temperature - PNP_STEP_K:g}", "op", "let f = v(e)", "echo \"tile vbe_colder $&f\"",
+             f"option temp = {temperature + PNP_STEP_K:g}", "op", "let f = v(e)", "echo \"tile vbe_warmer $&f\"",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def require_direct_op(path):
+    """Fail a run whose operating point ngspice reached only by its transient fallback."""
+    for name in (Path(path), Path(f"{path}.err")):
+        if name.is_file() and FALLBACK in name.read_text(errors="replace"):
+            raise MeasureError(f"{name}: '{FALLBACK}': gmin and source stepping failed, so no operating point "
+                               f"was solved")
+
+
+def footprint_um2(folder, cell):
+    """The area of the tile's extent in um2, from its GDS files."""
+    try:
+        layout = flat_layout(folder, cell)
+    except LayoutProblem as error:
+        raise MeasureError(str(error)) from None
+    box = layout.cell(cell).bbox()
+    if box.empty():
+        raise MeasureError(f"{folder}: {cell} holds no shape")
+    return box.width() * box.height() * layout.dbu ** 2
+
+
+def decap_figures(capacitance, leak, area):
+    """(pF, fF a um2 of the tile, pA) from the AC capacitance in F, the DC current in A and the tile's area."""
+    if capacitance <= 0:
+        raise MeasureError(f"the capacitance is {capacitance:g} F, not positive")
+    if area <= 0:
+        raise MeasureError(f"the tile's area is {area:g} um2, not positive")
+    if leak < 0:
+        raise MeasureError(f"the tile gives {-leak:g} A back into VDD")
+
+    # Add zero so that an exact -0 from ngspice prints as 0
+    return capacitance * 1e12, capacitance * 1e15 / area, leak * 1e12 + 0.0
+
+
+def pnp_figures(vbe_low, vbe_high, colder, warmer):
+    """{figure: value} in mV and mV/K, the slope from Vbe at the lower current one step either side of the
+    run's temperature; Vbe must rise with the current and fall with the temperature."""
+    slope = (warmer - colder) / (2 * PNP_STEP_K)
+    if not 0 < vbe_low < vbe_high:
+        raise MeasureError(f"Vbe is {vbe_low:g} V at the lower current and {vbe_high:g} V at the higher, "
+                           f"which no forward diode gives")
+    if slope >= 0:
+        raise MeasureError(f"Vbe rises with temperature ({slope * 1e3:.3g} mV/K), which no forward diode does")
+    return {"vbe_mv": (vbe_low * 1e3, vbe_high * 1e3), "dvbe_mv": (vbe_high - vbe_low) * 1e3,
+            "slope_mv_per_k": slope * 1e3}
+
+
+def decap(cell):
+    require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    ports, _ = subcircuit_lines(os.environ["SIGNOFF_NETLIST"], cell)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    output = ngspice.run(os.environ["SIGNOFF_DIR"], "decap.sp", decap_deck(os.environ["SIGNOFF_HEADER"], netlist, cell,
+                                                                            ports), "decap.out")
+    require_direct_op(output)
+    found = read_figures(output, ("leak", "c"))
+    picofarads, density, leak = decap_figures(found["c"], found["leak"], footprint_um2("build/gds", cell))
+    return {"c_pf": picofarads, "c_ff_per_um2": density, "leak_pa": leak}
+
+
+def pnp(cell):
+    require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    ports, _ = subcircuit_lines(os.environ["SIGNOFF_NETLIST"], cell)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    temperature = number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    output = ngspice.run(os.environ["SIGNOFF_DIR"], "pnp.sp",
+                         pnp_deck(os.environ["SIGNOFF_HEADER"], netlist, cell, ports, temperature), "pnp.out")
+    require_direct_op(output)
+    found = read_figures(output, ("vbe_low", "vbe_high", "vbe_colder", "vbe_warmer"))
+    return pnp_figures(found["vbe_low"], found["vbe_high"], found["vbe_colder"], found["vbe_warmer"])
+
+
 def pair(cell):
     require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     ports, _ = subcircuit_lines(os.environ["SIGNOFF_NETLIST"], cell)
@@ -132,17 +252,22 @@ def mirror(cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="eisberg.analysis.tile_benches", description=__doc__)
-    parser.add_argument("bench", choices=("pair", "mirror"))
+    benches = {"pair": pair, "mirror": mirror, "decap": decap, "pnp": pnp}
+    parser.add_argument("bench", choices=tuple(benches))
     parser.add_argument("cell", help="the tile")
     args = parser.parse_args(argv)
-    print(f"{args.bench}: {args.cell} at {os.environ.get('SIGNOFF_CORNER', 'its corner')}", flush=True)
+    print(f"{args.bench}: {args.cell} at {os.environ.get('SIGNOFF_CORNER', 'its corner')}"
+          f" and {os.environ.get('SIGNOFF_TEMP', 'its')} C", flush=True)
     try:
-        found = pair(args.cell) if args.bench == "pair" else mirror(args.cell)
+        found = benches[args.bench](args.cell)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+
+    # Print each figure, and each value of a figure that the bench takes more than once
+    for name, values in found.items():
+        for value in values if isinstance(values, tuple) else (values,):
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Ring check: each tile's guard ring is one closed loop of tap under li, an n+ ring's n-well closed too."""
+"""Ring check: each tile's guard ring closes under li around all its other tap, an n+ ring's n-well too."""
 import argparse
 import sys
 
@@ -30,9 +30,15 @@ def ring_of(layout, top):
     if tap.is_empty():
         raise LayoutProblem(f"{top} has no tap")
     tap_loops = loops(tap)
-    if len(tap_loops) != 1:
-        raise LayoutProblem(f"the tap of {top} holds {len(tap_loops)} closed loops, not 1, so its ring is open")
-    ring = db.Region(tap_loops[0])
+    if not tap_loops:
+        raise LayoutProblem(f"the tap of {top} holds no closed loop, so its ring is open")
+
+    # Take the loop around every other tap as the guard ring; a base ring inside it is a device's own
+    around = [loop for loop in tap_loops if (tap - db.Region(loop).hulls()).is_empty()]
+    if len(around) != 1:
+        raise LayoutProblem(f"no closed loop of the tap of {top} lies around all the rest of its tap, "
+                            f"so its ring is open")
+    ring = db.Region(around[0])
     li = _region(layout, cell, "li")
     covering = [polygon for polygon in loops(li) if (ring - db.Region(polygon).hulls()).is_empty()]
     if len(covering) != 1 or not (ring - li).is_empty():
@@ -47,10 +53,10 @@ def ring_of(layout, top):
 
     # Require every diffusion inside the ring
     diffusion = _region(layout, cell, "diff")
-    outside = diffusion - db.Region(tap_loops[0]).hulls()
+    outside = diffusion - ring.hulls()
     if not outside.is_empty():
         raise LayoutProblem(f"{top} has diffusion outside its ring")
-    return tap_loops[0], covering[0]
+    return around[0], covering[0]
 
 
 def resistance(tap_loop):

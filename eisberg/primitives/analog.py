@@ -27,7 +27,7 @@ LINE_HALF = HALF_MCON + R["met1_enclose_mcon"]
 BAR_END = HALF_LICON + 80
 
 
-def _on_grid(name, value_nm, low, high, unit="um"):
+def on_grid(name, value_nm, low, high, unit="um"):
     """Refuse a length off the 5 nm grid or outside low to high, naming the input and its range."""
     grid = R["grid"]
     text = f"{value_nm / 1000:g} {unit}"
@@ -40,20 +40,25 @@ def _on_grid(name, value_nm, low, high, unit="um"):
 
 def check_ring(width, height):
     """The inner size of a ring in nm, from um."""
-    return (_on_grid("inner width", width * 1000, *RING_RANGE), _on_grid("inner height", height * 1000, *RING_RANGE))
+    return (on_grid("inner width", width * 1000, *RING_RANGE), on_grid("inner height", height * 1000, *RING_RANGE))
 
 
 def check_devices(width, length, count, name, count_range, step=1):
     """Finger width and length in nm from um, and the count, each within its range."""
     if width * 1000 < MIN_WIDTH[NFET] * 1000 - 1e-6:
         raise InputError(f"finger width: {width:g} um is under the kit's least {MIN_WIDTH[NFET]:g} um")
-    finger = _on_grid("finger width", width * 1000, *FINGER_RANGE)
-    length = _on_grid("finger length", length * 1000, *LENGTH_RANGE)
+    finger = on_grid("finger width", width * 1000, *FINGER_RANGE)
+    length = on_grid("finger length", length * 1000, *LENGTH_RANGE)
+    return finger, length, check_count(name, count, count_range, step)
+
+
+def check_count(name, count, count_range, step=1):
+    """A whole count within its range, in steps of step from its least."""
     low, high = count_range
     if count != int(count) or not low <= count <= high or (count - low) % step:
         steps = f" in steps of {step}" if step > 1 else ""
         raise InputError(f"{name}: {count} is outside {low} to {high}{steps}")
-    return finger, length, int(count)
+    return int(count)
 
 
 def ring(cell, x0, y0, x1, y1, kind, net):
