@@ -40,17 +40,22 @@ def ratio_of(cell):
     return int(match[1] or 2)
 
 
-def pair_deck(header, netlist, cell, ports):
-    """Both devices diode-connected at PAIR_CURRENT, sources and body at ground."""
-    nets = {"D1": "d1", "D2": "d2", "G1": "d1", "G2": "d2", "S": "0", "B": "0"}
+def deck_head(what, header, netlist, cell, ports, nets):
+    """A deck's title, includes and the tile's instance, each port on the node that nets gives it."""
     missing = [port for port in ports if port not in nets]
     if missing:
         raise MeasureError(f"ports {', '.join(missing)} of {cell} are not ones that the bench drives")
-    lines = [f"* offset of {cell}, written by eisberg.analysis.tile_benches", f".include {header}",
-             f".include {netlist}", f"Xdut {' '.join(nets[port] for port in ports)} {cell}",
-             f"I1 0 d1 {PAIR_CURRENT:g}", f"I2 0 d2 {PAIR_CURRENT:g}",
-             ".control", "set num_threads=1", "op", "let f = v(d1)", "echo \"tile vgs1 $&f\"", "let f = v(d2)",
-             "echo \"tile vgs2 $&f\"", ".endc", ".end"]
+    return [f"* {what} of {cell}, written by eisberg.analysis.tile_benches", f".include {header}",
+            f".include {netlist}", f"Xdut {' '.join(nets[port] for port in ports)} {cell}"]
+
+
+def pair_deck(header, netlist, cell, ports):
+    """Both devices diode-connected at PAIR_CURRENT, sources and body at ground."""
+    nets = {"D1": "d1", "D2": "d2", "G1": "d1", "G2": "d2", "S": "0", "B": "0"}
+    lines = deck_head("offset", header, netlist, cell, ports, nets) + [
+        f"I1 0 d1 {PAIR_CURRENT:g}", f"I2 0 d2 {PAIR_CURRENT:g}",
+        ".control", "set num_threads=1", "op", "let f = v(d1)", "echo \"tile vgs1 $&f\"", "let f = v(d2)",
+        "echo \"tile vgs2 $&f\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -67,20 +72,16 @@ def output_devices(netlist, cell):
 def mirror_deck(header, netlist, cell, ports, devices, model="sky130_fd_pr__nfet_01v8"):
     """The reference at MIRROR_CURRENT into IN, OUT swept by a source over OUT_RANGE, and the output
     devices' summed gds at the middle of the range."""
-    nets = {"IN": "in", "OUT": "out", "S": "0", "B": "0"}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise MeasureError(f"ports {', '.join(missing)} of {cell} are not ones that the bench drives")
     low, high = OUT_RANGE
-    lines = [f"* ratio of {cell}, written by eisberg.analysis.tile_benches", f".include {header}",
-             f".include {netlist}", f"Xdut {' '.join(nets[port] for port in ports)} {cell}",
-             f"Iref 0 in {MIRROR_CURRENT:g}", "Vout out 0 0",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "op", "let f = v(in)", "echo \"tile vin $&f\"",
-             f"alter vout dc = {(low + high) / 2:g}", "op",
-             "let f = " + " + ".join(f"@m.xdut.{device}.m{model}[gds]" for device in devices),
-             "echo \"tile gds $&f\"", "let f = i(vout)", "echo \"tile iout $&f\"",
-             f"dc vout {low:g} {high:g} {OUT_STEP:g}", "wrdata sweep.txt i(vout)", ".endc", ".end"]
+    nets = {"IN": "in", "OUT": "out", "S": "0", "B": "0"}
+    lines = deck_head("ratio", header, netlist, cell, ports, nets) + [
+        f"Iref 0 in {MIRROR_CURRENT:g}", "Vout out 0 0",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "op", "let f = v(in)", "echo \"tile vin $&f\"",
+        f"alter vout dc = {(low + high) / 2:g}", "op",
+        "let f = " + " + ".join(f"@m.xdut.{device}.m{model}[gds]" for device in devices),
+        "echo \"tile gds $&f\"", "let f = i(vout)", "echo \"tile iout $&f\"",
+        f"dc vout {low:g} {high:g} {OUT_STEP:g}", "wrdata sweep.txt i(vout)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -120,16 +121,11 @@ def mirror_figures(volts, currents, ratio, reference=MIRROR_CURRENT):
 
 def decap_deck(header, netlist, cell, ports):
     """VDD at the corner's supply with an AC volt on it, VSS at ground: the DC current and the capacitance."""
-    nets = {"VDD": "vdd", "VSS": "0"}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise MeasureError(f"ports {', '.join(missing)} of {cell} are not ones that the bench drives")
-    lines = [f"* capacitance of {cell}, written by eisberg.analysis.tile_benches", f".include {header}",
-             f".include {netlist}", f"Xdut {' '.join(nets[port] for port in ports)} {cell}",
-             "Vdd vdd 0 dc {vdd} ac 1",
-             ".control", "set num_threads=1", "op", "let f = -i(vdd)", "echo \"tile leak $&f\"",
-             f"ac lin 1 {DECAP_FREQUENCY:g} {DECAP_FREQUENCY:g}",
-             f"let f = -imag(i(vdd)) / (2 * pi * {DECAP_FREQUENCY:g})", "echo \"tile c $&f\"", ".endc", ".end"]
+    lines = deck_head("capacitance", header, netlist, cell, ports, {"VDD": "vdd", "VSS": "0"}) + [
+        "Vdd vdd 0 dc {vdd} ac 1",
+        ".control", "set num_threads=1", "op", "let f = -i(vdd)", "echo \"tile leak $&f\"",
+        f"ac lin 1 {DECAP_FREQUENCY:g} {DECAP_FREQUENCY:g}",
+        f"let f = -imag(i(vdd)) / (2 * pi * {DECAP_FREQUENCY:g})", "echo \"tile c $&f\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -140,20 +136,15 @@ def pnp_deck(header, netlist, cell, ports, temperature):
     The steps set the temperature by option temp. ngspice's dc sweep of temp moved an ideal diode's voltage
     2% less than two operating points at the same temperatures did, past the first point of the sweep.
     """
-    nets = {"E": "e", "VSS": "0"}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise MeasureError(f"ports {', '.join(missing)} of {cell} are not ones that the bench drives")
     low, high = PNP_CURRENTS
-    lines = [f"* Vbe of {cell}, written by eisberg.analysis.tile_benches", f".include {header}",
-             f".include {netlist}", f"Xdut {' '.join(nets[port] for port in ports)} {cell}",
-             f"Ie 0 e {low:g}", ".control", "set num_threads=1",
-             "op", "let f = v(e)", "echo \"tile vbe_low $&f\"",
-             f"alter ie dc = {high:g}", "op", "let f = v(e)", "echo \"tile vbe_high $&f\"",
-             f"alter ie dc = {low:g}",
-             f"option temp = {temperature - PNP_STEP_K:g}", "op", "let f = v(e)", "echo \"tile vbe_colder $&f\"",
-             f"option temp = {temperature + PNP_STEP_K:g}", "op", "let f = v(e)", "echo \"tile vbe_warmer $&f\"",
-             ".endc", ".end"]
+    lines = deck_head("Vbe", header, netlist, cell, ports, {"E": "e", "VSS": "0"}) + [
+        f"Ie 0 e {low:g}", ".control", "set num_threads=1",
+        "op", "let f = v(e)", "echo \"tile vbe_low $&f\"",
+        f"alter ie dc = {high:g}", "op", "let f = v(e)", "echo \"tile vbe_high $&f\"",
+        f"alter ie dc = {low:g}",
+        f"option temp = {temperature - PNP_STEP_K:g}", "op", "let f = v(e)", "echo \"tile vbe_colder $&f\"",
+        f"option temp = {temperature + PNP_STEP_K:g}", "op", "let f = v(e)", "echo \"tile vbe_warmer $&f\"",
+        ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
