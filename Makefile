@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs decks pictures dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles dacs decks pictures ring-table dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.analysis.runs)
@@ -14,7 +14,7 @@ MC_SAMPLES := 1000
 
 BLOCKS := sram_2x2 sram_8x8 sram_16x16 sram_32x8
 STRINGS := res_string_5b
-TILES := $(STRINGS) guard_ring_p guard_ring_n pair_nfet mirror_nfet decap_mim diode_pnp
+TILES := $(STRINGS) pair_nfet mirror_nfet mirror_pfet decap_mim diode_pnp
 DACS := dac_5b
 
 all: arrays tiles dacs decks check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings
@@ -28,7 +28,7 @@ arrays:
 # Draw the DAC's resistor string and the analog tiles at their default sizes
 tiles:
 	$(PYTHON) -m eisberg.strings --out $(BUILD) --mag --bits 5
-	$(foreach tile,guard_ring_p guard_ring_n pair_nfet mirror_nfet decap_mim diode_pnp,$(PYTHON) -m eisberg.tiles --out $(BUILD) --mag $(tile) &&) true
+	$(foreach tile,pair_nfet mirror_nfet mirror_pfet decap_mim diode_pnp,$(PYTHON) -m eisberg.tiles --out $(BUILD) --mag $(tile) &&) true
 
 # Compile the bias DAC around its string
 dacs:
@@ -77,10 +77,15 @@ check-dnwell: arrays dacs
 check-dummies: tiles dacs
 	$(PYTHON) -m eisberg.checks.dummies $(BUILD)/gds $(STRINGS) $(DACS)
 
-# Check that every analog tile's guard ring is one closed loop, and give its li resistance
-RINGS := guard_ring_p guard_ring_n pair_nfet mirror_nfet diode_pnp
+# Check that every guarded tile's ring is one closed loop, and give its li resistance
+RINGS := $(STRINGS) pair_nfet mirror_nfet mirror_pfet diode_pnp
 check-rings: tiles
 	$(PYTHON) -m eisberg.checks.rings $(BUILD)/gds $(RINGS)
+
+# Write the ring table of doc/tiles.rst from the same check
+ring-table: tiles
+	$(PYTHON) -m eisberg.analysis.ring_table $(BUILD)/gds $(RINGS) --run "make ring-table on commit $(COMMIT)" \
+		--out doc/ring-table.rst
 
 signoff: all
 	signoff run signoff/sram.toml

@@ -1,4 +1,4 @@
-"""The decap's and the PNP diode's bench figures at tt and 27 C against hand calculations.
+"""The decap's, the PNP diode's and the pfet mirror's bench figures at tt and 27 C against hand calculations.
 
 The benches run under `signoff sim` on the extracted tiles, as sign-off runs them. The hand figures
 take the kit's own constants: the MIM capacitor's 2.00 fF a um2 and 0.19 fF a um of edge (the typical
@@ -10,6 +10,8 @@ import math
 import subprocess
 
 import pytest
+
+from eisberg.analysis.sweep import printed_figures
 
 CORNER = "tt_27_1v80"
 KELVIN = 300.15
@@ -65,3 +67,17 @@ def test_pnp_against_kt_over_q(root):
     assert low < high
     assert agrees(found["pnp_delta_vbe"][0], step, 0.05)
     assert agrees(found["pnp_slope"][0], slope, 0.05)
+
+
+def test_pfet_mirror_against_its_output_devices(root):
+    # The fit's output resistance against the inverse of the output devices' summed gds at the middle of the
+    # sweep, and the largest ratio error against the drop from VSG down to the sweep's least 0.5 V over it
+    bench_values(root, "mirror_p")
+    log = root / "build" / "signoff" / "tiles.sim.mirror_p" / "spec" / "mirror_p" / CORNER / "command.log"
+    found = printed_figures(log)
+    resistance = found["rout_gds_kohm"] * 1e3
+    error = (found["vin_mv"] / 1e3 - 0.5) / resistance / 20e-6 * 100
+    print(f"mirror_pfet: {found['rout_kohm']:.1f} kOhm by the fit, {resistance / 1e3:.1f} kOhm from gds; "
+          f"{found['ratio_error_pct']:.3f}% by the sweep, {error:.3f}% by hand")
+    assert agrees(found["rout_kohm"], resistance / 1e3, 0.15)
+    assert agrees(found["ratio_error_pct"], error, 0.15)

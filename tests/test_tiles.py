@@ -9,11 +9,11 @@ import pytest
 
 from conftest import project_copy
 from eisberg import gds, netlist
-from eisberg.analysis import ngspice, tile_benches
+from eisberg.analysis import ngspice, ring_table, tile_benches
 from eisberg.analysis.sweep import MeasureError
 from eisberg.checks import rings
 from eisberg.checks.blocks import flat_layout
-from eisberg.primitives import analog, decap, pnp
+from eisberg.primitives import analog, decap, pnp, resistors
 from eisberg.model import Cell
 from eisberg.tech import LAYERS
 
@@ -90,10 +90,34 @@ def test_tiles_draw_their_devices():
 
 
 def test_ring_check_passes_closed_rings(tmp_path, capsys):
-    for cell in (analog.guard_ring_tile("p", 5, 5), analog.guard_ring_tile("n", 2, 8), analog.pair_nfet()):
+    for cell in (analog.guard_ring_tile("p", 5, 5), analog.guard_ring_tile("n", 2, 8), analog.pair_nfet(),
+                 analog.mirror_pfet()):
         gds.write(cell, tmp_path)
-    assert rings.check(tmp_path, ["guard_ring_p", "guard_ring_n_2000x8000", "pair_nfet"]) == 0
+    assert rings.check(tmp_path, ["guard_ring_p", "guard_ring_n_2000x8000", "pair_nfet", "mirror_pfet"]) == 0
     print(capsys.readouterr().out)
+
+
+def test_pfet_mirror_lies_in_one_well_inside_its_n_ring():
+    cell = analog.mirror_pfet(ratio=3)
+    wells = [box for box in cell.shapes if box.layer == "nwell"]
+    outer = max(wells, key=lambda box: box.area)
+    print(f"mirror_pfet 1:3: {len(cell.devices)} devices, n-well {outer.x1 - outer.x0} x {outer.y1 - outer.y0} nm "
+          f"over a tile of {cell.width} x {cell.height} nm")
+    assert {device.model for device in cell.devices} == {"sky130_fd_pr__pfet_01v8"}
+    assert {device.body for device in cell.devices} == {"B"}
+    assert outer.x0 < 0 and outer.y0 < 0 and outer.x1 > cell.width and outer.y1 > cell.height
+    strip = next(box for box in cell.shapes if box.layer == "diff")
+    assert any(box.layer == "psdm" and box.x0 < strip.x0 and box.x1 > strip.x1 and box.y0 < strip.y0
+               and box.y1 > strip.y1 for box in cell.shapes)
+
+
+def test_string_ring_comes_from_the_one_ring_generator():
+    string = resistors.res_string(5)
+    ring_cell = next(instance.cell for instance in string.instances if instance.name == "ring")
+    drawn = Cell("ring", 0, 0)
+    analog.ring(drawn, *resistors._Drawing(31, resistors.DEFAULT_LENGTH).ring, "p", "VSUB")
+    print(f"{ring_cell.name}: {len(ring_cell.shapes)} shapes, as the generator draws them")
+    assert ring_cell.shapes == drawn.shapes and ring_cell.labels == drawn.labels
 
 
 def test_ring_resistance_by_hand():
@@ -128,14 +152,17 @@ def test_missing_cell_fails(tmp_path, capsys):
 
 def test_ring_opened_fault_is_caught(root, tmp_path):
     folder = project_copy(root, tmp_path, "tests/faults/ring_opened.patch")
-    for tile in ("guard_ring_p", "guard_ring_n", "pair_nfet"):
+    tiles = ("pair_nfet", "mirror_nfet", "mirror_pfet", "diode_pnp")
+    for tile in tiles:
         subprocess.run([sys.executable, "-m", "eisberg.tiles", "--out", "build", tile], cwd=folder, check=True,
                        stdin=subprocess.DEVNULL)
-    done = subprocess.run([sys.executable, "-m", "eisberg.checks.rings", "build/gds", "guard_ring_p", "guard_ring_n",
-                           "pair_nfet"], cwd=folder, capture_output=True, text=True)
+    subprocess.run([sys.executable, "-m", "eisberg.strings", "--out", "build", "--bits", "5"], cwd=folder, check=True,
+                   stdin=subprocess.DEVNULL)
+    done = subprocess.run([sys.executable, "-m", "eisberg.checks.rings", "build/gds", "res_string_5b", *tiles],
+                          cwd=folder, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     assert done.returncode == 1
-    assert done.stdout.count("so its ring is open") == 3
+    assert done.stdout.count("so its ring is open") == 5
 
 
 def test_mirror_figures_by_hand():
@@ -181,9 +208,24 @@ def test_output_devices_read_either_diffusion(tmp_path):
         tile_benches.output_devices(path, "mirror_nfet")
 
 
-@pytest.mark.parametrize("cell,ratio", [("mirror_nfet", 2), ("mirror_nfet_w2000_l1000_4", 4)])
+@pytest.mark.parametrize("cell,ratio", [("mirror_nfet", 2), ("mirror_nfet_w2000_l1000_4", 4), ("mirror_pfet", 2),
+                                        ("mirror_pfet_w2000_l2000_3", 3)])
 def test_ratio_from_the_name(cell, ratio):
     assert tile_benches.ratio_of(cell) == ratio
+
+
+def test_ratio_of_another_tile_fails():
+    with pytest.raises(MeasureError, match="is not a mirror_nfet or mirror_pfet tile"):
+        tile_benches.ratio_of("pair_nfet")
+
+
+def test_pfet_mirror_deck_sweeps_below_its_supply():
+    text = tile_benches.mirror_deck("header.spice", "mirror.spice", "mirror_pfet", ["IN", "OUT", "S", "B"], ["x1"],
+                                    1.8)
+    print(text)
+    assert "Xdut in out vdd vdd mirror_pfet" in text and "Iref in 0 1e-05" in text
+    assert "dc vout 0.6 1.3 0.01" in text and "alter vout dc = 0.95" in text
+    assert "@m.xdut.x1.msky130_fd_pr__pfet_01v8[gds]" in text
 
 
 @pytest.mark.parametrize("call,message", [
@@ -266,16 +308,6 @@ def test_diode_without_its_guard_ring_fails(tmp_path, capsys):
     assert "no closed loop of the tap of diode_pnp_e3400_2 lies around all the rest of its tap" in out
 
 
-def test_diode_ring_opened_fault_is_caught(root, tmp_path):
-    folder = project_copy(root, tmp_path, "tests/faults/ring_opened.patch")
-    subprocess.run([sys.executable, "-m", "eisberg.tiles", "--out", "build", "diode_pnp"], cwd=folder, check=True,
-                   stdin=subprocess.DEVNULL)
-    done = subprocess.run([sys.executable, "-m", "eisberg.checks.rings", "build/gds", "diode_pnp"], cwd=folder,
-                          capture_output=True, text=True)
-    print(done.stdout + done.stderr)
-    assert done.returncode == 1 and "so its ring is open" in done.stdout
-
-
 def test_decap_figures_by_hand():
     # 1 pF over 100 um2 is 10 fF a um2
     print(tile_benches.decap_figures(1e-12, 2e-13, 100.0))
@@ -343,3 +375,26 @@ def test_pnp_deck_reads_a_known_diode(tmp_path):
     print(f"{figures}, by hand {thermal * math.log(10) * 1e3:.3f} mV and {hand:.4f} mV/K")
     assert figures["dvbe_mv"] == pytest.approx(thermal * math.log(10) * 1e3, rel=1e-3)
     assert figures["slope_mv_per_k"] == pytest.approx(hand, rel=1e-3)
+
+
+def test_ring_table_gives_each_ring(tmp_path):
+    for cell in (analog.pair_nfet(), analog.mirror_pfet()):
+        gds.write(cell, tmp_path)
+    out = tmp_path / "rings.rst"
+    assert ring_table.main([str(tmp_path), "pair_nfet", "mirror_pfet", "--run", "a test", "--out", str(out)]) == 0
+    text = out.read_text()
+    print(text)
+    assert text.startswith(".. Generated by python3 -m eisberg.analysis.ring_table")
+    assert "pair_nfet" in text and "mirror_pfet" in text and "``a test``" in text
+
+
+@pytest.mark.parametrize("cells", [["pair_nfet", "open_ring"], ["open_ring", "pair_nfet"], ["pair_nfet", "missing"]])
+def test_ring_table_with_an_open_or_missing_ring_writes_nothing(tmp_path, cells):
+    gds.write(analog.pair_nfet(), tmp_path)
+    cell = analog.guard_ring_tile("p", 5, 5)
+    cell.name = "open_ring"
+    cell.shapes = [box for box in cell.shapes if not (box.layer == "tap" and box.x0 == 0 and box.x1 == 410)]
+    gds.write(cell, tmp_path)
+    out = tmp_path / "rings.rst"
+    assert ring_table.main([str(tmp_path), *cells, "--run", "a test", "--out", str(out)]) == 1
+    assert not out.exists()

@@ -33,10 +33,10 @@ FALLBACK = "Transient op started"
 
 
 def ratio_of(cell):
-    """N of a mirror_nfet tile's 1:N, from its netlist's output and reference fingers."""
-    match = re.fullmatch(r"mirror_nfet(?:_w\d+_l\d+_(\d))?", cell)
+    """N of a mirror tile's 1:N, from its name."""
+    match = re.fullmatch(r"mirror_[np]fet(?:_w\d+_l\d+_(\d))?", cell)
     if not match:
-        raise MeasureError(f"{cell} is not a mirror_nfet tile")
+        raise MeasureError(f"{cell} is not a mirror_nfet or mirror_pfet tile")
     return int(match[1] or 2)
 
 
@@ -69,19 +69,28 @@ def output_devices(netlist, cell):
     return found
 
 
-def mirror_deck(header, netlist, cell, ports, devices, model="sky130_fd_pr__nfet_01v8"):
-    """The reference at MIRROR_CURRENT into IN, OUT swept by a source over OUT_RANGE, and the output
-    devices' summed gds at the middle of the range."""
+def mirror_deck(header, netlist, cell, ports, devices, supply=None):
+    """The reference at MIRROR_CURRENT through IN, OUT swept by a source over OUT_RANGE from the sources,
+    and the output devices' summed gds at the middle of the range.
+
+    With no supply the tile is an nfet mirror with its sources at ground. With a supply it is a pfet
+    mirror whose sources sit at that supply, so OUT sweeps from supply less the range's top up.
+    """
     low, high = OUT_RANGE
     nets = {"IN": "in", "OUT": "out", "S": "0", "B": "0"}
-    lines = deck_head("ratio", header, netlist, cell, ports, nets) + [
-        f"Iref 0 in {MIRROR_CURRENT:g}", "Vout out 0 0",
+    model, feed, start, stop = "sky130_fd_pr__nfet_01v8", [f"Iref 0 in {MIRROR_CURRENT:g}"], low, high
+    if supply is not None:
+        nets |= {"S": "vdd", "B": "vdd"}
+        model, start, stop = "sky130_fd_pr__pfet_01v8", supply - high, supply - low
+        feed = [f"Vdd vdd 0 {supply:g}", f"Iref in 0 {MIRROR_CURRENT:g}"]
+    lines = deck_head("ratio", header, netlist, cell, ports, nets) + feed + [
+        "Vout out 0 0",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "op", "let f = v(in)", "echo \"tile vin $&f\"",
-        f"alter vout dc = {(low + high) / 2:g}", "op",
+        f"alter vout dc = {(start + stop) / 2:.6g}", "op",
         "let f = " + " + ".join(f"@m.xdut.{device}.m{model}[gds]" for device in devices),
         "echo \"tile gds $&f\"", "let f = i(vout)", "echo \"tile iout $&f\"",
-        f"dc vout {low:g} {high:g} {OUT_STEP:g}", "wrdata sweep.txt i(vout)", ".endc", ".end"]
+        f"dc vout {start:.6g} {stop:.6g} {OUT_STEP:g}", "wrdata sweep.txt i(vout)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -227,18 +236,25 @@ def pair(cell):
 
 
 def mirror(cell):
-    require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    """The mirror's figures; a pfet mirror's voltages are taken as drops below its sources at VDD."""
+    require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     ports, _ = subcircuit_lines(os.environ["SIGNOFF_NETLIST"], cell)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    text = mirror_deck(os.environ["SIGNOFF_HEADER"], netlist, cell, ports, output_devices(netlist, cell))
+    supply = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD") if cell.startswith("mirror_pfet") else None
+    text = mirror_deck(os.environ["SIGNOFF_HEADER"], netlist, cell, ports, output_devices(netlist, cell), supply)
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = read_figures(ngspice.run(folder, "mirror.sp", text, "mirror.out"), ("vin", "gds", "iout"))
+    output = ngspice.run(folder, "mirror.sp", text, "mirror.out")
+    require_direct_op(output)
+    found = read_figures(output, ("vin", "gds", "iout"))
     rows = np.array(read_table(folder / "sweep.txt", ["i(vout)"]))
-    error, resistance = mirror_figures(rows[:, 0], rows[:, 1], ratio_of(cell))
+    volts, currents, gate = rows[:, 0], rows[:, 1], found["vin"]
+    if supply is not None:
+        volts, currents, gate = supply - volts[::-1], currents[::-1], supply - gate
+    error, resistance = mirror_figures(volts, currents, ratio_of(cell))
     if found["gds"] <= 0:
         raise MeasureError(f"the output devices' gds is {found['gds']:g} S")
     return {"ratio_error_pct": error, "rout_kohm": resistance, "rout_gds_kohm": 1 / found["gds"] / 1e3,
-            "iout_ua": abs(found["iout"]) * 1e6, "vin_mv": found["vin"] * 1e3}
+            "iout_ua": abs(found["iout"]) * 1e6, "vin_mv": gate * 1e3}
 
 
 def main(argv=None):

@@ -44,9 +44,9 @@ def ring_of(layout, top):
     if len(covering) != 1 or not (ring - li).is_empty():
         raise LayoutProblem(f"the li of {top} does not close over its tap ring, so its ring is open")
 
-    # Require an n+ ring's n-well to close around it as well
+    # Require an n+ ring to lie in one piece of n-well, a loop around it or a well that fills the tile
     if not (ring & _region(layout, cell, "nsdm")).is_empty():
-        wells = [polygon for polygon in loops(_region(layout, cell, "nwell"))
+        wells = [polygon for polygon in _region(layout, cell, "nwell").each()
                  if (ring - db.Region(polygon)).is_empty()]
         if len(wells) != 1:
             raise LayoutProblem(f"the n-well of {top} does not close around its n+ ring, so its ring is open")

@@ -1,8 +1,8 @@
-"""Analog tiles: guard rings, a common-centroid nfet pair and an interleaved nfet mirror."""
+"""Analog tiles: the guard ring, a common-centroid nfet pair and interleaved nfet and pfet mirrors."""
 from eisberg.model import Box, Cell, Label
 from eisberg.primitives.hv import (CONTACT_ROW, END_ROW, HALF_LICON, HALF_MCON, contact_row, gate, poly_contact,
                                    square, stack, strip)
-from eisberg.tech import MIN_LENGTH, MIN_WIDTH, NFET, RULES as R
+from eisberg.tech import MIN_LENGTH, MIN_WIDTH, NFET, PFET, RULES as R
 
 
 class InputError(ValueError):
@@ -75,9 +75,7 @@ def ring(cell, x0, y0, x1, y1, kind, net):
     implant = "psdm" if kind == "p" else "nsdm"
     _frame(cell, implant, x0, y0, x1, y1, RING_WIDTH, R["implant_enclose"])
     if kind == "n":
-        grow = (R["nwell_width"] - RING_WIDTH + 1) // 2
-        grow += grow % R["grid"]
-        _frame(cell, "nwell", x0, y0, x1, y1, RING_WIDTH, grow)
+        _frame(cell, "nwell", x0, y0, x1, y1, RING_WIDTH, well_reach())
 
     # Contact every side at even steps
     middle = RING_WIDTH // 2
@@ -90,6 +88,12 @@ def ring(cell, x0, y0, x1, y1, kind, net):
     for x in (x0 - middle, x1 + middle):
         cell.label("li", net, x, (y0 + y1) // 2, pin=True)
     return outer
+
+
+def well_reach():
+    """How far an n+ ring's n-well reaches past both edges of the ring, for the kit's least well width."""
+    grow = (R["nwell_width"] - RING_WIDTH + 1) // 2
+    return grow + grow % R["grid"]
 
 
 def _frame(cell, layer, x0, y0, x1, y1, width, grow):
@@ -120,11 +124,12 @@ def guard_ring_tile(kind, width, height):
     return cell
 
 
-def units_strip(cell, units, finger, length, left, right):
+def units_strip(cell, units, finger, length, left, right, model=NFET):
     """One strip of two-finger units over shared sources, a dummy finger at each end, routed.
 
     units lists (gate net, drain net) from the bottom up. Gates on nets in left join a poly spine at
     the left, those in right one at the right; the dummies' gates reach the ring at the right.
+    model is nfet_01v8 or pfet_01v8, whose strip takes the p+ implant.
     Returns the strip's extent (x0, y0, x1, y1) of every drawn shape but the ring.
     """
     rows = [contact_row("S"), gate("B", length), contact_row("S")]
@@ -132,10 +137,10 @@ def units_strip(cell, units, finger, length, left, right):
         rows += [gate(gate_net, length), contact_row(drain), gate(gate_net, length), contact_row("S")]
     rows += [gate("B", length), contact_row("S")]
     x0, x1 = 0, finger
-    centres = strip(cell, "M", NFET, "B", x0, x1, 0, rows, draw_contact=_licon)
+    centres = strip(cell, "M", model, "B", x0, x1, 0, rows, draw_contact=_licon)
     top = max(box.y1 for box in cell.shapes if box.layer == "diff")
     enclose = R["implant_enclose"]
-    cell.box("nsdm", x0 - enclose, -enclose, x1 + enclose, top + enclose)
+    cell.box("nsdm" if model == NFET else "psdm", x0 - enclose, -enclose, x1 + enclose, top + enclose)
 
     # Bar each contact row on li, and drop each net's met1 line onto its rows
     drains = sorted({drain for _, drain in units})
@@ -198,10 +203,14 @@ def _licon(cell, x, y):
     square(cell, "licon", x, y, HALF_LICON)
 
 
-def _ringed(cell, extent, contacts):
-    """Ring the tile with a p+ tap to B, and take each dummy gate's contact to the ring on li."""
+def _ringed(cell, extent, contacts, kind):
+    """Ring the tile with a p+ or n+ tap to B, and take each dummy gate's contact to the ring on li.
+    An n+ ring's tile lies in one n-well, out to the ring's own well."""
     x0, y0, x1, y1 = extent[0] - MARGIN, extent[1] - MARGIN, extent[2] + MARGIN, extent[3] + MARGIN
-    ring(cell, x0, y0, x1, y1, "p", "B")
+    outer = ring(cell, x0, y0, x1, y1, kind, "B")
+    if kind == "n":
+        reach = well_reach()
+        cell.box("nwell", outer[0] - reach, outer[1] - reach, outer[2] + reach, outer[3] + reach)
     for x, y in contacts.get("B", []):
         cell.box("li", x - HALF_LICON, y - HALF_LICON, x1, y + HALF_LICON)
     return x0, y0, x1, y1
@@ -214,7 +223,7 @@ def _name(base, finger, length, count, default):
 
 
 def pair_nfet(width=2.0, length=1.0, fingers=4):
-    """Two nfet_01v8 in ABBA over one strip, two-finger units sharing each drain, inside guard_ring_p."""
+    """Two nfet_01v8 in ABBA over one strip, two-finger units sharing each drain, inside a p+ ring."""
     finger, length_nm, fingers = check_devices(width, length, fingers, "fingers per device", PAIR_FINGERS, 4)
     units = []
     for _ in range(fingers // 4):
@@ -233,21 +242,31 @@ def mirror_units(ratio):
 
 
 def mirror_nfet(width=2.0, length=2.0, ratio=2):
-    """An nfet_01v8 mirror 1:ratio, reference and output units interleaved, inside guard_ring_p."""
+    """An nfet_01v8 mirror 1:ratio, reference and output units interleaved, inside a p+ ring."""
+    return _mirror("mirror_nfet", NFET, "p", width, length, ratio)
+
+
+def mirror_pfet(width=2.0, length=2.0, ratio=2):
+    """A pfet_01v8 mirror 1:ratio, reference and output units interleaved, in an n-well inside an n+ ring."""
+    return _mirror("mirror_pfet", PFET, "n", width, length, ratio)
+
+
+def _mirror(base, model, kind, width, length, ratio):
     finger, length_nm, ratio = check_devices(width, length, ratio, "ratio", RATIO_RANGE)
-    name = _name("mirror_nfet", finger, length_nm, ratio, (2000, 2000, 2))
+    name = _name(base, finger, length_nm, ratio, (2000, 2000, 2))
     cell = Cell(name, 0, 0, ports=["IN", "OUT", "S", "B"])
-    extent, contacts, lines = units_strip(cell, mirror_units(ratio), finger, length_nm, left=("IN",), right=())
+    extent, contacts, lines = units_strip(cell, mirror_units(ratio), finger, length_nm, left=("IN",), right=(),
+                                          model=model)
 
     # Tie the reference's drain to the gates: a met1 jog from the gate contact to the IN line
     x, y = contacts.pop("IN")
     stack(cell, x, y, "met1")
     cell.box("met1", x - LINE_HALF, y - LINE_HALF, lines["IN"], y + LINE_HALF)
-    return _finish(cell, extent, contacts)
+    return _finish(cell, extent, contacts, kind)
 
 
-def _finish(cell, extent, contacts):
-    x0, y0, x1, y1 = _ringed(cell, extent, contacts)
+def _finish(cell, extent, contacts, kind="p"):
+    x0, y0, x1, y1 = _ringed(cell, extent, contacts, kind)
     shift_x, shift_y = RING_WIDTH - x0, RING_WIDTH - y0
     _move(cell, shift_x, shift_y)
     cell.width, cell.height = x1 - x0 + 2 * RING_WIDTH, y1 - y0 + 2 * RING_WIDTH

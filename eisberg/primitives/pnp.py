@@ -1,6 +1,6 @@
 """PNP diode tile: pnp_05v5 devices in a row, base and collector on VSS, inside a p+ guard ring."""
 from eisberg.model import Cell
-from eisberg.primitives.analog import RING_WIDTH, InputError, check_count, ring
+from eisberg.primitives.analog import RING_WIDTH, InputError, check_count, ring, well_reach
 from eisberg.primitives.hv import across, square, HALF_LICON, HALF_MCON
 from eisberg.tech import RULES as R
 
@@ -29,12 +29,6 @@ def check(emitter, count):
         sizes = " or ".join(f"{size / 1000:g}" for size in MODELS)
         raise InputError(f"emitter: {emitter:g} um is not one of the kit's drawn sizes, {sizes} um")
     return emitter_nm, check_count("devices", count, COUNT_RANGE)
-
-
-def well_reach():
-    """How far the base ring's n-well reaches past the ring's outer edge, as the ring draws it."""
-    grow = (R["nwell_width"] - RING_WIDTH + 1) // 2
-    return grow + grow % R["grid"]
 
 
 def device_cell(emitter):

@@ -1,5 +1,6 @@
 """The DAC's resistor string: res_high_po_0p35 units interleaved across two rows, with dummies."""
 from eisberg.model import Cell
+from eisberg.primitives.analog import RING_WIDTH, ring
 from eisberg.tech import RULES as R
 
 MODEL = "sky130_fd_pr__res_high_po_0p35"
@@ -19,9 +20,7 @@ STUB = 130
 PIN_INSET = 120
 JOG = 200
 MARGIN = 500
-RING_WIDTH = 410
 RPM_END = 460
-CONTACT_STEP = 2000
 HALF_MCON = R["mcon"] // 2
 HALF_VIA = R["via"] // 2
 HALF_VIA2 = R["via2"] // 2
@@ -202,33 +201,6 @@ def _lower(name, drawing, where, taps):
     return cell
 
 
-def guard_ring(name, x0, y0, x1, y1, net="VSUB"):
-    """A p+ tap ring on li whose inner edge is the box x0, y0, x1, y1, contacted every CONTACT_STEP."""
-    cell = Cell(name, x1 - x0 + 2 * RING_WIDTH, y1 - y0 + 2 * RING_WIDTH, ports=[net])
-    outer = (x0 - RING_WIDTH, y0 - RING_WIDTH, x1 + RING_WIDTH, y1 + RING_WIDTH)
-    sides = ((outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
-             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1))
-    for side in sides:
-        cell.box("tap", *side)
-        cell.box("li", *side)
-    enclose = R["implant_enclose"]
-    for box in ((outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, y0 + enclose),
-                (outer[0] - enclose, y1 - enclose, outer[2] + enclose, outer[3] + enclose),
-                (outer[0] - enclose, y0, x0 + enclose, y1), (x1 - enclose, y0, outer[2] + enclose, y1)):
-        cell.box("psdm", *box)
-
-    # Contact the ring along each side
-    half, middle = R["licon"] // 2, RING_WIDTH // 2
-    for x in range(x0 + CONTACT_STEP // 2, x1, CONTACT_STEP):
-        for y in (y0 - middle, y1 + middle):
-            cell.box("licon", x - half, y - half, x + half, y + half)
-    for y in range(y0 + CONTACT_STEP // 2, y1, CONTACT_STEP):
-        for x in (x0 - middle, x1 + middle):
-            cell.box("licon", x - half, y - half, x + half, y + half)
-    cell.label("li", net, outer[0] + middle, (y0 + y1) // 2)
-    return cell
-
-
 def res_string(bits=5, length=DEFAULT_LENGTH):
     """The string of 2^bits - 1 units of two segments each, with ports VLO, T1 .. T(2^bits - 2), VHI and VSUB."""
     check(bits, length)
@@ -272,9 +244,10 @@ def res_string(bits=5, length=DEFAULT_LENGTH):
                   _lower(f"{name}_lower", drawing, where, taps)):
         cell.add(route.name.removeprefix(f"{name}_"), route, 0, 0, **{port: port for port in route.ports})
 
-    # Ring the string with a p+ tap to VSUB
-    ring = guard_ring(f"{name}_ring", *drawing.ring)
-    cell.add("ring", ring, 0, 0, VSUB="VSUB")
+    # Ring the string with a p+ tap to VSUB, in a cell of its own
+    ring_cell = Cell(f"{name}_ring", drawing.width + 2 * RING_WIDTH, drawing.top + 2 * RING_WIDTH, ports=["VSUB"])
+    ring(ring_cell, *drawing.ring, "p", "VSUB")
+    cell.add("ring", ring_cell, 0, 0, VSUB="VSUB")
 
     # Label the ports: VLO and VHI on their pads, each tap on its met3 line
     cell.label("met2", "VLO", drawing.centre(where[0][0][1]), drawing.bottom_track(0), pin=True)
