@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7, its Review of the shared-diffusion change, S1 to S5, its Review of the well accounting and the out-of-reach claim, T1 to T4, its Review of the fixed Standby plan, U1 to U4, and its Review of the bias DAC plan, V1 to V5) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
+This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7, its Review of the shared-diffusion change, S1 to S5, its Review of the well accounting and the out-of-reach claim, T1 to T4, its Review of the fixed Standby plan, U1 to U4, its Review of the bias DAC plan, V1 to V5, and its Review of the views, comparison and crossings plan, W1 to W5) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
 
 Findings of the design review
 -----------------------------
@@ -136,6 +136,35 @@ Findings of the review of the bias DAC plan
    * - V5
      - A unit of 0 ohm is a measured value, reported as a DNL of -1 LSB, and the taps stay labelled in the top cell.
      - dac_5b labels every tap in its top cell. tests/faults/dac_taps_shorted.patch bridges T15 and T16 in the layout only, and signoff's faults check must see lvs of dac_5b fail and, in a second entry, spec:dac_dnl. The model refuses only a missing, garbled, negative or non-finite value, and ``tests/test_dac_bench.py`` and ``tests/test_dac_linearity.py`` give it a unit of 0 ohm, a step of -1 LSB.
+
+Findings of the review of the views, comparison and crossings plan
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Finding
+     - Fix in the design
+     - Covered by
+   * - W1
+     - Liberty pin capacitances and leakage are compared with a hand sum and with the sram run's benches, each with a case a factor of 2 off.
+     - Not built yet. signoff/pending lists the Liberty views.
+   * - W2
+     - ``make lib`` measures the array's standby current itself at each corner's chosen bias.
+     - Not built yet. signoff/pending lists the Liberty views.
+   * - W3
+     - One ngspice run a process for ``make lib``, checked against a fresh run at one point within 1%.
+     - Not built yet. signoff/pending lists the Liberty views.
+   * - W4
+     - ``make crossings`` sweeps the p-well at the 14 crossing corners first and passes that table to the DAC bench.
+     - Not built yet. signoff/pending lists the crossing runs.
+   * - W5
+     - The short compare takes each row at tt_27_1v80 where it has that corner and otherwise at its first own corner.
+     - Not built yet. signoff/pending lists the schematic against extracted comparison.
+   * - Rings
+     - A guard ring holds no device, so it is no tile of its own. One generator draws every ring, and lvs, drc and pex of the tile that it guards sign it off, its tap on the body net of the tile's devices. The ring check covers the opens that lvs cannot see.
+     - ``signoff run signoff/tiles.toml`` signs off res_string_5b, pair_nfet, mirror_nfet, diode_pnp (p+ rings) and mirror_pfet (n+ ring) with SIGNOFF PASS on commit eb2eb7d (doc/tiles.rst). ``tests/test_tiles.py::test_string_ring_comes_from_the_one_ring_generator`` holds the string's ring to the generator's shapes, and ``test_ring_opened_fault_is_caught`` opens the generator's rings and requires the ring check to fail all five guarded tiles, as the [[fault]] of signoff/tiles.toml does with ``make check-rings``.
 
 Cases of the second review
 --------------------------

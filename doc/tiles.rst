@@ -1,7 +1,9 @@
 Analog tiles
 ============
 
-The analog tiles are primitives that you place beside the array and the DAC: two guard rings, a matched nfet pair, an nfet current mirror, a MIM decoupling capacitor and a PNP diode. Each is drawn by ``python3 -m eisberg.tiles`` from the placement model, one cell a file, and each stands alone under the kit's rules. ``make`` builds them at their default sizes, and ``signoff run signoff/tiles.toml`` signs them off with the resistor string.
+The analog tiles are primitives that you place beside the array and the DAC: a matched nfet pair, an nfet and a pfet current mirror, a MIM decoupling capacitor and a PNP diode. Each is drawn by ``python3 -m eisberg.tiles`` from the placement model, one cell a file, and each stands alone under the kit's rules. ``make`` builds them at their default sizes, and ``signoff run signoff/tiles.toml`` signs them off with the resistor string.
+
+Every tile with devices in the substrate or a well sits inside a guard ring, a closed tap ring 0.41 um wide on li, contacted along every side, which ties the body of its devices. One generator draws every ring: the p+ rings of res_string_5b, pair_nfet, mirror_nfet and diode_pnp, the n+ ring of mirror_pfet, and the n+ base rings inside diode_pnp. A ring holds no device, so it is not a tile of its own. DRC, LVS and extraction of the tile that holds it sign it off.
 
 The tiles
 ---------
@@ -12,17 +14,14 @@ The tiles
    * - Tile
      - Devices
      - Ports
-   * - guard_ring_p
-     - a closed p+ tap ring 0.41 um wide on li, contacted along every side
-     - VSUB
-   * - guard_ring_n
-     - a closed n+ tap ring 0.41 um wide on li in an n-well ring 0.84 um wide
-     - VNW
    * - pair_nfet
      - two nfet_01v8 in ABBA on one strip, a dummy finger at each end, inside a p+ ring
      - D1, D2, G1, G2, S, B
    * - mirror_nfet
      - an nfet_01v8 mirror 1:N, reference and output units interleaved, dummies, inside a p+ ring
+     - IN, OUT, S, B
+   * - mirror_pfet
+     - a pfet_01v8 mirror 1:N, units and dummies as in mirror_nfet, in one n-well inside an n+ ring
      - IN, OUT, S, B
    * - decap_mim
      - cap_mim_m3_1 units in columns and rows, each top plate on met4 and each bottom plate on met3
@@ -37,15 +36,15 @@ The tiles
    * - Command
      - Inputs and their ranges
      - Default
-   * - ``eisberg.tiles guard_ring_p`` and ``guard_ring_n``
-     - ``--width`` and ``--height``, the inner size, 1 to 100 um
-     - 5 by 5 um
    * - ``eisberg.tiles pair_nfet``
      - ``--width`` 1 to 20 um, ``--length`` 0.15 to 20 um, ``--fingers`` per device 4 to 16 in steps of 4
      - 2 um, 1 um, 4
-   * - ``eisberg.tiles mirror_nfet``
+   * - ``eisberg.tiles mirror_nfet`` and ``mirror_pfet``
      - ``--width`` 1 to 20 um, ``--length`` 0.15 to 20 um, ``--ratio`` N from 1 to 4
      - 2 um, 2 um, 1:2
+   * - ``eisberg.tiles guard_ring_p`` and ``guard_ring_n``
+     - ``--width`` and ``--height``, the inner size, 1 to 100 um, for a ring alone that you can look at
+     - 5 by 5 um
    * - ``eisberg.tiles decap_mim``
      - ``--width`` and ``--length`` of one unit's plate, 2 to 30 um, ``--columns`` and ``--rows`` 1 to 16
      - 10 by 10 um, 2 by 2 units
@@ -55,7 +54,7 @@ The tiles
 
 Every length must lie on the 5 nm grid. A finger narrower than the kit's 0.42 um is refused as under the kit's least, and one under 1 um as under the tile's own least, because three met1 lines of 0.23 um with 0.14 um between them run over the diffusion. The decap's plate range is that of the kit's device generator for cap_mim_m3_1, and the kit models pnp_05v5 only at its two drawn emitters. The command refuses any other value with a message that names the input, its value and its range, and writes nothing. A tile at other than its default size takes the sizes into its name, for example ``mirror_nfet_w2000_l1000_4``, ``decap_mim_w5000_l5000_4x2`` or ``diode_pnp_e680_8``.
 
-The pair and the mirror are built from units of two fingers that share their drain, over sources that all units share, so the whole tile is one diffusion strip. The pair places its units A, B, B, A, repeated for 8 and more fingers, so that both devices have the same centroid along the strip. Every finger spans the same width across the strip, so a gradient across it moves both devices alike. That is why the pair is ABBA on one strip and not a cross quad, which would need two strips, a second diffusion edge and crossing gate wires for the same cancellation. The mirror places its two reference units symmetrically among its 2N output units (R O O R at 1:1, O R O O R O at 1:2). The gates of each device join on a poly spine beside the strip. The dummy fingers' gates reach the ring on li, so they sit at B, and their diffusions at S. Each tile's nfets take their body from the p+ ring, labelled B.
+The pair and the mirror are built from units of two fingers that share their drain, over sources that all units share, so the whole tile is one diffusion strip. The pair places its units A, B, B, A, repeated for 8 and more fingers, so that both devices have the same centroid along the strip. Every finger spans the same width across the strip, so a gradient across it moves both devices alike. That is why the pair is ABBA on one strip and not a cross quad, which would need two strips, a second diffusion edge and crossing gate wires for the same cancellation. Each mirror places its two reference units symmetrically among its 2N output units (R O O R at 1:1, O R O O R O at 1:2). The gates of each device join on a poly spine beside the strip. The dummy fingers' gates reach the ring on li, so they sit at B, and their diffusions at S. The nfets of pair_nfet and mirror_nfet take their body from the p+ ring, labelled B. mirror_pfet draws the same strip in p+ over one n-well that reaches 0.215 um past its n+ ring, and its pfets take their body from that ring, labelled B. You tie S and B of mirror_pfet to VDD, so its dummies sit off with their gates at VDD.
 
 The decoupling tile
 -------------------
@@ -72,34 +71,26 @@ diode_pnp places its devices in a row, each a cell of its own: a square p+ emitt
 Sign-off
 --------
 
-``signoff run signoff/tiles.toml`` on commit 3d6266b ended in SIGNOFF OPEN. drc, the density rules of decap_mim, pex, the spec rows, the goals and both faults passed. lvs passed on pair_nfet, mirror_nfet, res_string_5b, decap_mim and diode_pnp, with the MIM units' width and length compared, and failed on both rings, which signoff/pending lists as 'tool:' rows. signoff's lvs fails any cell whose schematic holds no device, and a ring alone holds none. The grid and same-layout checks of ``make`` run on all six tiles.
+``signoff run signoff/tiles.toml`` on commit eb2eb7d ended in SIGNOFF PASS. lock, drc, the density rules of decap_mim, lvs, pex, the spec rows, the goals and both faults passed on res_string_5b, pair_nfet, mirror_nfet, mirror_pfet, decap_mim and diode_pnp. lvs compared the MIM units' width and length, and each ring's tap is the body net of the devices that it guards. The grid and same-layout checks of ``make`` run on all six tiles.
 
-In place of lvs on the rings, ``make`` runs ``python3 -m eisberg.checks.rings`` on the five tiles with a ring. It takes as the guard ring the one closed loop of tap that lies around all the rest of the tile's tap, so that diode_pnp's base rings inside it are the devices' own. It requires the li to close over that loop, an n+ ring's n-well to close around it, and every diffusion to lie inside the ring. It also gives the li resistance from the middle of the ring's left side to the middle of its right side, two half loops in parallel at the kit's 12.8 ohm a square for li. The extraction is C-only, so this figure comes from the drawn loop and not from an extracted resistance.
+An opened ring stays one net, so lvs cannot see it. ``make`` therefore also runs ``python3 -m eisberg.checks.rings`` on the five tiles with a ring. It takes as the guard ring the one closed loop of tap that lies around all the rest of the tile's tap, so that diode_pnp's base rings inside it are the devices' own. It requires the li to close over that loop, an n+ ring to lie in one piece of n-well, and every diffusion to lie inside the ring. It also gives the li resistance from the middle of the ring's left side to the middle of its right side, two half loops in parallel at the kit's 12.8 ohm a square for li. The extraction is C-only, so this figure comes from the drawn loop and not from an extracted resistance.
 
-======================  ============================
-Tile                    Ring, side to side (ohm)
-======================  ============================
-guard_ring_p            168.9
-guard_ring_n            168.9
-pair_nfet               320.5
-mirror_nfet             618.9
-diode_pnp               207.9
-======================  ============================
+``make ring-table`` writes the table below from the same check.
 
-The table is the output of ``make`` on commit 3d6266b.
+.. include:: ring-table.rst
 
 By hand, a ring 0.41 um wide around 5 um has a centre line of 4 x 5.41 um, so each half is 26.4 squares and the two halves in parallel give 12.8 x 26.4 / 2, 169 ohm. The test ``test_ring_resistance_by_hand`` holds the check to that figure.
 
-An opened ring is still one connected piece, and the pieces of a p+ ring meet again through the substrate, so lvs cannot see an opening. The fault ``tests/faults/ring_opened.patch`` leaves the upper half of every ring's left side out in the layout only, and its [[fault]] of signoff/tiles.toml expects the ring check to report each ring as open. It passed in the run above, and ``tests/test_tiles.py`` plants it too, on diode_pnp as well, whose base rings the same generator opens.
+The pieces of an opened p+ ring meet again through the substrate, and those of an n+ ring through its n-well, so lvs cannot see an opening. The fault ``tests/faults/ring_opened.patch`` leaves the upper half of the left side out of every ring that the generator draws, in the layout only, and its [[fault]] of signoff/tiles.toml expects the ring check to report a ring as open. It passed in the run above, and ``tests/test_tiles.py`` plants it too and requires all five guarded tiles to fail.
 
 Benches
 -------
 
 The pair bench, ``python3 -m eisberg.analysis.tile_benches pair pair_nfet``, ties each device's gate to its drain and drives 10 uA into each, with S and B at ground. It prints pair.offset_mv, VGS of D1 less VGS of D2. The row pair_offset_sigma takes the sigma over 40 fixed-seed mismatch samples at tt_27_1v80.
 
-The mirror bench, ``python3 -m eisberg.analysis.tile_benches mirror mirror_nfet``, drives 10 uA into IN and sweeps OUT from 0.5 to 1.2 V in 10 mV steps. It prints mirror.ratio_error_pct, the largest error of the output current against 2 x 10 uA over the sweep, and mirror.rout_kohm from a straight fit of the output current. At 0.85 V it also prints rout_gds_kohm, the inverse of the summed gds of the output devices, and the output current.
+The mirror bench, ``python3 -m eisberg.analysis.tile_benches mirror mirror_nfet``, drives 10 uA into IN and sweeps OUT from 0.5 to 1.2 V in 10 mV steps. It prints mirror.ratio_error_pct, the largest error of the output current against 2 x 10 uA over the sweep, and mirror.rout_kohm from a straight fit of the output current. At 0.85 V it also prints rout_gds_kohm, the inverse of the summed gds of the output devices, the output current and VIN. For mirror_pfet, the bench ``mirror_p`` runs the same command on that tile with S and B at the corner's supply. It draws 10 uA out of IN, sweeps OUT from 1.2 V to 0.5 V below the supply, and takes every voltage as a drop below the sources, so VIN is the pfets' VSG. The bench fails a run whose operating point ngspice reached only by its transient fallback.
 
-Figures of ``signoff run signoff/tiles.toml`` on commit 54c0cb6:
+Figures of ``signoff run signoff/tiles.toml`` on commit eb2eb7d, the same as on commit 54c0cb6 for the pair and mirror_nfet:
 
 .. list-table::
    :header-rows: 1
@@ -133,15 +124,43 @@ The kit gives nfet_01v8 a threshold mismatch of 3.356 mV um over the square root
 
 At tt_27_1v80 VIN is 701 mV, and the output devices' gds at 0.85 V gives 740.6 kOhm. At 1.2 V the output then carries (1.2 - 0.701) V / 740.6 kOhm, 0.674 uA, more than at OUT = VIN, which is 3.37% of 20 uA. The sweep gave 3.29%, and its fit 730.9 kOhm.
 
-The bounds of the project's own rows are stretch rows, printed and gating nothing. The pair's offset sigma may reach 3 mV, 1.5 times the hand figure, which an analog designer accepts for 8 um2 a device and which a layout that loses half its area to mismatch would miss. The mirror's ratio error may reach 5% over OUT from 0.5 to 1.2 V, and its output resistance must reach 100 kOhm. At L of 1 um the mirror's output resistance was about 500 kOhm and the error reached 5.4%, so the mirror's default length is 2 um.
+mirror_pfet, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VSG (mV)
+     - Ratio error (%)
+     - Output resistance, fit (kOhm)
+     - From gds (kOhm)
+   * - tt_27_1v80
+     - 1258.8
+     - 1.28
+     - 3038
+     - 3304
+   * - ss_m40_1v62
+     - 1349.3
+     - 1.30
+     - 3173
+     - 3414
+   * - ff_125_1v98
+     - 1124.6
+     - 1.27
+     - 2808
+     - 3111
+
+The pfets' VSG at 10 uA is 1.26 V against the nfets' 0.70 V, so VSG lies above the whole sweep, and the largest error falls at the sweep's least drop of 0.5 V, where the output carries less than at a drop of VSG. At tt_27_1v80 that is (1.259 - 0.5) V / 3304 kOhm, 0.230 uA, 1.15% of 20 uA by hand from the output devices' gds. The sweep gave 1.28%, and its fit 3038 kOhm, 8% under the gds figure, because the output resistance falls toward the low end of the sweep. ``test_pfet_mirror_against_its_output_devices`` holds both within 15% of these figures, which a factor of 2 would miss. At ss_m40_1v62 and 1.62 V, VSG is 1.349 V, which leaves 0.27 V for the current sink that you connect to IN at the least supply.
+
+The bounds of the project's own rows are stretch rows, printed and gating nothing. The pair's offset sigma may reach 3 mV, 1.5 times the hand figure, which an analog designer accepts for 8 um2 a device and which a layout that loses half its area to mismatch would miss. Each mirror's ratio error may reach 5% over OUT from 0.5 to 1.2 V from its sources, and its output resistance must reach 100 kOhm. At L of 1 um the mirror's output resistance was about 500 kOhm and the error reached 5.4%, so the mirror's default length is 2 um.
 
 The decap bench, ``python3 -m eisberg.analysis.tile_benches decap decap_mim``, holds VDD at the corner's supply with VSS at ground and prints decap.leak_pa, the DC current from VDD, at that operating point. An AC run at 1 MHz then gives decap.c_pf, the capacitance from VDD to VSS as the imaginary part of the current over 2 pi f, and decap.c_ff_per_um2, that capacitance over the tile's area.
 
 The PNP bench, ``python3 -m eisberg.analysis.tile_benches pnp diode_pnp``, drives 1 uA and then 10 uA into E with VSS at ground and prints both Vbe as pnp.vbe_mv, their difference as pnp.dvbe_mv, and pnp.slope_mv_per_k, the change of Vbe at 1 uA between one kelvin below and one above the run's temperature. It sets those temperatures with ngspice's option temp. A dc sweep of temp is not used, because on an ideal diode it gave a slope 2% under two separate operating points at the same temperatures. The locked corners of the tiles pair each process with one temperature, so the PNP rows run at the tt process at -40, 27 and 125 C, by ``at = {temp = [-40, 27, 125]}``.
 
-Both benches fail a run whose operating point ngspice reached only by its transient fallback.
+Both benches fail a run whose operating point ngspice reached only by its transient fallback, as the mirror bench does.
 
-Figures of ``signoff run signoff/tiles.toml`` on commit 3d6266b:
+Figures of ``signoff run signoff/tiles.toml`` on commit 3d6266b, the same on commit eb2eb7d:
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 
 The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2, sram_8x8, sram_16x16, sram_32x8, the resistor string res_string_5b and the DAC dac_5b as GDS, Magic views and SPICE under build/, then checks their files, that every shape lies on the kit's grid, and that the GDS equals what Magic writes back from the views that signoff checks. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off the four arrays and dac_5b by DRC, LVS and extraction, plants the project's faults and runs the hold, read and write margin benches on the extracted sram_2x2, the standby leakage bench, with its well diodes, on the extracted sram_16x16 driven by the extracted dac_5b, the write-and-read pattern bench on the extracted sram_16x16, the wake-up bench, which steps the extracted dac_5b from code 0 to code 31 with the extracted sram_16x16 on its output, and the DAC bench, loaded by the array's p-well current, on the extracted dac_5b. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. `make signoff` also runs `signoff run signoff/tiles.toml`, which signs off the resistor string and the analog tiles by DRC, LVS and extraction, decap_mim by the kit's density rules too, and runs the string's linearity bench, the pair's offset bench, the mirror's ratio bench, the decap's capacitance bench and the PNP diode's Vbe bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off the four arrays and dac_5b by DRC, LVS and extraction, plants the project's faults and runs the hold, read and write margin benches on the extracted sram_2x2, the standby leakage bench, with its well diodes, on the extracted sram_16x16 driven by the extracted dac_5b, the write-and-read pattern bench on the extracted sram_16x16, the wake-up bench, which steps the extracted dac_5b from code 0 to code 31 with the extracted sram_16x16 on its output, and the DAC bench, loaded by the array's p-well current, on the extracted dac_5b. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. `make signoff` also runs `signoff run signoff/tiles.toml`, which signs off the resistor string and the analog tiles by DRC, LVS and extraction, each guard ring inside the tile that it guards, decap_mim by the kit's density rules too, and runs the string's linearity bench, the pair's offset bench, the mirrors' ratio benches, the decap's capacitance bench and the PNP diode's Vbe bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Blocks
 
@@ -23,9 +23,9 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | sram_2x2 | the same compiler at its smallest size, with the storage nodes of every cell labelled | WL0..WL1, BL0..BL1, BLB0..BLB1, VDD, VSS, VPW, VNW |
 | sram_8x8, sram_32x8 | the same compiler at two more sizes, at the default tap pitch, with a middle tap strip in sram_32x8 | as above |
 | res_string_5b | the DAC's resistor string: 31 units of two res_high_po_0p35 segments, interleaved across two rows with a dummy at each row's ends, in a p+ tap ring | VLO, T1..T30, VHI, VSUB |
-| guard_ring_p, guard_ring_n | a closed p+ tap ring on li, and a closed n+ tap ring in its n-well, around an empty inner box | VSUB or VNW |
 | pair_nfet | two nfet_01v8 in ABBA common centroid on one strip, dummies at both ends, inside a p+ ring | D1, D2, G1, G2, S, B |
 | mirror_nfet | an nfet_01v8 mirror 1:N, reference and output interleaved, dummies at both ends, inside a p+ ring | IN, OUT, S, B |
+| mirror_pfet | a pfet_01v8 mirror 1:N drawn as mirror_nfet, in one n-well inside an n+ ring | IN, OUT, S, B |
 | decap_mim | cap_mim_m3_1 units in columns and rows, each top plate on VDD (met4) and each bottom plate on VSS (met3), spaced so that no metal covers more than 59% of the tile | VDD, VSS |
 | diode_pnp | pnp_05v5 devices of one of the kit's two drawn emitters in a row, each in its own n-well with an n+ base ring, base and collector on VSS, inside a p+ ring | E, VSS |
 | dac_5b | the bias DAC: res_string_5b behind two string enables, a five-level switch tree, a level shifter and an input inverter for each bit, and the enables' decoding gates, every nfet on VNEG in one p-well island over a dnwell tied to VSS | B0..B4, OUT, VDD, VSS, VNEG |
@@ -36,7 +36,7 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 
 | Command | Result |
 |---|---|
-| make | the four arrays, res_string_5b and dac_5b under build/gds, build/mag and build/spice, each array's record under build/records, and the file, grid, same-layout, dummy, tap and dnwell checks |
+| make | the four arrays, res_string_5b, the analog tiles and dac_5b under build/gds, build/mag and build/spice, each array's record under build/records, and the file, grid, same-layout, dummy, tap, dnwell and ring checks |
 | make pictures | the picture of dac_5b's layout in doc/dac-5b.png |
 | make signoff | signoff run on signoff/sram.toml and on signoff/tiles.toml |
 | make test | pytest |
@@ -50,7 +50,8 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 | .venv/bin/python -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip at both ends and after every P rows, and with --labels its storage nodes labelled |
 | .venv/bin/python -m eisberg.strings --bits N --length L | the string of 2^N - 1 units, N from 4 to 6, of segments L um long |
 | .venv/bin/python -m eisberg.compile.dac --bits N --length L | the DAC dac_Nb around that string, N from 4 to 6 |
-| .venv/bin/python -m eisberg.tiles TILE | one analog tile, guard_ring_p, guard_ring_n, pair_nfet, mirror_nfet, decap_mim or diode_pnp, at the sizes that its options give |
+| .venv/bin/python -m eisberg.tiles TILE | one analog tile, pair_nfet, mirror_nfet, mirror_pfet, decap_mim or diode_pnp, at the sizes that its options give, or a guard ring alone, guard_ring_p or guard_ring_n, to look at |
+| make ring-table | the ring check's table of every guarded tile's ring in doc/ring-table.rst |
 
 The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row count or so long that a diffusion lies 15 um or more from a tap, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
 
