@@ -176,7 +176,7 @@ The string's dummy segments float by design, and their nodes leave the operating
 
 The loaded error is largest at 125 C, where the array's p-well current is largest, and the INL follows it. The largest DNL at every corner but the hot ones is the step from code 0 to 1, where both enables come into series with the string (Design review table, V1). The comparison of step 4 is the second simulation of the model's figures. Its largest difference over the 19 corners in the run of the table was 0.0017 LSB, at ss, 125 C and 1.62 V.
 
-The table load has a second simulation at ff, 125 C and 1.98 V. There the leakage bench drives VPW of the extracted sram_16x16 from the extracted dac_5b at codes 0, 16 and 31 (Leakage study, section The array with the DAC), and ``python3 -m eisberg.analysis.load_check build/signoff/sram/spec``, which ``.ci/run`` runs after the sign-off, compares its OUT with the DAC bench's at the same codes. It allows 1 mV. The load moves OUT at code 16 by about 4 mV there, so a table read at 27 C would miss by about 4 mV and a table with its current's sign swapped by about 8 mV. A table read at another corner of 125 C would pass, because the p-well current at 125 C hardly changes with the process corner or the supply. In the leakage deck the array's p-well diode takes its current from a source that follows VPW (Design review table, V4), so there the DAC carries the cells' current alone, which leaves OUT at code 16 about 0.35 mV lower than with the table, which holds the diode's current too.
+The table load has a second simulation at ff, 125 C and 1.98 V. There the leakage bench drives VPW of the extracted sram_16x16 from the extracted dac_5b at codes 0, 16 and 31 (Leakage study, section The array with the DAC), and ``python3 -m eisberg.analysis.load_check build/signoff/sram/spec``, which ``.ci/run`` runs after the sign-off, compares its OUT with the DAC bench's at the same codes. It allows 1 mV. The load moves OUT at code 16 by about 4 mV there, so a table read at 27 C would miss by about 4 mV and a table with its current's sign swapped by about 8 mV. A table read at another corner of 125 C would pass within 1 mV, because the p-well current at 125 C hardly changes with the process corner or the supply, so the check makes sure of the corners by name. It runs at ff_125_1v62 and ff_125_1v98, and it refuses a leakage run whose run.sp names another corner's process, supply, temperature and resistor and capacitor corners in its first line, and a DAC run whose header names another corner. The DAC bench itself reads the table's rows by the corner's name. ``tests/test_dac_bench.py`` swaps each run of one 125 C corner for the other's, in both orders. In the leakage deck the array's p-well diode takes its current from a source that follows VPW (Design review table, V4), so there the DAC carries the cells' current alone, which leaves OUT at code 16 about 0.35 mV lower than with the table, which holds the diode's current too.
 
 .. list-table:: OUT of dac_5b at ff, 125 C and 1.98 V, loaded by the extracted array and by the table
    :header-rows: 1

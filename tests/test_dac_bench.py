@@ -256,21 +256,30 @@ def test_dac_table_refuses_a_gap(tmp_path, capsys, case, message):
     assert not out.exists()
 
 
-def load_check_folder(tmp_path, array_code16, drop=None):
-    """A spec folder with a leakage run's printed OUT and a DAC run's codes at ff_125_1v98."""
+RUN_LINES = {"ff_125_1v62": "* run at ff, 1.62 V, 125 C, res low, cap low",
+             "ff_125_1v98": "* run at ff, 1.98 V, 125 C, res low, cap low"}
+
+
+def load_check_folder(tmp_path, array_code16, drop=None, corners=("ff_125_1v62", "ff_125_1v98"), ran=None):
+    """A spec folder with a leakage run's printed OUT and a DAC run's codes at each corner, each run's first
+    line naming the corner that ran maps it to, itself by default."""
     spec = tmp_path / "spec"
-    leakage = spec / "leakage" / "ff_125_1v98"
-    leakage.mkdir(parents=True)
-    figures = {0: 0.52, 16: array_code16, 31: -599.29}
-    leakage.joinpath("post.log").write_text("".join(f"out_code{code}_mv = {value}\n" for code, value in figures.items()
-                                                   if code != drop) + "ratio = 2.4\n")
-    dac = spec / "dac" / "ff_125_1v98"
-    dac.mkdir(parents=True)
-    rows = [",".join(CODE_COLUMNS)]
-    for code in range(32):
-        volts = -0.3056 if code == 16 else -0.6 * code / 31
-        rows.append(f"{code},{volts},{volts},0,1,0.4,999.6,0,0.9,0.2")
-    dac.joinpath("codes.csv").write_text("\n".join(rows) + "\n")
+    ran = ran or {}
+    for corner in corners:
+        leakage = spec / "leakage" / corner
+        leakage.mkdir(parents=True)
+        leakage.joinpath("run.sp").write_text(RUN_LINES[ran.get(corner, corner)] + "\n.temp 125\n")
+        figures = {0: 0.52, 16: array_code16, 31: -599.29}
+        leakage.joinpath("post.log").write_text("".join(f"out_code{code}_mv = {value}\n" for code, value in figures.items()
+                                                       if code != drop) + "ratio = 2.4\n")
+        dac = spec / "dac" / corner
+        dac.mkdir(parents=True)
+        dac.joinpath("header.spice").write_text(f"* {ran.get(corner, corner)}\n.temp 125\n")
+        rows = [",".join(CODE_COLUMNS)]
+        for code in range(32):
+            volts = -0.3056 if code == 16 else -0.6 * code / 31
+            rows.append(f"{code},{volts},{volts},0,1,0.4,999.6,0,0.9,0.2")
+        dac.joinpath("codes.csv").write_text("\n".join(rows) + "\n")
     return spec
 
 
@@ -286,3 +295,27 @@ def test_load_check_fails_on_a_gap(tmp_path, capsys):
     assert "no OUT at code 16" in capsys.readouterr().out
     assert load_check.main([str(tmp_path / "absent")]) == 1
     assert "no such file" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("asked,ran", [("ff_125_1v62", "ff_125_1v98"), ("ff_125_1v98", "ff_125_1v62")])
+@pytest.mark.parametrize("kind", ["leakage", "dac"])
+def test_load_check_tells_corners_of_one_temperature_apart(tmp_path, capsys, asked, ran, kind):
+    # The run in the folder of one 125 C corner is of the other
+    spec = load_check_folder(tmp_path, -305.6, corners=(asked,))
+    swapped = load_check_folder(tmp_path / "other", -305.6, corners=(asked,), ran={asked: ran})
+    target = spec / kind / asked
+    name = "run.sp" if kind == "leakage" else "header.spice"
+    target.joinpath(name).write_text((swapped / kind / asked / name).read_text())
+    assert load_check.main([str(spec), "--corner", asked]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert f"the run is of {ran}, not {asked}" in out
+
+
+@pytest.mark.parametrize("first,message", [("* run at ff, 1.7 V, 125 C, res low, cap low", "0 corners of the limits"),
+                                           ("* a deck", "names no corner")])
+def test_load_check_refuses_a_run_of_no_known_corner(tmp_path, capsys, first, message):
+    spec = load_check_folder(tmp_path, -305.6)
+    (spec / "leakage" / "ff_125_1v98" / "run.sp").write_text(first + "\n")
+    assert load_check.main([str(spec)]) == 1
+    assert message in capsys.readouterr().out

@@ -340,16 +340,6 @@ def test_pnp_figures_refuse_a_swapped_current_or_sense(low, high, colder, warmer
         tile_benches.pnp_figures(low, high, colder, warmer)
 
 
-def test_run_from_the_transient_fallback_fails(tmp_path):
-    output = tmp_path / "pnp.out"
-    output.write_text("tile vbe_low 0.68\n")
-    (tmp_path / "pnp.out.err").write_text("Warning: source stepping failed\nNote: Transient op started\n")
-    with pytest.raises(MeasureError, match="Transient op started"):
-        tile_benches.require_direct_op(output)
-    (tmp_path / "pnp.out.err").write_text("Note: Starting dynamic gmin stepping\n")
-    tile_benches.require_direct_op(output)
-
-
 def test_decap_deck_reads_a_known_capacitor(tmp_path):
     # Second simulation: the bench's deck around an ideal 1 pF with 1 TOhm across reads 1 pF and 1.8 pA
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")

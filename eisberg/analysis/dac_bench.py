@@ -33,8 +33,7 @@ LINE = re.compile(r"^dac (read|tree|code|tap|out|current) (\S+)(?: +(\S+))?\s*$"
 # 1000 TOhm from every node to ground closes them. ngspice adds it to the kit models' inner nodes as
 # well, and at 1 TOhm those drew about 0.6 nA from VDD and VNEG together at tt, 27 C and code 31,
 # two hundred times the DAC's own current there; the default gmin of 1e-12 S would add 0.05 nA more.
-SHUNT = ("* 1000 TOhm from every node to ground closes the floating dummy segments", ".option rshunt=1e15",
-         ".option gmin=1e-15")
+SHUNT = (*ngspice.SHUNT, ".option gmin=1e-15")
 NODE = re.compile(r"^(\S+) = (\S+)$")
 
 # The steps of the transient: 0 to full scale, back, and across the middle carry, each bit from its opposite state

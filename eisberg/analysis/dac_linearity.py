@@ -173,7 +173,8 @@ def read_table(path, units=None):
 def deck(header, netlist, cell, ports):
     """The bench's deck: the extracted string across FULL_SCALE volts, every tap and the current printed."""
     lines = [f"* linearity of {cell}, written by eisberg.analysis.dac_linearity", f".include {header}",
-             f".include {netlist}", f"Xdut {' '.join(ports)} {cell}", f"Vhi VHI 0 {FULL_SCALE:g}", "Vlo VLO 0 0",
+             f".include {netlist}", *ngspice.SHUNT, f"Xdut {' '.join(ports)} {cell}", f"Vhi VHI 0 {FULL_SCALE:g}",
+             "Vlo VLO 0 0",
              "Vsub VSUB 0 0", ".control", "set num_threads=1", "op"]
     for port in ports:
         if port != "VSUB":

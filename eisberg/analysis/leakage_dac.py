@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from eisberg.analysis import ngspice
 from eisberg.analysis.dac_points import VNEG
 from eisberg.analysis.leakage import (DNWELL_DIODE, LEAST_SEPARATION, NWELL_DIODE, NWELL_PARAMETERS, PWELL_DIODE,
                                       port_net, shape_of, storage_nodes, subcircuit_lines)
@@ -100,8 +101,7 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
 def read_output(path, nodes, vdd):
     """{point: {"current": {name: A}, "voltage": {name: V}}} from the deck's printed lines."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    ngspice.require_direct_op(path)
     names = [probe.removeprefix("xdut.") for node in nodes for probe in node.probes("schematic")]
     expected = {"current": CURRENTS, "voltage": ("VPW", *names)}
     readings, point = {}, None

@@ -6,6 +6,23 @@ from pathlib import Path
 
 from eisberg.analysis.sweep import MeasureError
 
+# ngspice's note when gmin and source stepping both failed and it took a transient's end as the operating point
+FALLBACK = "Transient op started"
+
+# Lines for a deck whose netlist holds nodes that only a device's own terminals reach, such as a
+# resistor string's dummy segments; without them the matrix is singular and stepping fails
+SHUNT = ("* 1000 TOhm from every node to ground closes nodes that nothing drives", ".option rshunt=1e15")
+
+
+def require_direct_op(*paths):
+    """Fail a run whose operating point ngspice reached only by its transient fallback; every path must exist."""
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+        if FALLBACK in path.read_text(errors="replace"):
+            raise MeasureError(f"{path}: '{FALLBACK}': gmin and source stepping failed, so no operating point "
+                               f"was solved")
+
 
 def run(folder, deck, text, output):
     """Write the deck into folder, run it on one thread and return the path of its printed output.
@@ -30,4 +47,5 @@ def run(folder, deck, text, output):
     if result.returncode != 0:
         tail = "\n".join((printed.read_text(errors="replace") + errors.read_text(errors="replace")).splitlines()[-20:])
         raise MeasureError(f"{printed}: ngspice exited with {result.returncode}\n{tail}")
+    require_direct_op(printed, errors)
     return printed

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from eisberg.analysis import ngspice
 from eisberg.analysis.leakage import port_net, shape_of, subcircuit_lines
 from eisberg.analysis.sweep import MeasureError, number, printed_figures, require_signoff, tagged_lines
 
@@ -142,8 +143,7 @@ def _net(port):
 def read_output(path, rows, columns):
     """({(pass, row, column): differential V}, {(row, column): (q, qb)}) from the printed lines."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    ngspice.require_direct_op(path)
     senses, nodes = {}, {}
     for where, match in tagged_lines(path, "pattern ", LINE):
         kind, name, row, column, first, second = match.groups()

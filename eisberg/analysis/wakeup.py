@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from eisberg.analysis import ngspice
 from eisberg.analysis.dac_points import VNEG, dac_wells
 from eisberg.analysis.leakage import (DNWELL_DIODE, NWELL_DIODE, NWELL_PARAMETERS, PWELL_DIODE, port_net, shape_of,
                                       storage_nodes, subcircuit_lines)
@@ -103,8 +104,7 @@ def deck(array_ports, dac_ports, array_wells, wells, nodes, code=CODE):
 def read_points(path):
     """{point: {"current": {source: A}, "VPW": V}} of the start and end operating points."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    ngspice.require_direct_op(path)
     points, point = {}, None
     for where, match in tagged_lines(path, "wakeup ", LINE):
         kind, name, text = match.groups()
