@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs decks pictures ring-table dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles dacs decks pictures ring-table wakeup-compare dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.analysis.runs)
@@ -93,6 +93,10 @@ signoff: all
 
 test:
 	$(PYTHON) -m pytest -v -s tests
+
+# Compare the wake-up bench of the sign-off run that make signoff leaves with its second simulation
+wakeup-compare:
+	$(PYTHON) -m eisberg.analysis.wakeup_compare $(BUILD)/signoff/sram/spec --out $(BUILD)/wakeup-compare
 
 # Write doc/datasheet.rst and its plots from the sign-off run of make signoff and the tables of make
 # leakage and make mc, which must all be runs of the checked-out design

@@ -178,6 +178,30 @@ The loaded error is largest at 125 C, where the array's p-well current is larges
 
 The table load has a second simulation at ff, 125 C and 1.98 V. There the leakage bench drives VPW of the extracted sram_16x16 from the extracted dac_5b at codes 0, 16 and 31 (Leakage study, section The array with the DAC), and ``python3 -m eisberg.analysis.load_check build/signoff/sram/spec``, which ``.ci/run`` runs after the sign-off, compares its OUT with the DAC bench's at the same codes. It allows 1 mV. The load moves OUT at code 16 by about 4 mV there, so a table read at 27 C would miss by about 4 mV and a table with its current's sign swapped by about 8 mV. A table read at another corner of 125 C would pass within 1 mV, because the p-well current at 125 C hardly changes with the process corner or the supply, so the check makes sure of the corners by name. It runs at ff_125_1v62 and ff_125_1v98, and it refuses a leakage run whose run.sp names another corner's process, supply, temperature and resistor and capacitor corners in its first line, and a DAC run whose header names another corner. The DAC bench itself reads the table's rows by the corner's name. ``tests/test_dac_bench.py`` swaps each run of one 125 C corner for the other's, in both orders. In the leakage deck the array's p-well diode takes its current from a source that follows VPW (Design review table, V4), so there the DAC carries the cells' current alone, which leaves OUT at code 16 about 0.35 mV lower than with the table, which holds the diode's current too.
 
+The wake-up bench has a second simulation too. ``make wakeup-compare``, which ``.ci/run`` runs after the sign-off, runs ``python3 -m eisberg.analysis.wakeup_compare build/signoff/sram/spec`` at ff_125_1v62. It takes the bench's own deck from the sign-off run and writes two decks from it. The first replaces dac_5b by an ideal source that steps VPW from 0 V to -0.6 V at the bench's code step, which gives the charge that the p-well takes and the charge that the array's other sources draw. The second keeps dac_5b and its wells, and loads OUT with a capacitor that holds the p-well's charge at -0.6 V and with the table's p-well current. It compares the second deck's settling time, and the two decks' charges, with the bench's within 10%. On the sign-off run of commit 74f3b8b the p-well took the charge of 2.419 pF, and the comparison gave these figures.
+
+.. list-table:: The wake-up bench and its second simulation at ff_125_1v62
+   :header-rows: 1
+
+   * - Figure
+     - The bench
+     - Second simulation
+     - Difference
+   * - Time (ns)
+     - 448.0
+     - 430.3
+     - -3.9%
+   * - Charge (pC)
+     - 4.715
+     - 4.529
+     - -4.0%
+   * - From VNEG (pC)
+     - 2.717
+     - 2.596
+     - -4.4%
+
+A capacitor holds the p-well's charge at its end point, where the junctions' capacitance is lowest, so the lumped load settles a little sooner than the array. ``tests/test_wakeup.py`` holds each figure at 10% and fails it just past 10% and at a factor of 2 either way. The 10% does not catch a time measured from the transient's start rather than from the code step, which would add 20 ns, 4.5%.
+
 .. list-table:: OUT of dac_5b at ff, 125 C and 1.98 V, loaded by the extracted array and by the table
    :header-rows: 1
 
@@ -301,6 +325,8 @@ You draw the string with ``make``, which runs ``python3 -m eisberg.strings --out
 The string's length comes from its load. The kept bitcell's sram_16x16 draws 23.71 nA out of VPW at -0.6 V at ss and 125 C, in benches/pwell-load.csv. The string's Thevenin resistance at mid-scale is a quarter of its own, and at ss and 125 C with high resistors res_high_po_0p35 reads 1.20 times its tt and 27 C value. To keep the load's mid-scale error under 0.25 LSB, 4.84 mV, the string may be at most 4 x 4.84 mV / (1.20 x 23.71 nA), 0.68 MOhm, at tt and 27 C. Segments of 9 um give 614.9 kOhm, which errs by 23.71 nA x 1.20 x 614.9 kOhm / 4, 4.38 mV or 0.23 LSB, at that corner. At codes 1 to 30 the string then draws about 0.98 uA from a 0.6 V reference.
 
 ``signoff run signoff/tiles.toml`` signs off res_string_5b by DRC, LVS, which compares each device's kind and length, and extraction. Its bench ``string``, ``python3 -m eisberg.analysis.dac_linearity res_string_5b``, puts 1 V across the extracted string at each corner, reads every tap and the current, and takes each unit's resistance from the voltage across it. The numpy model then gives each tap as a fraction of full scale, the end-point INL and the DNL in LSB. The row string_total binds the string's resistance at tt and 27 C to the 680 kOhm above. The rows of its INL and DNL are stretch rows of the project's own, which the goals of signoff/tiles.toml bound at 0.25 LSB, the share that the project leaves the string of the DAC's 0.5 LSB.
+
+The string's dummy segments float in the string bench's deck as in the DAC bench's. In ``signoff run signoff/tiles.toml`` on commit eb2eb7d, 8 of the 40 mismatch samples of string_inl_mc and string_dnl_mc reached their operating point only by ngspice's transient fallback, after gmin and source stepping failed on a dummy's node. The string's deck now shunts every node with 1000 TOhm, as the DAC bench's does, and the runner ``eisberg.analysis.ngspice`` fails every run that printed the fallback's note. In the next run, on commit 74f3b8b, no sample fell back and sample 40's INL read 0.07363 LSB where the fallback had given 0.07506 LSB. The tables of 1000 samples below, doc/string-inl-mc.rst and doc/string-dnl-mc.rst, were written before this change and were not run again, so some of their samples may rest on the fallback.
 
 .. list-table:: The extracted string at each corner, from ``signoff run signoff/tiles.toml`` on commit 54d2ea8
    :header-rows: 1

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from eisberg.analysis import wakeup
+from eisberg.analysis import wakeup, wakeup_compare
 from eisberg.analysis.leakage import storage_nodes
 from eisberg.analysis.sweep import MeasureError
 from eisberg.analysis.wells import Junction, Wells
@@ -118,3 +118,58 @@ def test_points_with_a_gap_fail(tmp_path, kind, message):
         path.write_text(points_text(drop=("end", "VNEG")) if kind == "drop" else points_text(garble=True))
     with pytest.raises(MeasureError, match=message):
         wakeup.read_points(path)
+
+
+BENCH = {"time_ns": 448.0, "charge_pc": 4.715, "vneg_charge_pc": 2.717}
+
+
+@pytest.mark.parametrize("scale,within", [(1.099, True), (1.101, False), (0.901, True), (0.899, False), (2.0, False),
+                                          (0.5, False)])
+@pytest.mark.parametrize("figure", ["time_ns", "charge_pc", "vneg_charge_pc"])
+def test_comparison_holds_each_figure_within_its_tolerance(figure, scale, within):
+    # Just inside and just past 10% either way, and a factor of 2 either way
+    second = dict(BENCH, **{figure: BENCH[figure] * scale})
+    rows = {row[0]: row for row in wakeup_compare.compare(BENCH, second)}
+    print(rows[figure])
+    assert rows[figure][-1] is within
+    assert all(row[-1] for name, row in rows.items() if name != figure)
+
+
+@pytest.mark.parametrize("bench,message", [({"time_ns": 448.0, "charge_pc": 4.7}, "no vneg_charge_pc in the bench"),
+                                           (dict(BENCH, charge_pc=-4.7), "not a positive figure")])
+def test_comparison_refuses_a_missing_or_negative_figure(bench, message):
+    with pytest.raises(MeasureError, match=message):
+        wakeup_compare.compare(bench, BENCH)
+
+
+DECK = """* run at ff, 1.62 V, 125 C, res low, cap low
+.include cells.spice
+Xdut WL BL BLB VDD VSS VPW VNW sram_16x16
+Xdac b0 b1 b2 b3 b4 VPW dacvdd 0 vneg dac_5b
+Vvdd VDD 0 {vdd}
+Vdacvdd dacvdd 0 {vdd}
+Vvneg vneg 0 -0.6
+Fpwell 0 VPW Vpwell 1
+.nodeset v(xdut.q)=0
+.control
+op
+.endc
+.end
+"""
+
+
+def test_second_decks_take_the_array_and_the_dac_apart():
+    array = wakeup_compare.array_deck(DECK)
+    dac = wakeup_compare.dac_deck(DECK, 2.4e-12, [-0.6, 0.0], [2.3e-8, 1e-12])
+    print(array + dac)
+    assert "Xdac" not in array and "Vvpw VPW 0 pwl(0 0 20n 0 21n -0.6)" in array and "Xdut" in array
+    assert "i(vvpw)" in array and "wrdata array.txt" in array and "\nop\n" not in array
+    assert "Xdut" not in dac and "Vvdd" not in dac and "Fpwell" not in dac and ".nodeset" not in dac
+    assert "Xdac" in dac and "Cload VPW 0 2.400000e-12" in dac and "pwl(v(VPW), -0.6, 2.300000e-08" in dac
+
+
+@pytest.mark.parametrize("text,message", [(DECK.replace(".control\nop\n.endc\n", ""), "no .control block"),
+                                          (DECK.replace("Xdac", "Xother"), "0 instances of the DAC")])
+def test_second_decks_refuse_a_deck_of_another_shape(text, message):
+    with pytest.raises(MeasureError, match=message):
+        wakeup_compare.array_deck(text)

@@ -160,11 +160,16 @@ def transition(times, vpw, currents, points):
     before, inside = abs(vpw[last] - final), abs(vpw[last + 1] - final)
     crossing = times[last] + (before - BAND) / (before - inside) * (times[last + 1] - times[last])
     settle = float(crossing) - step
-    after = times >= step
-    excess = {name: np.abs(np.asarray(column))[after] - abs(points["end"]["current"][name])
-              for name, column in currents.items()}
-    charge = {name: float(np.trapezoid(values, times[after])) for name, values in excess.items()}
+    charge = excess_charges(times, currents, points["end"]["current"])
     return settle, sum(charge.values()), charge["VNEG"]
+
+
+def excess_charges(times, currents, finals):
+    """{source: C} that each source draws beyond the magnitude of its final current, from the code step on."""
+    times = np.asarray(times)
+    after = times >= START * STEP_NS * 1e-9
+    return {name: float(np.trapezoid(np.abs(np.asarray(column))[after] - abs(finals[name]), times[after]))
+            for name, column in currents.items()}
 
 
 def well_charge(times, current):
