@@ -37,11 +37,14 @@ def test_inputs_out_of_range_are_refused(call, message):
     print(f"refused: {message}")
 
 
-def test_command_refuses_and_writes_nothing(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "eisberg.tiles", "--out", str(tmp_path), "mirror_nfet", "--ratio", "5"],
+@pytest.mark.parametrize("tile,option,message", [("mirror_nfet", ["--ratio", "5"], "ratio: 5 is outside 1 to 4"),
+                                                ("decap_mim", ["--columns", "17"], "units in x: 17 is outside 1 to 16"),
+                                                ("diode_pnp", ["--count", "9"], "devices: 9 is outside 1 to 8")])
+def test_command_refuses_and_writes_nothing(tmp_path, tile, option, message):
+    done = subprocess.run([sys.executable, "-m", "eisberg.tiles", "--out", str(tmp_path), tile] + option,
                           capture_output=True, text=True)
     print(done.stderr)
-    assert done.returncode == 2 and "ratio: 5 is outside 1 to 4" in done.stderr
+    assert done.returncode == 2 and message in done.stderr
     assert not list(tmp_path.iterdir())
 
 
@@ -242,15 +245,6 @@ def test_decap_and_diode_inputs_out_of_range_are_refused(call, message):
     with pytest.raises(analog.InputError, match=message):
         call()
     print(f"refused: {message}")
-
-
-@pytest.mark.parametrize("tile,option", [("decap_mim", ["--columns", "17"]), ("diode_pnp", ["--count", "9"])])
-def test_decap_and_diode_commands_refuse_and_write_nothing(tmp_path, tile, option):
-    done = subprocess.run([sys.executable, "-m", "eisberg.tiles", "--out", str(tmp_path), tile] + option,
-                          capture_output=True, text=True)
-    print(done.stderr)
-    assert done.returncode == 2 and "is outside" in done.stderr
-    assert not list(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("side", [2000, 3000, 10000, 30000])
