@@ -113,10 +113,11 @@ def voltage_problems(devices, voltages, where):
     return problems
 
 
-def load_source(volts, amps):
-    """The behavioural source of the array's p-well current into OUT, switched by v(loadon)."""
+def load_source(volts, amps, node="out", switch="v(loadon)"):
+    """The behavioural source of the array's p-well current into node, switched by switch unless it is empty."""
     pairs = ", ".join(f"{volt:g}, {amp:.6e}" for volt, amp in zip(volts, amps))
-    return f"Bload 0 out i = v(loadon) * pwl(v(out), {pairs})"
+    gate = f"{switch} * " if switch else ""
+    return f"Bload 0 {node} i = {gate}pwl(v({node}), {pairs})"
 
 
 def bit_lines(bits, code, vdd):

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from eisberg.analysis import ngspice
-from eisberg.analysis.dac_bench import LOAD_TABLE
+from eisberg.analysis.dac_bench import LOAD_TABLE, load_source
 from eisberg.analysis.dac_linearity import read_load
 from eisberg.analysis.dac_points import VNEG
 from eisberg.analysis.leakage_table import corners
@@ -62,9 +62,8 @@ def dac_deck(text, capacitance, volts, amps):
     lines = [line for line in _elements(text) if not line.startswith(ARRAY_LINES)]
     if not any(line.startswith("Xdac ") for line in lines):
         raise MeasureError("the bench's deck holds no instance of the DAC")
-    pairs = ", ".join(f"{volt:g}, {amp:.6e}" for volt, amp in zip(volts, amps))
     lines += ["* The array as a lumped load: its p-well charge at VNEG, and its p-well current", *ngspice.SHUNT,
-              f"Cload VPW 0 {capacitance:.6e}", f"Bload 0 VPW i = pwl(v(VPW), {pairs})"]
+              f"Cload VPW 0 {capacitance:.6e}", load_source(volts, amps, "VPW", switch="")]
     vectors = "v(VPW) " + " ".join(f"i({source})" for source in DAC_SOURCES.values())
     return "\n".join(lines + _control(vectors, "dac.txt")) + "\n"
 
