@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs decks pictures ring-table wakeup-compare dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles dacs decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.analysis.runs)
@@ -98,6 +98,15 @@ test:
 wakeup-compare:
 	$(PYTHON) -m eisberg.analysis.wakeup_compare $(BUILD)/signoff/sram/spec --out $(BUILD)/wakeup-compare
 
+# Run the sweep bench on the cells of the sign-off's leakage runs at tt and at ff, 125 C, 1.98 V, a
+# corner a job, and compare it with the sign-off's leakage deck
+LEAKAGE_COMPARE_CORNERS = tt_27_1v80 ff_125_1v98
+leakage-compare:
+	$(MAKE) -j 2 --output-sync=target $(addprefix leakage-compare-,$(LEAKAGE_COMPARE_CORNERS))
+
+leakage-compare-%:
+	$(PYTHON) -m eisberg.analysis.leakage_compare $(BUILD)/signoff/sram/spec --corner $* --out $(BUILD)/leakage-compare
+
 # Write doc/datasheet.rst and its plots from the sign-off run of make signoff and the tables of make
 # leakage and make mc, which must all be runs of the checked-out design
 datasheet:
@@ -175,6 +184,13 @@ leakage: all
 	$(PYTHON) -m eisberg.analysis.leakage_table $(BUILD)/signoff/sweep.sim.leakage/spec/leakage \
 		--limits signoff/sram.limits.toml --biases "$(LEAKAGE_BIASES)" \
 		--run "make leakage on commit $(COMMIT)" --out doc/leakage-table.rst --plots doc --pwell benches/pwell-load.csv
+
+# Break the array's p-well current at -0.6 V into its nfets' body currents on the schematic, and write its table
+CURRENTS_RUN = signoff sim signoff/sweep.toml currents --corner tt_27_1v80,ff_125_1v98 --schematic
+vpw-currents: all
+	$(CURRENTS_RUN) || test $$? -eq 1
+	$(PYTHON) -m eisberg.analysis.vpw_currents table $(BUILD)/signoff/sweep.sim.currents/spec \
+		--run "$(CURRENTS_RUN) on commit $(COMMIT)" --out doc/vpw-currents-table.rst
 
 # Build and run sram_16x16 at each NMOS width factor, and pick the least that meets the leakage target
 factors: all

@@ -241,3 +241,24 @@ def test_factor_sizes_and_allowance():
     assert (sizes.pd_width, sizes.ax_width, sizes.pu_width, sizes.pu_length) == (1600, 1050, 420, 350)
     assert factors.sizes_for(3).ax_width == 1260
     assert factors.with_allowance(70.0, 30.0) == pytest.approx(70.0 / 35.0)
+
+
+def test_deck_holds_vpw_at_ground_at_every_bias():
+    from eisberg.analysis.wells import Junction, Wells
+    junction = Junction(10.0, 20.0, 1)
+    text = leakage.deck("header.spice", "cells.spice", "sram_1x1", ["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"],
+                        VDD, Wells(junction, junction, junction), NODES, "extracted", biases=(0.0, -0.6, -1.2))
+    elements, control = text.split(".control")
+    print("bias steps:", [line for line in control.splitlines() if line.startswith("alter")])
+
+    # Check that every source returns to the reference
+    assert "Vref ref 0 0" in elements
+    for name in ("Vvdd VDD", "Vvss VSS", "Vwl WL", "Vbl BL", "Vblb BLB", "Vvnw VNW", "Vvpw VPW", "Vpwell_anode pwell_a"):
+        assert f"\n{name} ref " in elements
+
+    # Check that each bias moves the reference by minus the bias
+    steps = control.split("op\n")
+    for step, bias in zip(steps, ("0", "-0.6", "-1.2")):
+        minus = {"0": "0", "-0.6": "0.6", "-1.2": "1.2"}[bias]
+        assert f"alter vvpw dc = {bias}\n" in step and f"alter vref dc = {minus}\n" in step
+    assert "let f" in control and "- v(ref)" in control

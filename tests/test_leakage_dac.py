@@ -104,8 +104,43 @@ def test_deck_holds_both_cells_and_every_point():
                             Wells(junction, junction, junction), (junction, junction), nodes)
     print(f"deck of {len(text.splitlines())} lines")
     assert "Xdut WL BL BLB VDD VSS VPW VNW sram_16x16" in text
-    assert "Xdac b0 b1 b2 b3 b4 dacout dacvdd 0 vneg dac_5b" in text
+    assert "Xdac b0 b1 b2 b3 b4 dacout dacvdd ref vneg dac_5b" in text
+    assert "Vref ref 0 0" in text and "Vvpw vpw_source ref 0" in text and "Vvneg vneg ref -0.6" in text
     assert text.count(".nodeset") == len(nodes) == 324
     assert [line for line in text.splitlines() if line.startswith("echo \"leakage point")] == [
         f"echo \"leakage point {point}\"" for point in leakage_dac.POINTS]
     assert "alter eb0 gain = 1" in text and "alter eb4 gain = 1" in text and "alter eb4 gain = 0" in text
+
+
+def nodes_of(line):
+    """The nodes of one element line of a deck."""
+    fields = [field for field in line.split() if "=" not in field]
+    if line[0] == "E":
+        return fields[1:5]
+    if line[0] == "X":
+        return fields[1:-1]
+    return fields[1:3]
+
+
+def test_deck_holds_vpw_near_ground_where_its_current_is_read():
+    from eisberg.analysis.wells import Junction, Wells
+    junction = Junction(10.0, 20.0, 1)
+    text = leakage_dac.deck(["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"],
+                            ["B0", "B1", "B2", "B3", "B4", "OUT", "VDD", "VSS", "VNEG"],
+                            Wells(junction, junction, junction), (junction, junction), storage_nodes(2, 2))
+    control = text.split(".control")[1]
+    steps = control.split("op\n")
+    print("reference of each point:", [line for line in control.splitlines() if "vref" in line])
+
+    # Check that no element but Vref returns to node 0
+    elements = text.split(".control")[0].splitlines()
+    grounded = [line for line in elements if line[:1] in "VEXRD" and "0" in nodes_of(line) and not line.startswith("Vref ")]
+    assert grounded == []
+
+    # Check each point's reference against its VPW
+    assert "alter vref" not in steps[0]
+    assert "alter vvpw dc = -0.6" in steps[1] and "alter vref dc = 0.6" in steps[1]
+    assert "alter vref dc = 0\n" in steps[2]
+    assert "alter vref dc = 0.6\n" in steps[3]
+    assert "alter vref dc = 0.309677" in steps[4]
+    assert "alter rvpw = 1e+15" in steps[2] and "alter rdac = 0.001" in steps[2]

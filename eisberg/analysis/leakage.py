@@ -17,6 +17,7 @@ BIASES = (0.0, -0.6)
 SOURCE_NAMES = {"VDD": "Vvdd", "BL": "Vbl", "BLB": "Vblb", "VNW": "Vvnw", "VPW": "Vvpw", "VSS": "Vvss", "WL": "Vwl"}
 WELLS = ("DNWELL", "PWELL", "NWELL")
 LEAST_SEPARATION = 0.8
+GMIN = 1e-15
 SPEC_RATIO = 2.0
 OUTPUT = "leakage.out"
 DECK = "leakage.sp"
@@ -28,6 +29,13 @@ NWELL_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 NWELL_PARAMETERS = (f"{NWELL_DIODE}__ajunction_mult=1", f"{NWELL_DIODE}__pjunction_mult=1")
 
 LINE = re.compile(r"^leakage (point|current|voltage) (\S+)(?: +(\S+))?\s*$")
+
+# Every source returns to REFERENCE, which Vref holds at minus the bias, so that VPW sits at 0 V
+# where its current is read. With VPW held at -0.6 V from ground, the reading at tt was off by
+# several pA, more than the array's junctions draw, and did not follow the bias (the leakage study).
+REFERENCE = "ref"
+REFERENCE_NOTE = ("* Every source returns to ref, which Vref holds at minus the bias, so that VPW sits at 0 V while",
+                  "* its current is read. Read at -0.6 V from ground, its pA at tt did not follow the bias.")
 
 
 @dataclass(frozen=True)
@@ -103,27 +111,31 @@ def port_net(port):
     raise MeasureError(f"port {port} of the array is not one that the bench drives")
 
 
-def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES):
-    """The text of the bench's deck: the array in standby, its well diodes, and one operating point a bias."""
+def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, extra=()):
+    """The text of the bench's deck: the array in standby, its well diodes, and one operating point a bias.
+    The control lines in extra follow each point's figures."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     lines = [f"* standby leakage of {cell}, written by eisberg.analysis.leakage",
              f".include {header}", f".include {netlist}", f".include {root / NWELL_MODEL}",
              ".param " + " ".join(NWELL_PARAMETERS),
              "* The default gmin of 1e-12 S would add currents of the order of a cell's own",
-             ".option gmin=1e-15",
+             f".option gmin={GMIN:g}",
              f"Xdut {' '.join(port_net(port) for port in ports)} {cell}",
-             *(f"{SOURCE_NAMES[net]} {net} 0 {volts:g}" for net, volts in
+             *REFERENCE_NOTE,
+             f"Vref {REFERENCE} 0 {0 - biases[0]:g}",
+             *(f"{SOURCE_NAMES[net]} {net} {REFERENCE} {volts:g}" for net, volts in
                (("VDD", vdd), ("VSS", 0), ("WL", 0), ("BL", vdd), ("BLB", vdd), ("VNW", vdd), ("VPW", biases[0]))),
              "* Well junctions, each read by a 0 V source at its cathode. The kit's well diodes have about",
              "* 1e-9 ohm in series with their anode, and a source on that node reads its current as noise of",
              "* microamps. The p-well diode's anode therefore takes a source of its own at the VPW voltage.",
              "Vdnwell VNW dnwell_k 0",
-             f"Xdnwell 0 dnwell_k {DNWELL_DIODE} area={wells.dnwell.area:.4f} perim={wells.dnwell.edge:.4f}",
+             f"Xdnwell {REFERENCE} dnwell_k {DNWELL_DIODE} area={wells.dnwell.area:.4f} perim={wells.dnwell.edge:.4f}",
              "Vpwell VNW pwell_k 0",
-             f"Vpwell_anode pwell_a 0 {biases[0]:g}",
+             f"Vpwell_anode pwell_a {REFERENCE} {biases[0]:g}",
              f"Xpwell pwell_a pwell_k {PWELL_DIODE} area={wells.pwell.area:.4f} perim={wells.pwell.edge:.4f}",
              "Vnwell VNW nwell_k 0",
-             f"Dnwell 0 nwell_k {NWELL_DIODE} area={wells.nwell_outside.area:.4f} pj={wells.nwell_outside.edge:.4f}"]
+             f"Dnwell {REFERENCE} nwell_k {NWELL_DIODE} area={wells.nwell_outside.area:.4f} "
+             f"pj={wells.nwell_outside.edge:.4f}"]
 
     # Set every storage node
     for node in nodes:
@@ -134,14 +146,15 @@ def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES):
     # Name the figures once, then solve and print them at each bias
     figures = [(f"current {source}", f"i({SOURCE_NAMES[source].lower()})") for source in SOURCES]
     figures += [(f"current {well}", f"i(v{well.lower()})") for well in WELLS]
-    figures += [(f"voltage {probe.removeprefix('xdut.')}", f"v({probe})") for node in nodes for probe in node.probes(style)]
+    figures += [(f"voltage {probe.removeprefix('xdut.')}", f"v({probe}) - v({REFERENCE})") for node in nodes
+                for probe in node.probes(style)]
     lines += [".control", "set num_threads=1"]
     for index, bias in enumerate(biases):
-        lines += [f"alter vvpw dc = {bias:g}", f"alter vpwell_anode dc = {bias:g}", "op",
+        lines += [f"alter vvpw dc = {bias:g}", f"alter vpwell_anode dc = {bias:g}", f"alter vref dc = {0 - bias:g}", "op",
                   f"echo \"leakage point {bias:g}\""]
         for number, (label, vector) in enumerate(figures):
             lines += [f"let f{number} = {vector}", f"echo \"leakage {label} $&f{number}\""]
-        lines.append("destroy all")
+        lines += [*extra, "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -8,7 +8,8 @@ from pathlib import Path
 from eisberg.analysis import ngspice
 from eisberg.analysis.dac_points import VNEG
 from eisberg.analysis.leakage import (DNWELL_DIODE, LEAST_SEPARATION, NWELL_DIODE, NWELL_PARAMETERS, PWELL_DIODE,
-                                      port_net, shape_of, storage_nodes, subcircuit_lines)
+                                      REFERENCE, REFERENCE_NOTE, port_net, shape_of, storage_nodes,
+                                      subcircuit_lines)
 from eisberg.analysis.sweep import MeasureError, number, require_signoff, tagged_lines
 from eisberg.analysis.wells import block_wells, supply_wells
 from eisberg.checks.blocks import LayoutProblem, flat_layout
@@ -30,7 +31,7 @@ SOURCE_NAMES = {"VDD": "vvdd", "BL": "vbl", "BLB": "vblb", "VNW": "vvnw", "VPW":
                 "DNWELL": "vdnwell", "PWELL": "vpwell", "NWELL": "vnwell", "DACVDD": "vdacvdd", "VNEG": "vvneg",
                 "DACPWELL": "vdacpwell", "DACNWELL": "vdacnwell", "TODAC": "vtodac"}
 LINE = re.compile(r"^leakage (point|current|voltage) (\S+)(?: +(\S+))?\s*$")
-OPEN, CLOSED = 1e12, 1e-3
+OPEN, CLOSED = 1e15, 1e-3
 
 
 def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
@@ -38,7 +39,7 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
     which signoff supplies, and solves the reference with VPW tied to ground and no DAC, VPW at
     -0.6 V from the bench's source, and the DAC driving VPW at codes 0, 31 and 16."""
     pwell, nwell = dac_wells
-    dac_nets = {"OUT": "dacout", "VDD": "dacvdd", "VSS": "0", "VNEG": "vneg"}
+    dac_nets = {"OUT": "dacout", "VDD": "dacvdd", "VSS": REFERENCE, "VNEG": "vneg"}
     dac_nets.update({f"B{bit}": f"b{bit}" for bit in range(bits)})
     missing = [port for port in dac_ports if port not in dac_nets]
     if missing:
@@ -50,28 +51,33 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
              ".option gmin=1e-15",
              f"Xdut {' '.join(port_net(port) for port in array_ports)} {ARRAY}",
              f"Xdac {' '.join(dac_nets[port] for port in dac_ports)} {DAC}",
-             "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "Vwl WL 0 0", "Vbl BL 0 {vdd}", "Vblb BLB 0 {vdd}", "Vvnw VNW 0 {vdd}",
-             "Vdacvdd dacvdd 0 {vdd}", f"Vvneg vneg 0 {VNEG:g}",
+             *REFERENCE_NOTE,
+             "* Where the DAC drives VPW, Vref sits near minus the DAC's ideal output for the same reason.",
+             f"Vref {REFERENCE} 0 0",
+             *(f"{name} {net} {REFERENCE} {volts}" for name, net, volts in
+               (("Vvdd", "VDD", "{vdd}"), ("Vvss", "VSS", 0), ("Vwl", "WL", 0), ("Vbl", "BL", "{vdd}"),
+                ("Vblb", "BLB", "{vdd}"), ("Vvnw", "VNW", "{vdd}"), ("Vdacvdd", "dacvdd", "{vdd}"),
+                ("Vvneg", "vneg", f"{VNEG:g}"))),
              "* Each bit follows VDD with a gain of 1 or 0, which the control script sets",
-             *(f"Eb{bit} b{bit} 0 VDD 0 0" for bit in range(bits)),
+             *(f"Eb{bit} b{bit} {REFERENCE} VDD {REFERENCE} 0" for bit in range(bits)),
              "* VPW comes from the bench's source or from the DAC, each through a resistor that the control",
-             "* script closes to 1 mOhm or opens to 1 TOhm. vtodac reads the array's current into the DAC.",
-             f"Rvpw vpw_source VPW {CLOSED:g}", "Vvpw vpw_source 0 0",
+             "* script closes to 1 mOhm or opens to 1 POhm. vtodac reads the array's current into the DAC.",
+             f"Rvpw vpw_source VPW {CLOSED:g}", f"Vvpw vpw_source {REFERENCE} 0",
              f"Rdac dacout todac {OPEN:g}", "Vtodac VPW todac 0",
              "* The array's wells, each read by a 0 V source at its cathode. The kit's well diodes have about",
              "* 1e-9 ohm in series with their anode, so the array's p-well diode takes its anode from a source",
              "* that follows VPW, and the DAC's p-well diode its own at VNEG's voltage.",
              "Vdnwell VNW dnwell_k 0",
-             f"Xdnwell 0 dnwell_k {DNWELL_DIODE} area={array_wells.dnwell.area:.4f} perim={array_wells.dnwell.edge:.4f}",
-             "Vpwell VNW pwell_k 0", "Epwell pwell_a 0 VPW 0 1",
+             f"Xdnwell {REFERENCE} dnwell_k {DNWELL_DIODE} area={array_wells.dnwell.area:.4f} perim={array_wells.dnwell.edge:.4f}",
+             "Vpwell VNW pwell_k 0", f"Epwell pwell_a {REFERENCE} VPW {REFERENCE} 1",
              f"Xpwell pwell_a pwell_k {PWELL_DIODE} area={array_wells.pwell.area:.4f} perim={array_wells.pwell.edge:.4f}",
              "Vnwell VNW nwell_k 0",
-             f"Dnwell 0 nwell_k {NWELL_DIODE} area={array_wells.nwell_outside.area:.4f} pj={array_wells.nwell_outside.edge:.4f}",
+             f"Dnwell {REFERENCE} nwell_k {NWELL_DIODE} area={array_wells.nwell_outside.area:.4f} pj={array_wells.nwell_outside.edge:.4f}",
              "* The DAC's p-well to its dnwell on VSS, and its n-wells at VDD to the substrate",
-             f"Vdacpwell_anode dacpwell_a 0 {VNEG:g}", "Vdacpwell 0 dacpwell_k 0",
+             f"Vdacpwell_anode dacpwell_a {REFERENCE} {VNEG:g}", f"Vdacpwell {REFERENCE} dacpwell_k 0",
              f"Xdacpwell dacpwell_a dacpwell_k {PWELL_DIODE} area={pwell.area:.4f} perim={pwell.edge:.4f}",
-             "Vdacnwell dacnwell_k 0 {vdd}",
-             f"Ddacnwell 0 dacnwell_k {NWELL_DIODE} area={nwell.area:.4f} pj={nwell.edge:.4f}"]
+             f"Vdacnwell dacnwell_k {REFERENCE} {{vdd}}",
+             f"Ddacnwell {REFERENCE} dacnwell_k {NWELL_DIODE} area={nwell.area:.4f} pj={nwell.edge:.4f}"]
 
     # Set every storage node
     for node in nodes:
@@ -81,12 +87,14 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
 
     # Solve each point and print every figure
     figures = [(f"current {name}", f"i({SOURCE_NAMES[name]})") for name in CURRENTS]
-    figures.append(("voltage VPW", "v(VPW)"))
-    figures += [(f"voltage {probe.removeprefix('xdut.')}", f"v({probe})") for node in nodes
+    figures.append(("voltage VPW", f"v(VPW) - v({REFERENCE})"))
+    figures += [(f"voltage {probe.removeprefix('xdut.')}", f"v({probe}) - v({REFERENCE})") for node in nodes
                 for probe in node.probes("schematic")]
-    steps = {"reference": [], "bias": [f"alter vvpw dc = {BIAS:g}"]}
+    steps = {"reference": [], "bias": [f"alter vvpw dc = {BIAS:g}", f"alter vref dc = {0 - BIAS:g}"]}
     for code in CODES:
-        steps[f"code{code}"] = [f"alter rvpw = {OPEN:g}", f"alter rdac = {CLOSED:g}", "alter vvpw dc = 0"]
+        ideal = VNEG * code / (2 ** bits - 1)
+        steps[f"code{code}"] = [f"alter rvpw = {OPEN:g}", f"alter rdac = {CLOSED:g}", "alter vvpw dc = 0",
+                                f"alter vref dc = {0 - ideal:.6g}"]
         steps[f"code{code}"] += [f"alter eb{bit} gain = {code >> bit & 1}" for bit in range(bits)]
     lines += [".control", "set num_threads=1"]
     for point in POINTS:
