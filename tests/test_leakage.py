@@ -246,19 +246,29 @@ def test_factor_sizes_and_allowance():
 def test_deck_holds_vpw_at_ground_at_every_bias():
     from eisberg.analysis.wells import Junction, Wells
     junction = Junction(10.0, 20.0, 1)
-    text = leakage.deck("header.spice", "cells.spice", "sram_1x1", ["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"],
-                        VDD, Wells(junction, junction, junction), NODES, "extracted", biases=(0.0, -0.6, -1.2))
+    ports = ["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"]
+    text = leakage.deck("header.spice", "cells.spice", "sram_1x1", ports, VDD, Wells(junction, junction, junction),
+                        NODES, "extracted", biases=(0.0, -0.6, -1.2))
     elements, control = text.split(".control")
-    print("bias steps:", [line for line in control.splitlines() if line.startswith("alter")])
+    print("steps:", [line for line in control.splitlines() if line.startswith(("alterparam", "reset", "op"))])
 
-    # Check that every source returns to the reference
-    assert "Vref ref 0 0" in elements
-    for name in ("Vvdd VDD", "Vvss VSS", "Vwl WL", "Vbl BL", "Vblb BLB", "Vvnw VNW", "Vvpw VPW", "Vpwell_anode pwell_a"):
+    # Check that VPW and the p-well diode's anode sit at ground and every other source returns to ref
+    assert "\n.param shift=0\nVref ref 0 {shift}\n" in elements and "\nVvpw VPW 0 0\n" in elements
+    assert "\nVpwell_anode pwell_a 0 0\n" in elements
+    for name in ("Vvdd VDD", "Vvss VSS", "Vwl WL", "Vbl BL", "Vblb BLB", "Vvnw VNW"):
         assert f"\n{name} ref " in elements
 
-    # Check that each bias moves the reference by minus the bias
-    steps = control.split("op\n")
-    for step, bias in zip(steps, ("0", "-0.6", "-1.2")):
-        minus = {"0": "0", "-0.6": "0.6", "-1.2": "1.2"}[bias]
-        assert f"alter vvpw dc = {bias}\n" in step and f"alter vref dc = {minus}\n" in step
-    assert "let f" in control and "- v(ref)" in control
+    # Check that the .nodeset values move with the shift
+    assert "v(xdut.xrow0_xbit0_q)={1.62+shift} v(xdut.xrow0_xbit0_qb)={0+shift}" in elements
+
+    # Check that each bias sets its shift and parses the circuit again before its operating point
+    points = control.split("echo \"leakage point ")
+    assert "alterparam" not in points[0] and points[0].endswith("\nop\n")
+    assert points[1].endswith("alterparam shift=0.6\nreset\nop\n")
+    assert points[2].endswith("alterparam shift=1.2\nreset\nop\n")
+    assert [point.split("\"")[0] for point in points[1:]] == ["0", "-0.6", "-1.2"]
+
+
+def test_shift_parses_again_and_takes_no_negative_zero():
+    assert leakage.shifted(0.6) == ["alterparam shift=0.6", "reset"]
+    assert leakage.shifted(-0.0) == ["alterparam shift=0", "reset"]

@@ -105,10 +105,10 @@ def test_deck_holds_both_cells_and_every_point():
     print(f"deck of {len(text.splitlines())} lines")
     assert "Xdut WL BL BLB VDD VSS VPW VNW sram_16x16" in text
     assert "Xdac b0 b1 b2 b3 b4 dacout dacvdd ref vneg dac_5b" in text
-    assert "Vref ref 0 0" in text and "Vvpw vpw_source ref 0" in text and "Vvneg vneg ref -0.6" in text
-    assert text.count(".nodeset") == len(nodes) == 324
-    assert [line for line in text.splitlines() if line.startswith("echo \"leakage point")] == [
-        f"echo \"leakage point {point}\"" for point in leakage_dac.POINTS]
+    assert "Vref ref 0 {shift}" in text and "Vvpw vpw_source 0 0" in text and "Vvneg vneg ref -0.6" in text
+    assert text.count("\n.nodeset ") == len(nodes) == 324
+    assert sorted(line for line in text.splitlines() if line.startswith("echo \"leakage point")) == sorted(
+        f"echo \"leakage point {point}\"" for point in leakage_dac.POINTS)
     assert "alter eb0 gain = 1" in text and "alter eb4 gain = 1" in text and "alter eb4 gain = 0" in text
 
 
@@ -122,25 +122,23 @@ def nodes_of(line):
     return fields[1:3]
 
 
-def test_deck_holds_vpw_near_ground_where_its_current_is_read():
+def test_deck_holds_vpw_at_ground_where_its_current_is_read():
     from eisberg.analysis.wells import Junction, Wells
     junction = Junction(10.0, 20.0, 1)
     text = leakage_dac.deck(["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"],
                             ["B0", "B1", "B2", "B3", "B4", "OUT", "VDD", "VSS", "VNEG"],
                             Wells(junction, junction, junction), (junction, junction), storage_nodes(2, 2))
-    control = text.split(".control")[1]
-    steps = control.split("op\n")
-    print("reference of each point:", [line for line in control.splitlines() if "vref" in line])
+    elements, control = text.split(".control")
+    print("steps:", [line for line in control.splitlines() if line.startswith(("alter", "reset", "op"))])
 
-    # Check that no element but Vref returns to node 0
-    elements = text.split(".control")[0].splitlines()
-    grounded = [line for line in elements if line[:1] in "VEXRD" and "0" in nodes_of(line) and not line.startswith("Vref ")]
-    assert grounded == []
+    # Check that only the reference and the bench's VPW source return to node 0
+    grounded = [line.split()[0] for line in elements.splitlines() if line[:1] in "VEXRD" and "0" in nodes_of(line)]
+    assert grounded == ["Vref", "Vvpw"]
+    assert "Vref ref 0 {shift}" in elements and "v(xdut.xrow0.xbit0.q)={vdd+shift} v(xdut.xrow0.xbit0.qb)={shift}" in text
 
-    # Check each point's reference against its VPW
-    assert "alter vref" not in steps[0]
-    assert "alter vvpw dc = -0.6" in steps[1] and "alter vref dc = 0.6" in steps[1]
-    assert "alter vref dc = 0\n" in steps[2]
-    assert "alter vref dc = 0.6\n" in steps[3]
-    assert "alter vref dc = 0.309677" in steps[4]
-    assert "alter rvpw = 1e+15" in steps[2] and "alter rdac = 0.001" in steps[2]
+    # Check that the codes run with shift at 0 and the bias last, after its shift and a new parse
+    points = control.split("echo \"leakage point ")
+    assert [point.split("\"")[0] for point in points[1:]] == ["reference", "code0", "code31", "code16", "bias"]
+    assert "alterparam" not in "".join(points[:4])
+    assert points[4].split("destroy all\n")[1] == "alterparam shift=0.6\nreset\nop\n"
+    assert control.count("alter rvpw = 1e+15\nalter rdac = 0.001\n") == 3

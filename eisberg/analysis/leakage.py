@@ -30,12 +30,15 @@ NWELL_PARAMETERS = (f"{NWELL_DIODE}__ajunction_mult=1", f"{NWELL_DIODE}__pjuncti
 
 LINE = re.compile(r"^leakage (point|current|voltage) (\S+)(?: +(\S+))?\s*$")
 
-# Every source returns to REFERENCE, which Vref holds at minus the bias, so that VPW sits at 0 V
-# where its current is read. With VPW held at -0.6 V from ground, the reading at tt was off by
-# several pA, more than the array's junctions draw, and did not follow the bias (the leakage study).
+# VPW sits at ground where its current is read, and every other source returns to REFERENCE, which
+# Vref holds at the parameter SHIFT, minus the bias. With VPW held at -0.6 V from ground, the reading
+# at tt was off by several pA, more than the array's junctions draw, and did not follow the bias (the
+# leakage study). The .nodeset values move with SHIFT, so each point is solved afresh from values
+# that match it; a dc sweep of Vref left the dummy cells at their metastable point at ff, -40 C.
 REFERENCE = "ref"
-REFERENCE_NOTE = ("* Every source returns to ref, which Vref holds at minus the bias, so that VPW sits at 0 V while",
-                  "* its current is read. Read at -0.6 V from ground, its pA at tt did not follow the bias.")
+SHIFT = "shift"
+REFERENCE_NOTE = ("* VPW sits at ground while its current is read. Every other source returns to ref, which Vref holds",
+                  "* at the parameter shift, minus the bias, and the .nodeset values move with it.")
 
 
 @dataclass(frozen=True)
@@ -111,6 +114,12 @@ def port_net(port):
     raise MeasureError(f"port {port} of the array is not one that the bench drives")
 
 
+def shifted(volts):
+    """Control lines that set the parameter SHIFT and parse the circuit again, which also undoes every
+    alter, so that the sources and the .nodeset values take the new value."""
+    return [f"alterparam {SHIFT}={volts + 0:g}", "reset"]
+
+
 def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, extra=()):
     """The text of the bench's deck: the array in standby, its well diodes, and one operating point a bias.
     The control lines in extra follow each point's figures."""
@@ -122,16 +131,17 @@ def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, 
              f".option gmin={GMIN:g}",
              f"Xdut {' '.join(port_net(port) for port in ports)} {cell}",
              *REFERENCE_NOTE,
-             f"Vref {REFERENCE} 0 {0 - biases[0]:g}",
+             f".param {SHIFT}=0", f"Vref {REFERENCE} 0 {{{SHIFT}}}",
              *(f"{SOURCE_NAMES[net]} {net} {REFERENCE} {volts:g}" for net, volts in
-               (("VDD", vdd), ("VSS", 0), ("WL", 0), ("BL", vdd), ("BLB", vdd), ("VNW", vdd), ("VPW", biases[0]))),
+               (("VDD", vdd), ("VSS", 0), ("WL", 0), ("BL", vdd), ("BLB", vdd), ("VNW", vdd))),
+             f"{SOURCE_NAMES['VPW']} VPW 0 0",
              "* Well junctions, each read by a 0 V source at its cathode. The kit's well diodes have about",
              "* 1e-9 ohm in series with their anode, and a source on that node reads its current as noise of",
              "* microamps. The p-well diode's anode therefore takes a source of its own at the VPW voltage.",
              "Vdnwell VNW dnwell_k 0",
              f"Xdnwell {REFERENCE} dnwell_k {DNWELL_DIODE} area={wells.dnwell.area:.4f} perim={wells.dnwell.edge:.4f}",
              "Vpwell VNW pwell_k 0",
-             f"Vpwell_anode pwell_a {REFERENCE} {biases[0]:g}",
+             "Vpwell_anode pwell_a 0 0",
              f"Xpwell pwell_a pwell_k {PWELL_DIODE} area={wells.pwell.area:.4f} perim={wells.pwell.edge:.4f}",
              "Vnwell VNW nwell_k 0",
              f"Dnwell {REFERENCE} nwell_k {NWELL_DIODE} area={wells.nwell_outside.area:.4f} "
@@ -141,7 +151,7 @@ def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, 
     for node in nodes:
         first, second = node.probes(style)
         high, low = (vdd, 0) if node.high else (0, vdd)
-        lines.append(f".nodeset v({first})={high:g} v({second})={low:g}")
+        lines.append(f".nodeset v({first})={{{high:g}+{SHIFT}}} v({second})={{{low:g}+{SHIFT}}}")
 
     # Name the figures once, then solve and print them at each bias
     figures = [(f"current {source}", f"i({SOURCE_NAMES[source].lower()})") for source in SOURCES]
@@ -149,9 +159,12 @@ def deck(header, netlist, cell, ports, vdd, wells, nodes, style, biases=BIASES, 
     figures += [(f"voltage {probe.removeprefix('xdut.')}", f"v({probe}) - v({REFERENCE})") for node in nodes
                 for probe in node.probes(style)]
     lines += [".control", "set num_threads=1"]
-    for index, bias in enumerate(biases):
-        lines += [f"alter vvpw dc = {bias:g}", f"alter vpwell_anode dc = {bias:g}", f"alter vref dc = {0 - bias:g}", "op",
-                  f"echo \"leakage point {bias:g}\""]
+    shift = 0.0
+    for bias in biases:
+        if -bias != shift:
+            shift = -bias
+            lines += shifted(shift)
+        lines += ["op", f"echo \"leakage point {bias:g}\""]
         for number, (label, vector) in enumerate(figures):
             lines += [f"let f{number} = {vector}", f"echo \"leakage {label} $&f{number}\""]
         lines += [*extra, "destroy all"]

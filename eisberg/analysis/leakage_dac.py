@@ -8,8 +8,8 @@ from pathlib import Path
 from eisberg.analysis import ngspice
 from eisberg.analysis.dac_points import VNEG
 from eisberg.analysis.leakage import (DNWELL_DIODE, LEAST_SEPARATION, NWELL_DIODE, NWELL_PARAMETERS, PWELL_DIODE,
-                                      REFERENCE, REFERENCE_NOTE, port_net, shape_of, storage_nodes,
-                                      subcircuit_lines)
+                                      REFERENCE, REFERENCE_NOTE, SHIFT, port_net, shape_of, shifted,
+                                      storage_nodes, subcircuit_lines)
 from eisberg.analysis.sweep import MeasureError, number, require_signoff, tagged_lines
 from eisberg.analysis.wells import block_wells, supply_wells
 from eisberg.checks.blocks import LayoutProblem, flat_layout
@@ -36,8 +36,8 @@ OPEN, CLOSED = 1e15, 1e-3
 
 def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
     """The deck's text, with {vdd} for signoff to set. It holds the extracted sram_16x16 and dac_5b,
-    which signoff supplies, and solves the reference with VPW tied to ground and no DAC, VPW at
-    -0.6 V from the bench's source, and the DAC driving VPW at codes 0, 31 and 16."""
+    which signoff supplies, and solves the reference with VPW tied to the array's ground and no DAC,
+    VPW 0.6 V below it from the bench's source, and the DAC driving VPW at codes 0, 31 and 16."""
     pwell, nwell = dac_wells
     dac_nets = {"OUT": "dacout", "VDD": "dacvdd", "VSS": REFERENCE, "VNEG": "vneg"}
     dac_nets.update({f"B{bit}": f"b{bit}" for bit in range(bits)})
@@ -52,8 +52,8 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
              f"Xdut {' '.join(port_net(port) for port in array_ports)} {ARRAY}",
              f"Xdac {' '.join(dac_nets[port] for port in dac_ports)} {DAC}",
              *REFERENCE_NOTE,
-             "* Where the DAC drives VPW, Vref sits near minus the DAC's ideal output for the same reason.",
-             f"Vref {REFERENCE} 0 0",
+             "* Where the DAC drives VPW, shift is 0.",
+             f".param {SHIFT}=0", f"Vref {REFERENCE} 0 {{{SHIFT}}}",
              *(f"{name} {net} {REFERENCE} {volts}" for name, net, volts in
                (("Vvdd", "VDD", "{vdd}"), ("Vvss", "VSS", 0), ("Vwl", "WL", 0), ("Vbl", "BL", "{vdd}"),
                 ("Vblb", "BLB", "{vdd}"), ("Vvnw", "VNW", "{vdd}"), ("Vdacvdd", "dacvdd", "{vdd}"),
@@ -62,7 +62,7 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
              *(f"Eb{bit} b{bit} {REFERENCE} VDD {REFERENCE} 0" for bit in range(bits)),
              "* VPW comes from the bench's source or from the DAC, each through a resistor that the control",
              "* script closes to 1 mOhm or opens to 1 POhm. vtodac reads the array's current into the DAC.",
-             f"Rvpw vpw_source VPW {CLOSED:g}", f"Vvpw vpw_source {REFERENCE} 0",
+             f"Rvpw vpw_source VPW {CLOSED:g}", "Vvpw vpw_source 0 0",
              f"Rdac dacout todac {OPEN:g}", "Vtodac VPW todac 0",
              "* The array's wells, each read by a 0 V source at its cathode. The kit's well diodes have about",
              "* 1e-9 ohm in series with their anode, so the array's p-well diode takes its anode from a source",
@@ -82,25 +82,25 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
     # Set every storage node
     for node in nodes:
         first, second = node.probes("schematic")
-        high, low = ("{vdd}", 0) if node.high else (0, "{vdd}")
+        high, low = (f"{{vdd+{SHIFT}}}", f"{{{SHIFT}}}")
+        if not node.high:
+            high, low = low, high
         lines.append(f".nodeset v({first})={high} v({second})={low}")
 
-    # Solve each point and print every figure
+    # Solve the reference and each code with shift at 0, then the bias, whose parse undoes the codes' alters
     figures = [(f"current {name}", f"i({SOURCE_NAMES[name]})") for name in CURRENTS]
     figures.append(("voltage VPW", f"v(VPW) - v({REFERENCE})"))
     figures += [(f"voltage {probe.removeprefix('xdut.')}", f"v({probe}) - v({REFERENCE})") for node in nodes
                 for probe in node.probes("schematic")]
-    steps = {"reference": [], "bias": [f"alter vvpw dc = {BIAS:g}", f"alter vref dc = {0 - BIAS:g}"]}
+    steps = {"reference": [], "bias": shifted(-BIAS)}
     for code in CODES:
-        ideal = VNEG * code / (2 ** bits - 1)
-        steps[f"code{code}"] = [f"alter rvpw = {OPEN:g}", f"alter rdac = {CLOSED:g}", "alter vvpw dc = 0",
-                                f"alter vref dc = {0 - ideal:.6g}"]
+        steps[f"code{code}"] = [f"alter rvpw = {OPEN:g}", f"alter rdac = {CLOSED:g}"]
         steps[f"code{code}"] += [f"alter eb{bit} gain = {code >> bit & 1}" for bit in range(bits)]
     lines += [".control", "set num_threads=1"]
-    for point in POINTS:
+    for point in ("reference", *(f"code{code}" for code in CODES), "bias"):
         lines += steps[point] + ["op", f"echo \"leakage point {point}\""]
-        for number_, (label, vector) in enumerate(figures):
-            lines += [f"let f{number_} = {vector}", f"echo \"leakage {label} $&f{number_}\""]
+        for number, (label, vector) in enumerate(figures):
+            lines += [f"let f{number} = {vector}", f"echo \"leakage {label} $&f{number}\""]
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -45,6 +45,8 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 | make pattern-compare | the pattern bench at tt on the extracted sram_16x16 and on its schematic, and the comparison of their least read differentials |
 | make dac-table | the DAC bench at every corner, its table in doc/dac-table.rst and its plot at ss, 125 C and 1.62 V in doc/dac-ss125.png |
 | make leakage | the leakage bench of signoff/sweep.toml, without the DAC, at every corner from VPW 0 to -1.2 V, its table in doc/leakage-table.rst, its plots in doc/ and the p-well load in benches/pwell-load.csv |
+| make leakage-compare | after `make signoff`, the leakage bench of signoff/sweep.toml on the cells of the sign-off's leakage runs at tt_27_1v80 and ff_125_1v98, held within 5% of the sign-off's leakage deck |
+| make vpw-currents | the currents bench of signoff/sweep.toml on the schematic of sram_16x16 at tt_27_1v80 and ff_125_1v98, which breaks the current out of VPW at -0.6 V into the nfets' body currents, and its table in doc/vpw-currents-table.rst |
 | make datasheet | doc/datasheet.rst and its plots doc/datasheet-m40c.png, doc/datasheet-27c.png and doc/datasheet-125c.png, from the sign-off run that `make signoff` leaves in build/signoff/sram and the tables of make leakage and make mc. It writes nothing unless every source is a run of the same design as the checked-out commit |
 | make cell-leakage | the standby leakage deck on the bitcell's four boundary variants at ff and 125 C, and its table in doc/cell-leakage-table.rst |
 | .venv/bin/python -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip at both ends and after every P rows, and with --labels its storage nodes labelled |
