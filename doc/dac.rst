@@ -326,7 +326,7 @@ The string's length comes from its load. The kept bitcell's sram_16x16 draws 23.
 
 ``signoff run signoff/tiles.toml`` signs off res_string_5b by DRC, LVS, which compares each device's kind and length, and extraction. Its bench ``string``, ``python3 -m eisberg.analysis.dac_linearity res_string_5b``, puts 1 V across the extracted string at each corner, reads every tap and the current, and takes each unit's resistance from the voltage across it. The numpy model then gives each tap as a fraction of full scale, the end-point INL and the DNL in LSB. The row string_total binds the string's resistance at tt and 27 C to the 680 kOhm above. The rows of its INL and DNL are stretch rows of the project's own, which the goals of signoff/tiles.toml bound at 0.25 LSB, the share that the project leaves the string of the DAC's 0.5 LSB.
 
-The string's dummy segments float in the string bench's deck as in the DAC bench's. In ``signoff run signoff/tiles.toml`` on commit 3a22baf, 8 of the 40 mismatch samples of string_inl_mc and string_dnl_mc reached their operating point only by ngspice's transient fallback, after gmin and source stepping failed on a dummy's node. The runs on commits 3a22baf and eb2eb7d both gave sample 40's INL as 0.07506 LSB. The string's deck now shunts every node with 1000 TOhm, as the DAC bench's does, and the runner ``eisberg.analysis.ngspice`` fails every run that printed the fallback's note. In the run on commit 74f3b8b no sample fell back, and sample 40's INL read 0.07363 LSB. The tables of 1000 samples below, doc/string-inl-mc.rst and doc/string-dnl-mc.rst, were written before this change and were not run again, so some of their samples may rest on the fallback.
+The string's dummy segments float in the string bench's deck as in the DAC bench's. In ``signoff run signoff/tiles.toml`` on commit 3a22baf, 8 of the 40 mismatch samples of string_inl_mc and string_dnl_mc reached their operating point only by ngspice's transient fallback, after gmin and source stepping failed on a dummy's node. The runs on commits 3a22baf and eb2eb7d both gave sample 40's INL as 0.07506 LSB. The string's deck now shunts every node with 1000 TOhm, as the DAC bench's does, and the runner ``eisberg.analysis.ngspice`` fails every run that printed the fallback's note. In the run on commit 74f3b8b no sample fell back, and sample 40's INL read 0.07363 LSB. The tables of 1000 samples below, doc/string-inl-mc.rst and doc/string-dnl-mc.rst, come from ``make mc`` on commit abdbea6, after this change, so no sample in them rests on the fallback. The worst sample, 817, reads 0.08761 LSB of INL as it did in the earlier run on commit 8b637b7.
 
 .. list-table:: The extracted string at each corner, from ``signoff run signoff/tiles.toml`` on commit 54d2ea8
    :header-rows: 1

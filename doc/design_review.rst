@@ -196,3 +196,11 @@ Findings of the project's own work
      - With its pair of 4/1 um over a latch of 0.42/2 um, one shifter stayed stuck at ss, -40 C and 1.62 V in the transient of ``tests/test_dac.py``. The input's rise couples SN through the off pfet's gate to about 2.27 V, above VDD, and the latch nfet that SN drives holds S at about -0.04 V.
      - The latch is 0.42/4 um, 38 to 1 below the pair, and the band pitch grew to 5 um to hold it.
      - ``tests/test_dac.py::test_shifter_flips_both_ways`` at ss and fs, -40 C, 1.62 V, which must flip within 50 steps. doc/dac.rst gives the steps and the sweep of the latch's length.
+   * - A transient operating point read as DC
+     - The leakage deck at tt, 27 C and 1.8 V, run with reltol 1e-5 and vntol 1e-9, failed every gmin and source step, took ngspice's transient operating point, and read 62 uA out of VPW with every storage node still at its rail, so the storage-node check passed it. In the string bench on commit 3a22baf, 8 of 40 mismatch samples reached their operating point the same way.
+     - The runner ``eisberg.analysis.ngspice`` fails every run whose output or log holds ngspice's note that the transient operating point started, and the leakage, wake-up and pattern post steps fail such a run of signoff's own. The string bench shunts every node with 1000 TOhm, as the DAC bench does.
+     - ``tests/test_ngspice.py`` runs the refusal on a log that holds the note and on one that does not, for the runner and each post step.
+   * - Two leakage benches that disagreed at tt
+     - At tt, 27 C and 1.8 V with VPW at -0.6 V, the sign-off's leakage deck read 82.08 pA out of VPW and the sweep bench 8.6 pA, and the sweep's column did not follow the bias. The reading followed the element that joined VPW to its source, not the array (the Leakage study, section The current out of VPW at tt).
+     - Both benches hold VPW at ground and return every other source to a node at minus the bias, set by a parameter that moves the .nodeset values with it, so that VPW is at 0 V where its current is read. The deck's open switches are 1 POhm.
+     - ``make leakage-compare`` in ``.ci/run`` holds the two benches within 5% at tt_27_1v80 and ff_125_1v98 on the sign-off run's own cells, and ``tests/test_leakage_compare.py`` runs the comparison just inside and just past 5% both ways. ``make vpw-currents`` adds up the nfets' body currents on the schematic and requires the bench's reading within 5% of that sum (``tests/test_vpw_currents.py``).

@@ -453,7 +453,7 @@ Decision
 
 The study keeps attempt 3 at factor 2.5, on the cell of attempts 1 and 2. It is the only attempt that reaches the specification's 2x on the extracted array with its wells, and with 5 nA for the DAC it still gives 2.13 at 1.62 V and 2.34 at 1.98 V. Every margin row stays met, and drc, lvs and pex stay clean. The price is a bitcell 42% larger than attempt 2's, an array 40% larger, about 2.7 times the current at VPW 0 V and 1.8 times at -0.6 V, and a heavier load on the DAC. With the DAC driving VPW and its current counted, the kept cell meets the leakage row at both supplies (section The array with the DAC). You can still build the smaller cell of attempt 2 through the compiler's size input, ``--pd 0.64/0.15 --ax 0.42/0.15``, for the least absolute current where the bias is not used.
 
-The kept cell's sweep from 0 to -1.2 V at every corner, ``make leakage`` on commit 822950d, lies in doc/leakage-table.rst and in the plots below. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 2.71 at 1.62 V and 3.09 at 1.98 V. At tt and 125 C it reaches 1.26 and 1.43 there. At ss and 125 C the least current lies at 0 V, because the p-well's 23.7 nA into VPW outweighs what the bias saves, so the best code there is 0. At 27 C and below the currents are under 3.3 nA at every corner.
+The kept cell's sweep from 0 to -1.2 V at every corner, ``make leakage`` on commit 822950d, gave the figures of this paragraph. doc/leakage-table.rst and the plots below hold its rerun on commit abdbea6, which gives the same figures at 125 C. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 2.71 at 1.62 V and 3.09 at 1.98 V. At tt and 125 C it reaches 1.26 and 1.43 there. At ss and 125 C the least current lies at 0 V, because the p-well's 23.7 nA into VPW outweighs what the bias saves, so the best code there is 0. At 27 C and below the currents are under 3.3 nA at every corner.
 
 .. image:: leakage-125c.png
 .. image:: leakage-27c.png
@@ -503,4 +503,83 @@ The sign-off's leakage bench is the deck build/benches/leakage.sp, which ``make`
 
 The specification's 2x holds at both supplies with the DAC counted. The DAC adds 1.64 nA at code 31, a third of the 5 nA that the attempts set aside, so the ratio falls from 2.26 to 2.21 at 1.62 V and from 2.46 to 2.42 at 1.98 V. The array's wells count the p-well diode twice, because its current leaves VNW and, on the chip, returns through the DAC to VNEG, where the deck reads it at the diode's cathode instead. The DAC's devices exclude the array's current into VPW, which at code 31 returns to VNEG through the DAC. Code 16 stands for codes 1 to 30, where the string draws about 1.1 uA, so its ratio is under 0.2, as the Design review table's case 1 foresaw. At tt, 27 C and 1.8 V in the same bench, the best code is 31 and the counted current 0.51 nA, 1.99 pA a bit, under the specification's 10 pA, in ``signoff sim -j 2 --out build/signoff/leak-dac signoff/sram.toml leakage`` on commit 26d7988.
 
-The cell has not changed since benches/pwell-load.csv was written on commit 822950d, so the table stands as the DAC bench's load. doc/dac.rst compares the DAC loaded by the extracted array with the DAC loaded by that table.
+benches/pwell-load.csv, the DAC bench's load, comes from ``make leakage`` on commit abdbea6, with the bench mended as section The current out of VPW at tt describes. doc/dac.rst compares the DAC loaded by the extracted array with the DAC loaded by that table.
+
+The current out of VPW at tt
+----------------------------
+
+At tt, 27 C and 1.8 V with VPW at -0.6 V, the two leakage benches once disagreed on the current out of VPW. The sign-off's deck read 82.08 pA in the sign-off run of commit 3a22baf, and the sweep bench read 8.6 pA in benches/pwell-load.csv from ``make leakage`` on commit aa3e65c. The sweep's column at tt did not follow the bias either, with 8.6 pA at -0.6 V, 4.4 pA at -0.7 V, 11.7 pA at -0.9 V and 3.6 pA at -1.1 V. The counted current at the bias point differed by the same 73 pA, so array_ratio at tt read 1.34 in the deck and 1.53 in the sweep.
+
+Neither figure was the array's. Copies of both decks, as ``signoff sim`` wrote them from the tree of commit 1edd1fa, were edited and run in ngspice on one thread. The reading followed the element that joined VPW to its source, across which the array's few pA drop less than 1e-13 V, instead of the array.
+
+.. list-table:: The current out of VPW at tt_27_1v80 and -0.6 V in edited copies of the two decks
+   :header-rows: 1
+
+   * - Deck
+     - Out of VPW
+   * - sign-off deck, source behind 1 mOhm as built
+     - 82.08 pA
+   * - the same with abstol 1e-15
+     - 82.08 pA
+   * - the same, source behind 1 ohm
+     - 3.60 pA
+   * - the same, source on VPW
+     - 9.16 pA
+   * - sweep bench, source on VPW as built
+     - 8.55 pA
+   * - the same, source behind 0.1 mOhm
+     - -84.58 pA
+   * - the same, source behind 1 mOhm
+     - 81.51 pA
+   * - the same, source behind 10 mOhm
+     - -3.06 pA
+   * - sweep bench, VPW at 0 V and every other source 0.6 V higher
+     - 5.77 pA
+   * - sign-off deck, VPW at 0 V and every other source 0.6 V higher
+     - 6.37 pA
+
+A reading that changes sign with a tenth of a milliohm is left over from solving a node that sits at -0.6 V, and is not a current of the devices. Moving every other source up by 0.6 V leaves the same circuit with VPW at 0 V, and there both decks read within 0.6 pA of each other. The sweep's column then rises smoothly with the bias, from 4.52 pA at -0.1 V to 7.31 pA at -1.2 V. The 0.6 pA left is the sign-off deck's open path to the DAC's output, 1 TOhm across 0.6 V.
+
+Both benches now hold VPW at ground where its current is read, and return every other source to a node ``ref``, which a source holds at the parameter ``shift``, minus the bias. The .nodeset values of the storage nodes are written as ``shift`` plus their level, and each bias sets ``shift`` with ``alterparam`` and parses the circuit again with ``reset`` before its operating point, about 40 s more for each bias on the extracted array. Two simpler ways failed. In ``make leakage`` on commit 40c8cb2 each bias was an operating point of its own, started from .nodeset values written for ``shift`` at 0, and one dummy row's edge cell settled at its metastable point at ff, -40 C and 1.98 V at five of the twelve biases, with both nodes at 0.76 V. The bench's check of the storage nodes failed that run. A dc sweep of ``ref``, in which each step starts from the last solution, left the dummy row's cells at their metastable point at -0.6 to -0.9 V and at -1.2 V, and at every bias from -0.1 V on with 0.02 V steps or an iteration limit of 1000, in runs of edited copies of the deck. Where the DAC drives VPW, ``shift`` is 0, and the deck reads the array's current into the DAC through a 0 V source behind the closed 1 mOhm switch. The deck solves the reference and the three codes first and the bias last, since the new parse undoes the codes' ``alter`` lines. Its open switches are 1 POhm, which leaves 0.6 fA. No tolerance of either bench changed.
+
+``make leakage-compare``, which ``.ci/run`` runs after the sign-off, runs the sweep bench at 0 V and -0.6 V on the cells of the sign-off's own leakage runs at tt_27_1v80 and ff_125_1v98, and holds its current out of VPW and its counted currents at both points within 5% of the deck's. On the sign-off run of commit abdbea6 it gave these figures.
+
+.. list-table:: The two leakage benches on the sign-off run of commit abdbea6, from ``make leakage-compare``
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Sign-off deck
+     - Sweep bench
+   * - out of VPW at -0.6 V
+     - tt_27_1v80
+     - 5.7683 pA
+     - 5.7678 pA
+   * - counted at -0.6 V
+     - tt_27_1v80
+     - 505.19 pA
+     - 505.24 pA
+   * - counted at 0 V
+     - tt_27_1v80
+     - 782.08 pA
+     - 782.01 pA
+   * - out of VPW at -0.6 V
+     - ff_125_1v98
+     - 21.862 nA
+     - 21.862 nA
+   * - counted at -0.6 V
+     - ff_125_1v98
+     - 93.810 nA
+     - 93.810 nA
+   * - counted at 0 V
+     - ff_125_1v98
+     - 231.1 nA
+     - 231.1 nA
+
+array_ratio at tt now reads 1.548 in the sign-off run and 1.548 in the sweep at -0.6 V, where it read 1.34 and 1.53 before. The sweep's least current at tt now lies at -1.2 V, with a ratio of 1.577, in doc/leakage-table.rst. The datasheet's tt figures come from that table.
+
+``make vpw-currents`` breaks the current out of VPW at -0.6 V into the nfets' body currents, on the schematic of sram_16x16 with the sweep bench's deck. It prints the BSIM4 junction, GIDL, impact-ionisation and gate-to-body currents of the four nfets of one cell of each kind, the active cells, their rows' edge cells, the dummy rows' cells and their edge cells, and adds them up by the number of each. It fails unless the sum lies within 5% of the bench's own reading. doc/vpw-currents-table.rst holds its figures.
+
+.. include:: vpw-currents-table.rst
+
+At tt, 27 C and 1.8 V the sum of the nfets matches the bench's 5.768 pA to four digits. The junctions draw 1.996 pA. The ngspice gmin of 1e-15 S across each of the 2,592 nfet junctions adds 3.760 pA, more than the junctions themselves, and impact ionisation in the channels 0.012 pA. By hand, an active cell holding Q high has 12.0 V of reverse bias over its eight junctions (3.0 V at the left pull-down, 1.2 V at the right, 4.8 V and 3.0 V at the access devices), so gmin carries 12 fA a cell and 3.89 pA over the 324 cells, 3% above the bench's figure, since the edge cells' floating bit lines sit below VDD. GIDL and gate current read 0, because the kit's nfet_01v8 models set agidl to 0 and igbmod to 0 in every bin. The p-well diode adds 0.024 pA at a source of its own. The count at the bias is 0.51 nA, so the whole current out of VPW is about 1% of it and gmin's share 0.7%. At ff, 125 C and 1.98 V the junctions carry 21.8 nA of the 21.9 nA, the channels 53 pA and gmin 4 pA, and the p-well diode adds 1.90 nA.
