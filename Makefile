@@ -9,7 +9,7 @@ export PATH := $(VENV)/bin:$(PATH)
 .PHONY: all arrays tiles dacs decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
-COMMIT = $(shell $(PYTHON) -m eisberg.analysis.runs)
+COMMIT = $(shell $(PYTHON) -m eisberg.reports.runs)
 MC_SAMPLES := 1000
 
 BLOCKS := sram_2x2 sram_8x8 sram_16x16 sram_32x8
@@ -27,8 +27,8 @@ arrays:
 
 # Draw the DAC's resistor string and the analog tiles at their default sizes
 tiles:
-	$(PYTHON) -m eisberg.strings --out $(BUILD) --mag --bits 5
-	$(foreach tile,pair_nfet mirror_nfet mirror_pfet decap_mim diode_pnp,$(PYTHON) -m eisberg.tiles --out $(BUILD) --mag $(tile) &&) true
+	$(PYTHON) -m eisberg.compile.strings --out $(BUILD) --mag --bits 5
+	$(foreach tile,pair_nfet mirror_nfet mirror_pfet decap_mim diode_pnp,$(PYTHON) -m eisberg.compile.tiles --out $(BUILD) --mag $(tile) &&) true
 
 # Compile the bias DAC around its string
 dacs:
@@ -37,13 +37,13 @@ dacs:
 # Write the leakage and wake-up decks, which hold the built sram_16x16 and dac_5b, and the pattern
 # deck, which signoff reads from build/benches
 decks: arrays dacs
-	$(PYTHON) -m eisberg.analysis.leakage_dac deck --out $(BUILD)/benches/leakage.sp
-	$(PYTHON) -m eisberg.analysis.wakeup deck --out $(BUILD)/benches/wakeup.sp
-	$(PYTHON) -m eisberg.analysis.pattern deck --out $(BUILD)/benches/pattern.sp
+	$(PYTHON) -m eisberg.benches.leakage_dac deck --out $(BUILD)/benches/leakage.sp
+	$(PYTHON) -m eisberg.benches.wakeup deck --out $(BUILD)/benches/wakeup.sp
+	$(PYTHON) -m eisberg.benches.pattern deck --out $(BUILD)/benches/pattern.sp
 
 # Draw the DAC's layout for doc/dac.rst
 pictures: dacs
-	$(PYTHON) -m eisberg.analysis.picture $(BUILD)/gds dac_5b --out doc/dac-5b.png
+	$(PYTHON) -m eisberg.reports.picture $(BUILD)/gds dac_5b --out doc/dac-5b.png
 
 # Write the bitcell's netlist for each kind of boundary
 cells:
@@ -84,7 +84,7 @@ check-rings: tiles
 
 # Write the ring table of doc/tiles.rst from the same check
 ring-table: tiles
-	$(PYTHON) -m eisberg.analysis.ring_table $(BUILD)/gds $(RINGS) --run "make ring-table on commit $(COMMIT)" \
+	$(PYTHON) -m eisberg.reports.ring_table $(BUILD)/gds $(RINGS) --run "make ring-table on commit $(COMMIT)" \
 		--out doc/ring-table.rst
 
 signoff: all
@@ -96,7 +96,7 @@ test:
 
 # Compare the wake-up bench of the sign-off run that make signoff leaves with its second simulation
 wakeup-compare:
-	$(PYTHON) -m eisberg.analysis.wakeup_compare $(BUILD)/signoff/sram/spec --out $(BUILD)/wakeup-compare
+	$(PYTHON) -m eisberg.reports.wakeup_compare $(BUILD)/signoff/sram/spec --out $(BUILD)/wakeup-compare
 
 # Run the sweep bench on the cells of the sign-off's leakage runs at tt and at ff, 125 C, 1.98 V, a
 # corner a job, and compare it with the sign-off's leakage deck
@@ -105,17 +105,17 @@ leakage-compare:
 	$(MAKE) -j 2 --output-sync=target $(addprefix leakage-compare-,$(LEAKAGE_COMPARE_CORNERS))
 
 leakage-compare-%:
-	$(PYTHON) -m eisberg.analysis.leakage_compare $(BUILD)/signoff/sram/spec --corner $* --out $(BUILD)/leakage-compare
+	$(PYTHON) -m eisberg.reports.leakage_compare $(BUILD)/signoff/sram/spec --corner $* --out $(BUILD)/leakage-compare
 
 # Write doc/datasheet.rst and its plots from the sign-off run of make signoff and the tables of make
 # leakage and make mc, which must all be runs of the checked-out design
 datasheet:
-	$(PYTHON) -m eisberg.datasheet --signoff $(BUILD)/signoff/sram --out doc/datasheet.rst
+	$(PYTHON) -m eisberg.reports.datasheet --signoff $(BUILD)/signoff/sram --out doc/datasheet.rst
 
 # Write doc/margins-table.rst from the margin rows of a sign-off run of the spec checks
 margins: all
 	signoff run signoff/sram.toml --only spec
-	$(PYTHON) -m eisberg.analysis.margins $(BUILD)/signoff/sram/spec/values.csv \
+	$(PYTHON) -m eisberg.reports.margins $(BUILD)/signoff/sram/spec/values.csv \
 		--run "signoff run signoff/sram.toml --only spec on commit $(COMMIT)" --out doc/margins-table.rst
 
 # Run the read bench over many fixed-seed mismatch samples at tt and at the corner of least nominal
@@ -129,22 +129,22 @@ DAC_MC = signoff sim --out $(BUILD)/signoff/sram.sim.dac-mc signoff/sram.toml da
 mc: all
 	$(READ_MC)
 	signoff sim --out $(BUILD)/signoff/sram.sim.read-nominal signoff/sram.toml read --corner $(ALL_CORNERS) --samples 0
-	corner=$$($(PYTHON) -m eisberg.analysis.worst_corner $(BUILD)/signoff/sram.sim.read-nominal/spec/values.csv read_snm \
+	corner=$$($(PYTHON) -m eisberg.reports.worst_corner $(BUILD)/signoff/sram.sim.read-nominal/spec/values.csv read_snm \
 		--limits signoff/sram.limits.toml) && $(READ_WORST_MC) && \
-	$(PYTHON) -m eisberg.analysis.distribution read_snm_mc --limits signoff/sram.limits.toml \
+	$(PYTHON) -m eisberg.reports.distribution read_snm_mc --limits signoff/sram.limits.toml \
 		--title "Read static noise margin over mismatch" \
 		--input $(BUILD)/signoff/sram.sim.read/spec/values.csv $(MC_SAMPLES) "$(READ_MC) on commit $(COMMIT)" \
 		--input $(BUILD)/signoff/sram.sim.read-worst/spec/values.csv $(MC_WORST_SAMPLES) \
 			"$(READ_WORST_MC) on commit $(COMMIT)" \
 		--out doc/read-snm-mc.rst
 	$(STRING_MC)
-	$(foreach figure,inl dnl,$(PYTHON) -m eisberg.analysis.distribution string_$(figure)_mc \
+	$(foreach figure,inl dnl,$(PYTHON) -m eisberg.reports.distribution string_$(figure)_mc \
 		--limits signoff/tiles.toml --worst greatest \
 		--title "String $(shell echo $(figure) | tr a-z A-Z) over mismatch" \
 		--input $(BUILD)/signoff/tiles.sim.string/spec/values.csv $(MC_SAMPLES) "$(STRING_MC) on commit $(COMMIT)" \
 		--out doc/string-$(figure)-mc.rst &&) true
 	$(DAC_MC)
-	$(foreach figure,inl dnl,$(PYTHON) -m eisberg.analysis.distribution dac_$(figure)_mc \
+	$(foreach figure,inl dnl,$(PYTHON) -m eisberg.reports.distribution dac_$(figure)_mc \
 		--limits signoff/sram.limits.toml --worst greatest \
 		--title "DAC $(shell echo $(figure) | tr a-z A-Z) over mismatch" \
 		--input $(BUILD)/signoff/sram.sim.dac-mc/spec/values.csv $(MC_SAMPLES) "$(DAC_MC) on commit $(COMMIT)" \
@@ -156,7 +156,7 @@ PATTERN_RUN = signoff sim signoff/sram.toml pattern --corner tt_27_1v80 --at vpw
 pattern-compare: all
 	$(PATTERN_RUN) --out $(BUILD)/signoff/sram.sim.pattern-extracted
 	$(PATTERN_RUN) --out $(BUILD)/signoff/sram.sim.pattern-schematic --schematic
-	$(PYTHON) -m eisberg.analysis.pattern compare \
+	$(PYTHON) -m eisberg.benches.pattern compare \
 		$(BUILD)/signoff/sram.sim.pattern-extracted/spec/pattern/tt_27_1v80_vpw_0.0/post.log \
 		$(BUILD)/signoff/sram.sim.pattern-schematic/spec/pattern/tt_27_1v80_vpw_0.0/post.log
 
@@ -164,13 +164,13 @@ pattern-compare: all
 DAC_RUN = signoff sim --out $(BUILD)/signoff/sram.sim.dac signoff/sram.toml dac --samples 0
 dac-table: all
 	$(DAC_RUN)
-	$(PYTHON) -m eisberg.analysis.dac_table $(BUILD)/signoff/sram.sim.dac/spec --limits signoff/sram.limits.toml \
+	$(PYTHON) -m eisberg.reports.dac_table $(BUILD)/signoff/sram.sim.dac/spec --limits signoff/sram.limits.toml \
 		--run "$(DAC_RUN) on commit $(COMMIT)" --out doc/dac-table.rst --plot doc/dac-ss125.png
 
 # Run the standby leakage deck on each boundary variant and write its table
 VARIANTS = sram_bitcell sram_bitcell_bl sram_bitcell_vss sram_bitcell_none
 cell-leakage: cells
-	$(PYTHON) -m eisberg.analysis.cell_leakage --run-folder $(BUILD)/cell-leakage \
+	$(PYTHON) -m eisberg.benches.cell_leakage --run-folder $(BUILD)/cell-leakage \
 		$(foreach cell,$(VARIANTS),$(BUILD)/cells/$(cell).spice:$(cell)) \
 		--run "make cell-leakage on commit $(COMMIT)" --out doc/cell-leakage-table.rst
 
@@ -181,7 +181,7 @@ ALL_CORNERS = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'
 # signoff sim exits with 1 while a row is unmet, as the leakage rows are; the table then reads every run
 leakage: all
 	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" signoff sim signoff/sweep.toml leakage --corner $(ALL_CORNERS) || test $$? -eq 1
-	$(PYTHON) -m eisberg.analysis.leakage_table $(BUILD)/signoff/sweep.sim.leakage/spec/leakage \
+	$(PYTHON) -m eisberg.reports.leakage_table $(BUILD)/signoff/sweep.sim.leakage/spec/leakage \
 		--limits signoff/sram.limits.toml --biases "$(LEAKAGE_BIASES)" \
 		--run "make leakage on commit $(COMMIT)" --out doc/leakage-table.rst --plots doc --pwell benches/pwell-load.csv
 
@@ -189,12 +189,12 @@ leakage: all
 CURRENTS_RUN = signoff sim signoff/sweep.toml currents --corner tt_27_1v80,ff_125_1v98 --schematic
 vpw-currents: all
 	$(CURRENTS_RUN) || test $$? -eq 1
-	$(PYTHON) -m eisberg.analysis.vpw_currents table $(BUILD)/signoff/sweep.sim.currents/spec \
+	$(PYTHON) -m eisberg.benches.vpw_currents table $(BUILD)/signoff/sweep.sim.currents/spec \
 		--run "$(CURRENTS_RUN) on commit $(COMMIT)" --out doc/vpw-currents-table.rst
 
 # Build and run sram_16x16 at each NMOS width factor, and pick the least that meets the leakage target
 factors: all
-	$(PYTHON) -m eisberg.analysis.factors --jobs 2 --run "make factors on commit $(COMMIT)" --out doc/factor-table.rst
+	$(PYTHON) -m eisberg.reports.factors --jobs 2 --run "make factors on commit $(COMMIT)" --out doc/factor-table.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,5 @@
 * standby leakage of one bitcell
-* The driver, python3 -m eisberg.analysis.cell_leakage, writes a top file that loads the models,
+* The driver, python3 -m eisberg.benches.cell_leakage, writes a top file that loads the models,
 * sets the temperature, includes the cell's netlist, sets the parameters vdd and vpw, places the
 * cell as Xcell with ports BL BLB WL VDD VSS VPW VNW, and then includes this deck.
 

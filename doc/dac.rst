@@ -146,16 +146,16 @@ Results
      - 0.215 nA
      - 1.646 nA
 
-The devices' current is what VDD and VNEG draw. The wells' currents come from kit diodes sized by ``eisberg.analysis.wells`` from the block's GDS files: the p-well island of 1324.0 um2 and 147.3 um of edge on diode_pw2dn with 0.6 V across it, and the n-wells at VDD on diode_ps2nw. The dnwell to substrate junction sits at 0 V and is left out. At code 31, the best code for standby, the DAC draws 1.64 nA at 1.62 V, under the 5 nA that the Leakage study set aside for it. The p-well island is larger than the plan's 23 um by 13 um, because the tree spans the string's width, and it draws more than half of that.
+The devices' current is what VDD and VNEG draw. The wells' currents come from kit diodes sized by ``eisberg.benches.wells`` from the block's GDS files: the p-well island of 1324.0 um2 and 147.3 um of edge on diode_pw2dn with 0.6 V across it, and the n-wells at VDD on diode_ps2nw. The dnwell to substrate junction sits at 0 V and is left out. At code 31, the best code for standby, the DAC draws 1.64 nA at 1.62 V, under the 5 nA that the Leakage study set aside for it. The p-well island is larger than the plan's 23 um by 13 um, because the tree spans the string's width, and it draws more than half of that.
 
 The DAC bench
 -------------
 
-The bench ``dac`` of signoff/sram.toml, ``python3 -m eisberg.analysis.dac_bench dac_5b``, runs the extracted dac_5b with VNEG at -0.6 V at every corner of the specification and at the 40 mismatch samples of the rows dac_inl_mc and dac_dnl_mc. At each corner and sample it:
+The bench ``dac`` of signoff/sram.toml, ``python3 -m eisberg.benches.dac_bench dac_5b``, runs the extracted dac_5b with VNEG at -0.6 V at every corner of the specification and at the 40 mismatch samples of the rows dac_inl_mc and dac_dnl_mc. At each corner and sample it:
 
 1. reads every series element of the path from ground to VNEG at transistor level. An operating point at code 16 with the load off gives each unit of the string and both enables from the voltage across it and the string's current into VNEG. At every code, 100 nA driven into OUT with the load off gives the tree's on-resistance along the selected path.
 2. loads OUT with the array's p-well current against VPW at that corner from benches/pwell-load.csv, as a behavioural current source in the bench. A corner missing from the table, a garbled row or a header that names no commit fails the run.
-3. computes every code's loaded output in the numpy model of ``eisberg.analysis.dac_linearity``, which holds the units, both enables, the tree's path and the load, and from it the end-point INL and the DNL in LSB. A unit that reads 0 ohm is a measured value, a step of -1 LSB.
+3. computes every code's loaded output in the numpy model of ``eisberg.benches.dac_linearity``, which holds the units, both enables, the tree's path and the load, and from it the end-point INL and the DNL in LSB. A unit that reads 0 ohm is a measured value, a step of -1 LSB.
 4. runs the loaded operating point of every code at transistor level, and fails where codes 0, 1, 7, 8, 15, 16, 23, 24, 30 and 31 differ from the model by more than 0.05 LSB.
 5. steps the code from 0 to 31, from 31 to 0 and from 15 to 16, which flips every bit from its opposite state, and counts as stuck every bit whose S and SN have not come within 10% of their rails 50 steps of 1 ns after the step.
 6. reads every node at each code's loaded operating point, and fails where a 01v8 device sees more than 1.98 V, the specification's highest supply, from gate to source, gate to drain or drain to source, where a g5v0d10v5 device sees more than the 5.5 V of V_GS that the Device Details of the SkyWater SKY130 PDK documentation give for the 5.0V/10.5V FETs, or where a body junction lies more than 5.0 V reverse or at all forward. The Diodes section of the same Device Details gives the junction diodes as valid from 0 to 5.0 V. The check reads voltages to 1 uV, and judges dac_5b's devices only.
@@ -176,9 +176,9 @@ The string's dummy segments float by design, and their nodes leave the operating
 
 The loaded error is largest at 125 C, where the array's p-well current is largest, and the INL follows it. The largest DNL at every corner but the hot ones is the step from code 0 to 1, where both enables come into series with the string (Design review table, V1). The comparison of step 4 is the second simulation of the model's figures. Its largest difference over the 19 corners in the run of the table was 0.0017 LSB, at ss, 125 C and 1.62 V.
 
-The table load has a second simulation at ff, 125 C and 1.98 V. There the leakage bench drives VPW of the extracted sram_16x16 from the extracted dac_5b at codes 0, 16 and 31 (Leakage study, section The array with the DAC), and ``python3 -m eisberg.analysis.load_check build/signoff/sram/spec``, which ``.ci/run`` runs after the sign-off, compares its OUT with the DAC bench's at the same codes. It allows 1 mV. The load moves OUT at code 16 by about 4 mV there, so a table read at 27 C would miss by about 4 mV and a table with its current's sign swapped by about 8 mV. A table read at another corner of 125 C would pass within 1 mV, because the p-well current at 125 C hardly changes with the process corner or the supply, so the check makes sure of the corners by name. It runs at ff_125_1v62 and ff_125_1v98, and it refuses a leakage run whose run.sp names another corner's process, supply, temperature and resistor and capacitor corners in its first line, and a DAC run whose header names another corner. The DAC bench itself reads the table's rows by the corner's name. ``tests/test_dac_bench.py`` swaps each run of one 125 C corner for the other's, in both orders. In the leakage deck the array's p-well diode takes its current from a source that follows VPW (Design review table, V4), so there the DAC carries the cells' current alone, which leaves OUT at code 16 about 0.35 mV lower than with the table, which holds the diode's current too.
+The table load has a second simulation at ff, 125 C and 1.98 V. There the leakage bench drives VPW of the extracted sram_16x16 from the extracted dac_5b at codes 0, 16 and 31 (Leakage study, section The array with the DAC), and ``python3 -m eisberg.reports.load_check build/signoff/sram/spec``, which ``.ci/run`` runs after the sign-off, compares its OUT with the DAC bench's at the same codes. It allows 1 mV. The load moves OUT at code 16 by about 4 mV there, so a table read at 27 C would miss by about 4 mV and a table with its current's sign swapped by about 8 mV. A table read at another corner of 125 C would pass within 1 mV, because the p-well current at 125 C hardly changes with the process corner or the supply, so the check makes sure of the corners by name. It runs at ff_125_1v62 and ff_125_1v98, and it refuses a leakage run whose run.sp names another corner's process, supply, temperature and resistor and capacitor corners in its first line, and a DAC run whose header names another corner. The DAC bench itself reads the table's rows by the corner's name. ``tests/test_dac_bench.py`` swaps each run of one 125 C corner for the other's, in both orders. In the leakage deck the array's p-well diode takes its current from a source that follows VPW (Design review table, V4), so there the DAC carries the cells' current alone, which leaves OUT at code 16 about 0.35 mV lower than with the table, which holds the diode's current too.
 
-The wake-up bench has a second simulation too. ``make wakeup-compare``, which ``.ci/run`` runs after the sign-off, runs ``python3 -m eisberg.analysis.wakeup_compare build/signoff/sram/spec`` at ff_125_1v62. It takes the bench's own deck from the sign-off run and writes two decks from it. The first replaces dac_5b by an ideal source that steps VPW from 0 V to -0.6 V at the bench's code step, which gives the charge that the p-well takes and the charge that the array's other sources draw. The second keeps dac_5b and its wells, and loads OUT with a capacitor that holds the p-well's charge at -0.6 V and with the table's p-well current. It compares the second deck's settling time, and the two decks' charges, with the bench's within 10%. On the sign-off run of commit 74f3b8b the p-well took the charge of 2.419 pF, and the comparison gave these figures.
+The wake-up bench has a second simulation too. ``make wakeup-compare``, which ``.ci/run`` runs after the sign-off, runs ``python3 -m eisberg.reports.wakeup_compare build/signoff/sram/spec`` at ff_125_1v62. It takes the bench's own deck from the sign-off run and writes two decks from it. The first replaces dac_5b by an ideal source that steps VPW from 0 V to -0.6 V at the bench's code step, which gives the charge that the p-well takes and the charge that the array's other sources draw. The second keeps dac_5b and its wells, and loads OUT with a capacitor that holds the p-well's charge at -0.6 V and with the table's p-well current. It compares the second deck's settling time, and the two decks' charges, with the bench's within 10%. On the sign-off run of commit 74f3b8b the p-well took the charge of 2.419 pF, and the comparison gave these figures.
 
 .. list-table:: The wake-up bench and its second simulation at ff_125_1v62
    :header-rows: 1
@@ -320,13 +320,13 @@ Unit k runs from the lower head of A, the tap below it, through A and a met2 tra
      - li, the guard ring
      - the substrate under the string
 
-You draw the string with ``make``, which runs ``python3 -m eisberg.strings --out build --mag --bits 5``. The command takes the resolution, 4 to 6 bits, and the body length of one segment in um, at least the kit's 0.5 um, on the 0.005 um grid. It refuses any other value with a message that names the input, its value and its range, and writes nothing. The dummy check, ``python3 -m eisberg.checks.dummies build/gds res_string_5b``, fails when a row lacks its dummy at either end or when a dummy reaches metal, and prints each row's state. ``make`` runs it, and the grid and same-layout checks, on the string.
+You draw the string with ``make``, which runs ``python3 -m eisberg.compile.strings --out build --mag --bits 5``. The command takes the resolution, 4 to 6 bits, and the body length of one segment in um, at least the kit's 0.5 um, on the 0.005 um grid. It refuses any other value with a message that names the input, its value and its range, and writes nothing. The dummy check, ``python3 -m eisberg.checks.dummies build/gds res_string_5b``, fails when a row lacks its dummy at either end or when a dummy reaches metal, and prints each row's state. ``make`` runs it, and the grid and same-layout checks, on the string.
 
 The string's length comes from its load. The kept bitcell's sram_16x16 draws 23.71 nA out of VPW at -0.6 V at ss and 125 C, in benches/pwell-load.csv. The string's Thevenin resistance at mid-scale is a quarter of its own, and at ss and 125 C with high resistors res_high_po_0p35 reads 1.20 times its tt and 27 C value. To keep the load's mid-scale error under 0.25 LSB, 4.84 mV, the string may be at most 4 x 4.84 mV / (1.20 x 23.71 nA), 0.68 MOhm, at tt and 27 C. Segments of 9 um give 614.9 kOhm, which errs by 23.71 nA x 1.20 x 614.9 kOhm / 4, 4.38 mV or 0.23 LSB, at that corner. At codes 1 to 30 the string then draws about 0.98 uA from a 0.6 V reference.
 
-``signoff run signoff/tiles.toml`` signs off res_string_5b by DRC, LVS, which compares each device's kind and length, and extraction. Its bench ``string``, ``python3 -m eisberg.analysis.dac_linearity res_string_5b``, puts 1 V across the extracted string at each corner, reads every tap and the current, and takes each unit's resistance from the voltage across it. The numpy model then gives each tap as a fraction of full scale, the end-point INL and the DNL in LSB. The row string_total binds the string's resistance at tt and 27 C to the 680 kOhm above. The rows of its INL and DNL are stretch rows of the project's own, which the goals of signoff/tiles.toml bound at 0.25 LSB, the share that the project leaves the string of the DAC's 0.5 LSB.
+``signoff run signoff/tiles.toml`` signs off res_string_5b by DRC, LVS, which compares each device's kind and length, and extraction. Its bench ``string``, ``python3 -m eisberg.benches.dac_linearity res_string_5b``, puts 1 V across the extracted string at each corner, reads every tap and the current, and takes each unit's resistance from the voltage across it. The numpy model then gives each tap as a fraction of full scale, the end-point INL and the DNL in LSB. The row string_total binds the string's resistance at tt and 27 C to the 680 kOhm above. The rows of its INL and DNL are stretch rows of the project's own, which the goals of signoff/tiles.toml bound at 0.25 LSB, the share that the project leaves the string of the DAC's 0.5 LSB.
 
-The string's dummy segments float in the string bench's deck as in the DAC bench's. In ``signoff run signoff/tiles.toml`` on commit 3a22baf, 8 of the 40 mismatch samples of string_inl_mc and string_dnl_mc reached their operating point only by ngspice's transient fallback, after gmin and source stepping failed on a dummy's node. The runs on commits 3a22baf and eb2eb7d both gave sample 40's INL as 0.07506 LSB. The string's deck now shunts every node with 1000 TOhm, as the DAC bench's does, and the runner ``eisberg.analysis.ngspice`` fails every run that printed the fallback's note. In the run on commit 74f3b8b no sample fell back, and sample 40's INL read 0.07363 LSB. The tables of 1000 samples below, doc/string-inl-mc.rst and doc/string-dnl-mc.rst, come from ``make mc`` on commit abdbea6, after this change, so no sample in them rests on the fallback. The worst sample, 817, reads 0.08761 LSB of INL as it did in the earlier run on commit 8b637b7.
+The string's dummy segments float in the string bench's deck as in the DAC bench's. In ``signoff run signoff/tiles.toml`` on commit 3a22baf, 8 of the 40 mismatch samples of string_inl_mc and string_dnl_mc reached their operating point only by ngspice's transient fallback, after gmin and source stepping failed on a dummy's node. The runs on commits 3a22baf and eb2eb7d both gave sample 40's INL as 0.07506 LSB. The string's deck now shunts every node with 1000 TOhm, as the DAC bench's does, and the runner ``eisberg.spice.ngspice`` fails every run that printed the fallback's note. In the run on commit 74f3b8b no sample fell back, and sample 40's INL read 0.07363 LSB. The tables of 1000 samples below, doc/string-inl-mc.rst and doc/string-dnl-mc.rst, come from ``make mc`` on commit abdbea6, after this change, so no sample in them rests on the fallback. The worst sample, 817, reads 0.08761 LSB of INL as it did in the earlier run on commit 8b637b7.
 
 .. list-table:: The extracted string at each corner, from ``signoff run signoff/tiles.toml`` on commit 54d2ea8
    :header-rows: 1

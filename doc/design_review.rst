@@ -30,7 +30,7 @@ Findings of the design review
      - ``tests/test_files.py`` fails the check on a 51 KB case, on a case one byte past 50 KB and on two-cell cases, passes a 50 KB one-cell case, and compiles sram_32x32 and passes its GDS, SPICE and Magic files. ``make`` runs the check on build/ and tests/cases, and ``make signoff`` reads build/mag.
    * - R6
      - The write bench checks the state at both ends of its sweep.
-     - ``python3 -m eisberg.analysis.write`` fails a sweep whose cell does not hold Q above QB at its first point or still does at its last. ``tests/test_margins.py::test_write_flipped_at_the_first_point_fails`` and ``test_write_never_flipped_fails`` give it both sweeps, and ``test_write_margin_at_the_crossing`` a crossing given by hand. The ff, -40 C, 1.98 V corner of the failing case gave 1001.3 mV at VPW 0 V in the run that doc/margins-table.rst names.
+     - ``python3 -m eisberg.benches.write`` fails a sweep whose cell does not hold Q above QB at its first point or still does at its last. ``tests/test_margins.py::test_write_flipped_at_the_first_point_fails`` and ``test_write_never_flipped_fails`` give it both sweeps, and ``test_write_margin_at_the_crossing`` a crossing given by hand. The ff, -40 C, 1.98 V corner of the failing case gave 1001.3 mV at VPW 0 V in the run that doc/margins-table.rst names.
    * - R7
      - sram_2x2's top cell labels Q and QB of each of its cells.
      - ``tests/test_array.py::test_sram_2x2_labels_every_storage_node`` reads the labels from the GDS file. The [[fault]] of tests/faults/access_widened.patch in signoff/sram.toml fails spec:read_snm, and signoff's faults check passes it in every run of ``.ci/run``.
@@ -48,7 +48,7 @@ Findings of the review of the shared-diffusion change
      - Covered by
    * - S1
      - sram_16x16's dnwell draws a current from VNW to the substrate that no bias touches, and neither the netlister nor Magic writes well diodes.
-     - The leakage bench adds a kit diode for each well junction, sized by ``eisberg.analysis.wells`` from the drawn dnwell, p-well and n-well, and lists cells and wells apart.
+     - The leakage bench adds a kit diode for each well junction, sized by ``eisberg.benches.wells`` from the drawn dnwell, p-well and n-well, and lists cells and wells apart.
      - ``tests/test_wells.py`` checks the sizes on a rectangle, an L and a split p-well by hand and on sram_16x16 as built. ``tests/test_leakage_sims.py`` checks the dnwell diode's current at ff and 125 C against 1.57 pA per um2 and 46.6 pA per um within 2%. The leakage bench runs in every ``signoff run signoff/sram.toml`` of ``.ci/run``. benches/dnwell_diode.sp checks the diode against the failing case's 18.7 nA at the earlier size (``ngspice -b benches/dnwell_diode.sp`` on commit edb7d32). dac_5b's dnwell is tied to VSS, and ``tests/test_dac.py`` reads its p-well diode against a hand figure.
    * - S2
      - Tap strips and the array's edge end the sharing, 216 cells both, 72 bit line only and 36 none at pitch 8.
@@ -88,7 +88,7 @@ Findings of the review of the well accounting and of the fixed plan
      - The Leakage study, section The design, states the rule. The leakage bench holds VNW at VDD from its own source and counts that source.
    * - T3
      - The p-well diode was sized by the dnwell's outline, about 1 nA, where the 19 p-well islands of sram_16x16 hold 1243.45 um2 and 1023.04 um of edge, 1.53 nA.
-     - ``eisberg.analysis.wells`` takes the p-well as dnwell outside n-well and sums the perimeter of every island.
+     - ``eisberg.benches.wells`` takes the p-well as dnwell outside n-well and sums the perimeter of every island.
      - ``tests/test_wells.py::test_sram_16x16_as_built`` holds the 19 islands of the kept array, 1841.43 um2 and 1015.92 um of edge, and its dnwell to a hand calculation and to the compiler's rectangle. The same test gave 19 islands, 1243.45 um2 and 1023.04 um on commit 01101a2, before attempts 2 and 3. ``tests/test_wells.py`` also checks a rectangle, an L and a p-well split in two by hand.
    * - T4
      - The DAC's own dnwell of 23 um by 13 um draws 3.83 nA at ff and 125 C, four times the DAC's device budget at code 31.
@@ -132,7 +132,7 @@ Findings of the review of the bias DAC plan
      - The bench ``dac`` reads every node of dac_5b at each code's loaded operating point and fails a 01v8 device past 1.98 V, a g5v0d10v5 device past 5.5 V and a body junction more than 5.0 V reverse or at all forward, the junction diodes' range in the Diodes section of the SkyWater SKY130 PDK documentation's Device Details. ``tests/test_dac_bench.py`` puts a case just past and just under each rating. The Leakage study states the array's 2.58 V against the same 5.0 V.
    * - V4
      - In a deck where the DAC drives VPW, the array's p-well diode follows OUT through a controlled source and the DAC's has its own source at VNEG.
-     - The leakage deck, build/benches/leakage.sp, takes the array's p-well diode's anode from a voltage-controlled source that follows VPW, gives the DAC's p-well diode a source of its own at VNEG's voltage, reads each at its cathode and adds it to the count. It solved at ff and 125 C at both supplies in the sign-off runs that the Leakage study names. ``eisberg.analysis.dac_points`` does the same for the DAC alone, and ``tests/test_leakage_dac.py`` holds the count to a hand sum.
+     - The leakage deck, build/benches/leakage.sp, takes the array's p-well diode's anode from a voltage-controlled source that follows VPW, gives the DAC's p-well diode a source of its own at VNEG's voltage, reads each at its cathode and adds it to the count. It solved at ff and 125 C at both supplies in the sign-off runs that the Leakage study names. ``eisberg.benches.dac_points`` does the same for the DAC alone, and ``tests/test_leakage_dac.py`` holds the count to a hand sum.
    * - V5
      - A unit of 0 ohm is a measured value, reported as a DNL of -1 LSB, and the taps stay labelled in the top cell.
      - dac_5b labels every tap in its top cell. tests/faults/dac_taps_shorted.patch bridges T15 and T16 in the layout only, and signoff's faults check must see lvs of dac_5b fail and, in a second entry, spec:dac_dnl. The model refuses only a missing, garbled, negative or non-finite value, and ``tests/test_dac_bench.py`` and ``tests/test_dac_linearity.py`` give it a unit of 0 ohm, a step of -1 LSB.
@@ -198,7 +198,7 @@ Findings of the project's own work
      - ``tests/test_dac.py::test_shifter_flips_both_ways`` at ss and fs, -40 C, 1.62 V, which must flip within 50 steps. doc/dac.rst gives the steps and the sweep of the latch's length.
    * - A transient operating point read as DC
      - The leakage deck at tt, 27 C and 1.8 V, run with reltol 1e-5 and vntol 1e-9, failed every gmin and source step, took ngspice's transient operating point, and read 62 uA out of VPW with every storage node still at its rail, so the storage-node check passed it. In the string bench on commit 3a22baf, 8 of 40 mismatch samples reached their operating point the same way.
-     - The runner ``eisberg.analysis.ngspice`` fails every run whose output or log holds ngspice's note that the transient operating point started, and the leakage, wake-up and pattern post steps fail such a run of signoff's own. The string bench shunts every node with 1000 TOhm, as the DAC bench does.
+     - The runner ``eisberg.spice.ngspice`` fails every run whose output or log holds ngspice's note that the transient operating point started, and the leakage, wake-up and pattern post steps fail such a run of signoff's own. The string bench shunts every node with 1000 TOhm, as the DAC bench does.
      - ``tests/test_ngspice.py`` runs the refusal on a log that holds the note and on one that does not, for the runner and each post step.
    * - Two leakage benches that disagreed at tt
      - At tt, 27 C and 1.8 V with VPW at -0.6 V, the sign-off's leakage deck read 82.08 pA out of VPW and the sweep bench 8.6 pA, and the sweep's column did not follow the bias. The reading followed the element that joined VPW to its source, not the array (the Leakage study, section The current out of VPW at tt).

@@ -15,7 +15,7 @@ The n+ junctions to the p-well and the wells answer the bias poorly, so the stud
 Where it started
 ----------------
 
-These runs of one netlister cell start the study. They come from ``python3 -m eisberg.analysis.cell_leakage`` on build/spice/sram_bitcell.spice of commit fb76186, at ff and 125 C with gmin 1e-15 S and a .nodeset on Q and QB, rerun on commit dee9555's driver. The second and third netlists are copies of that file edited by hand. One has every AD, AS, PD and PS removed. The other has AS and PS of the pull-downs and pull-ups and AD and PD of the access devices halved. The table rounds the figures of that run, which gave 182.1 and 124.1 pA as written, 149.9 and 29.6 pA without junctions and 173.2 and 90.0 pA halved at 1.62 V, and 229.8 and 135.0 pA as written and 220.9 and 101.0 pA halved at 1.98 V.
+These runs of one netlister cell start the study. They come from ``python3 -m eisberg.benches.cell_leakage`` on build/spice/sram_bitcell.spice of commit fb76186, at ff and 125 C with gmin 1e-15 S and a .nodeset on Q and QB, rerun on commit dee9555's driver. The second and third netlists are copies of that file edited by hand. One has every AD, AS, PD and PS removed. The other has AS and PS of the pull-downs and pull-ups and AD and PD of the access devices halved. The table rounds the figures of that run, which gave 182.1 and 124.1 pA as written, 149.9 and 29.6 pA without junctions and 173.2 and 90.0 pA halved at 1.62 V, and 229.8 and 135.0 pA as written and 220.9 and 101.0 pA halved at 1.98 V.
 
 .. list-table:: Counted current of one cell before sharing
    :header-rows: 1
@@ -181,11 +181,11 @@ At pitch 8 the cells alone would give 1.89 and 2.15.
 The leakage bench
 -----------------
 
-The bench of the three attempts runs the extracted sram_16x16 in standby without the DAC. It is the command bench ``leakage`` of signoff/sweep.toml, ``python3 -m eisberg.analysis.leakage build/gds sram_16x16``, which ``make leakage`` runs and whose measuring function ``make factors`` calls. The sign-off's own leakage bench adds the DAC (section The array with the DAC). The command bench writes its deck around the header and the extracted netlist that signoff gives it. The deck joins every word line to one source at 0 V, every BL to one source at VDD and every BLB to another, and holds VDD and VNW at VDD from sources of their own. A bench source drives VPW in place of the DAC.
+The bench of the three attempts runs the extracted sram_16x16 in standby without the DAC. It is the command bench ``leakage`` of signoff/sweep.toml, ``python3 -m eisberg.benches.leakage build/gds sram_16x16``, which ``make leakage`` runs and whose measuring function ``make factors`` calls. The sign-off's own leakage bench adds the DAC (section The array with the DAC). The command bench writes its deck around the header and the extracted netlist that signoff gives it. The deck joins every word line to one source at 0 V, every BL to one source at VDD and every BLB to another, and holds VDD and VNW at VDD from sources of their own. A bench source drives VPW in place of the DAC.
 
 In standby with VPW at -0.6 V and VDD at 1.98 V, the n+ diffusions of the array at VDD sit 2.58 V reverse from the p-well, as the specification's ranges allow. The Diodes section of the Device Details of the SkyWater SKY130 PDK documentation gives the junction diodes as valid from 0 to 5.0 V, and 2.58 V lies within it. The DAC bench judges its own devices against the same 5.0 V (doc/dac.rst), and no check judges the array's.
 
-No extraction writes the well junctions, so the bench adds a kit diode for each, sized by ``eisberg.analysis.wells`` from the block's GDS files. The p-well is the dnwell outside the n-well, and its edge is the perimeter of every p-well island.
+No extraction writes the well junctions, so the bench adds a kit diode for each, sized by ``eisberg.benches.wells`` from the block's GDS files. The p-well is the dnwell outside the n-well, and its edge is the perimeter of every p-well island.
 
 .. list-table:: Well junctions of sram_16x16, with their currents at ff, 125 C and 1.62 V
    :header-rows: 1
@@ -298,7 +298,7 @@ The wells draw 16.25 nA at 0 V and 17.78 nA at -0.6 V, where the p-well diode's 
      - 1.51
      - 1.70
 
-The schematic rows come from the same bench on build/spice/sram_16x16.spice of commit b24cf7e at ff and 125 C, run with ``eisberg.analysis.leakage.measure`` and the schematic's node names. Its cells drew 54.30 and 29.08 nA at 1.62 V and 69.10 and 32.56 nA at 1.98 V, the same to 0.01 nA as the extracted array's. The weighted estimate counts all 324 cells as cells in standby with their bit lines at VDD. In the array the 72 edge cells have dummy bit lines that float, so their access devices draw less in the reference, and the whole array gives 1.87 against 1.92. The schematic and the extracted array agree, because the extraction reproduces the netlister's junctions. The well diodes then take the ratio from 1.87 to 1.51 at 1.62 V.
+The schematic rows come from the same bench on build/spice/sram_16x16.spice of commit b24cf7e at ff and 125 C, run with ``eisberg.benches.leakage.measure`` and the schematic's node names. Its cells drew 54.30 and 29.08 nA at 1.62 V and 69.10 and 32.56 nA at 1.98 V, the same to 0.01 nA as the extracted array's. The weighted estimate counts all 324 cells as cells in standby with their bit lines at VDD. In the array the 72 edge cells have dummy bit lines that float, so their access devices draw less in the reference, and the whole array gives 1.87 against 1.92. The schematic and the extracted array agree, because the extraction reproduces the netlister's junctions. The well diodes then take the ratio from 1.87 to 1.51 at 1.62 V.
 
 The bench's sweep of attempt 1 from 0 to -1.2 V at every corner, ``make leakage`` on commit b24cf7e, gave the figures below. doc/leakage-table.rst and benches/pwell-load.csv now hold the sweep of the kept cell. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 1.60 at 1.62 V and 1.83 at 1.98 V. At ss and tt at 125 C, and at every corner at -40 C, the least current lies at 0 V, because the current into VPW under bias, about 13.5 nA at 125 C, outweighs what the bias saves. At ff and 27 C the ratio reaches 3.41 at 1.62 V, at -1.1 V, from a current of 0.40 nA.
 
@@ -384,7 +384,7 @@ The pull-up's drain now runs 0.055 um from its gate to its contact and 0.04 um p
      - 1.51 and 1.70
      - 1.53 and 1.73
 
-The n+ figures sum the AD, AS, PD and PS that the netlister writes for the four n-channel devices of sram_bitcell, and ``tests/test_netlist.py`` holds the pull-down's source to a hand calculation from the drawn cell. The dnwell and p-well come from ``python3 -m eisberg.analysis.wells``, which ``tests/test_wells.py`` holds to the compiler's drawn rectangle and to a hand calculation. The footprints come from the area figures of ``signoff run signoff/sram.toml --only drc,lvs,pex``. The bench figures of attempt 2 come from ``make factors`` on commit 6bc43f8, at its factor 1. Attempt 2 gains 0.03 at each supply, and does not meet the specification's 2x.
+The n+ figures sum the AD, AS, PD and PS that the netlister writes for the four n-channel devices of sram_bitcell, and ``tests/test_netlist.py`` holds the pull-down's source to a hand calculation from the drawn cell. The dnwell and p-well come from ``python3 -m eisberg.benches.wells``, which ``tests/test_wells.py`` holds to the compiler's drawn rectangle and to a hand calculation. The footprints come from the area figures of ``signoff run signoff/sram.toml --only drc,lvs,pex``. The bench figures of attempt 2 come from ``make factors`` on commit 6bc43f8, at its factor 1. Attempt 2 gains 0.03 at each supply, and does not meet the specification's 2x.
 
 Attempt 3, stronger NMOS devices
 --------------------------------
@@ -462,7 +462,7 @@ The kept cell's sweep from 0 to -1.2 V at every corner, ``make leakage`` on comm
 The array with the DAC
 ----------------------
 
-The sign-off's leakage bench is the deck build/benches/leakage.sp, which ``make`` writes from the built blocks with ``python3 -m eisberg.analysis.leakage_dac deck``. It holds the extracted sram_16x16 and the extracted dac_5b, which signoff supplies, with OUT on VPW and VNEG at -0.6 V. One ngspice run a corner solves the reference with VPW tied to ground and no DAC, VPW at -0.6 V from the bench's source for array_ratio, and the DAC driving VPW at codes 0, 31 and 16. The counting rule of section The design applies unchanged: VNEG and the DAC's own VDD count where the DAC drives VPW. The array's p-well diode takes its anode from a source that follows VPW, and the DAC's p-well diode takes a source of its own at -0.6 V (Design review table, V4). Each is read at its cathode and added to the count, with the DAC's n-wells at VDD. The post script, ``python3 -m eisberg.analysis.leakage_dac post``, prints the figures.
+The sign-off's leakage bench is the deck build/benches/leakage.sp, which ``make`` writes from the built blocks with ``python3 -m eisberg.benches.leakage_dac deck``. It holds the extracted sram_16x16 and the extracted dac_5b, which signoff supplies, with OUT on VPW and VNEG at -0.6 V. One ngspice run a corner solves the reference with VPW tied to ground and no DAC, VPW at -0.6 V from the bench's source for array_ratio, and the DAC driving VPW at codes 0, 31 and 16. The counting rule of section The design applies unchanged: VNEG and the DAC's own VDD count where the DAC drives VPW. The array's p-well diode takes its anode from a source that follows VPW, and the DAC's p-well diode takes a source of its own at -0.6 V (Design review table, V4). Each is read at its cathode and added to the count, with the DAC's n-wells at VDD. The post script, ``python3 -m eisberg.benches.leakage_dac post``, prints the figures.
 
 .. list-table:: The array with the DAC at ff and 125 C, from ``signoff sim -j 2 --out build/signoff/leak-dac signoff/sram.toml leakage --corner ff_125_1v62,ff_125_1v98`` on commit bf70d44
    :header-rows: 1

@@ -26,7 +26,7 @@ The bitcell's binding rows are its hold and read static noise margins and its wr
      - The cell starts with Q at VDD. BL0 is at 0 V and BLB0 at VDD while WL0 is swept from 0 V to VDD.
      - write.margin_mv
    * - area
-     - ``python3 -m eisberg.analysis.area``
+     - ``python3 -m eisberg.benches.area``
      - The pitch at which sram_2x2 places its rows and sram_activerow2 its bitcells, in the generated GDS files, once the extracted block's labelled bits are found.
      - area.bitcell_um2
 
@@ -46,9 +46,9 @@ Normal operation
 How the figures are taken
 -------------------------
 
-The read and hold post script, ``python3 -m eisberg.analysis.butterfly BENCH``, reads the two curves of the butterfly from the run's folder. It finds the largest square in each lobe by Seevinck's rotated-axis form. Along each line Q - QB = c the square's side is the difference in Q between the two curves, and the lobe's square is the largest such difference. The margin is the square of the smaller lobe. A curve that does not fall throughout, a table with a missing column or an unreadable number, and curves that do not cross all fail the run.
+The read and hold post script, ``python3 -m eisberg.benches.butterfly BENCH``, reads the two curves of the butterfly from the run's folder. It finds the largest square in each lobe by Seevinck's rotated-axis form. Along each line Q - QB = c the square's side is the difference in Q between the two curves, and the lobe's square is the largest such difference. The margin is the square of the smaller lobe. A curve that does not fall throughout, a table with a missing column or an unreadable number, and curves that do not cross all fail the run.
 
-The write post script, ``python3 -m eisberg.analysis.write``, takes the first word-line voltage at which Q falls below QB, interpolated between the two sweep points around it, and prints VDD less that voltage. A sweep whose cell does not hold Q above QB at WL = 0, or still does at WL = VDD, fails the run (Design review table, finding R6). The sweep has 1000 steps, so the figure resolves about 2 mV.
+The write post script, ``python3 -m eisberg.benches.write``, takes the first word-line voltage at which Q falls below QB, interpolated between the two sweep points around it, and prints VDD less that voltage. A sweep whose cell does not hold Q above QB at WL = 0, or still does at WL = VDD, fails the run (Design review table, finding R6). The sweep has 1000 steps, so the figure resolves about 2 mV.
 
 Results
 -------
@@ -65,7 +65,7 @@ Mismatch
 
 The row read_snm_mc holds the read SNM of 40 fixed-seed samples at tt, 27 C and 1.8 V, at VPW 0 V and -0.6 V. On the kept cell their least was 285.8 mV, in sample 10 at VPW 0 V, in the run that doc/margins-table.rst names.
 
-``make mc`` runs 1000 samples at the same points. It then runs the read bench at every corner without mismatch, picks the corner of least nominal read SNM with ``python3 -m eisberg.analysis.worst_corner``, and runs 200 samples there at VPW 0 V and -0.6 V. That corner is the figure that you read first, because the nominal margin is least there. In a run on the kept cell, ``signoff sim signoff/sram.toml read --samples 0`` at all 19 corners on commit 8b637b7 with local changes gave the least nominal read SNM, 240.8 mV, at ff, 125 C and 1.98 V with VPW at 0 V, as doc/margins-table.rst does. The table below gives each run's least sample, mean and sigma, and the mean less six sigma beside the specification's 120 mV. The local changes of the tt run and of the 19-corner run were to the leakage bench, the dnwell ring's drawing code, the new DAC compiler and their tests, none of which the read bench uses, and the XOR of every array's layers before and after them was empty.
+``make mc`` runs 1000 samples at the same points. It then runs the read bench at every corner without mismatch, picks the corner of least nominal read SNM with ``python3 -m eisberg.reports.worst_corner``, and runs 200 samples there at VPW 0 V and -0.6 V. That corner is the figure that you read first, because the nominal margin is least there. In a run on the kept cell, ``signoff sim signoff/sram.toml read --samples 0`` at all 19 corners on commit 8b637b7 with local changes gave the least nominal read SNM, 240.8 mV, at ff, 125 C and 1.98 V with VPW at 0 V, as doc/margins-table.rst does. The table below gives each run's least sample, mean and sigma, and the mean less six sigma beside the specification's 120 mV. The local changes of the tt run and of the 19-corner run were to the leakage bench, the dnwell ring's drawing code, the new DAC compiler and their tests, none of which the read bench uses, and the XOR of every array's layers before and after them was empty.
 
 At ff, 125 C and 1.98 V with VPW at 0 V, the least of the 200 samples is 206.7 mV and the mean less six sigma is 179.5 mV, 59.5 mV above the limit. The starting cell gave a sigma of 23.5 mV at tt and VPW 0 V in a 1000-sample run on commit 6662ae3. The kept cell, with its wider pull-down and access devices, gives 8.0 mV there.
 
@@ -75,9 +75,9 @@ At ff, 125 C and 1.98 V with VPW at 0 V, the least of the 200 samples is 206.7 m
 The pattern test
 ----------------
 
-The bench ``pattern`` of signoff/sram.toml is a transient of the whole extracted sram_16x16, the deck build/benches/pattern.sp, which ``make`` writes from the built netlist with ``python3 -m eisberg.analysis.pattern deck``. Its word-line drivers, bit-line write drivers, precharge switches and bit-line loads are bench elements, never part of the block. Every storage node starts from a checkerboard set by .ic. The deck writes the inverse pattern row by row, reads every row, holds the array in standby with the word lines low and the bit lines at VDD for the retention cycles, and reads every row again. signoff runs it once for each p-well bias of the row, 0 V and -0.6 V, because the specification's row lists both, and each run spends about 80 s expanding the array.
+The bench ``pattern`` of signoff/sram.toml is a transient of the whole extracted sram_16x16, the deck build/benches/pattern.sp, which ``make`` writes from the built netlist with ``python3 -m eisberg.benches.pattern deck``. Its word-line drivers, bit-line write drivers, precharge switches and bit-line loads are bench elements, never part of the block. Every storage node starts from a checkerboard set by .ic. The deck writes the inverse pattern row by row, reads every row, holds the array in standby with the word lines low and the bit lines at VDD for the retention cycles, and reads every row again. signoff runs it once for each p-well bias of the row, 0 V and -0.6 V, because the specification's row lists both, and each run spends about 80 s expanding the array.
 
-The post script, ``python3 -m eisberg.analysis.pattern post``, decides each bit from the bit-line differential BL - BLB at the sense instant. A differential under 100 mV either way counts as a failure and is never guessed, and so does a bit read with the wrong sign. After the writes it reads both nodes of every cell, and a cell whose nodes end less than 0.8 VDD apart counts as a failure too. It prints pattern.failures, pattern.least_differential_mv and pattern.least_separation, the least node separation as a fraction of VDD.
+The post script, ``python3 -m eisberg.benches.pattern post``, decides each bit from the bit-line differential BL - BLB at the sense instant. A differential under 100 mV either way counts as a failure and is never guessed, and so does a bit read with the wrong sign. After the writes it reads both nodes of every cell, and a cell whose nodes end less than 0.8 VDD apart counts as a failure too. It prints pattern.failures, pattern.least_differential_mv and pattern.least_separation, the least node separation as a fraction of VDD.
 
 .. list-table:: Timing of the pattern bench, in counts of one fixed step
    :header-rows: 1
@@ -171,7 +171,7 @@ The sequence is 2 idle cycles, 16 writes, 16 reads, 10 retention cycles and 16 r
 
 The least differential lies 793 mV above the threshold, at ss, -40 C and 1.62 V with VPW at -0.6 V, where the reverse bias raises the access and pull-down devices' threshold.
 
-A second simulation holds the bench. ``make pattern-compare`` runs it on the extracted array and on the netlister's schematic at tt, 27 C and 1.8 V with VPW at 0 V, and ``python3 -m eisberg.analysis.pattern compare`` requires no failure in either and the extracted least differential within 15% of the schematic's. The schematic lacks the bit lines' wires, so its differential runs a little higher. In the runs of the table and ``signoff sim -j 1 --schematic`` at the same point, the extracted array gave 1322.7 mV and the schematic 1344.4 mV, 0.984 of it. With twice the bit-line load, which halves the read current's effect, the schematic gave 770.5 mV, so 15% catches a factor of 2. A swapped bit line gives every read the wrong sign, which the failure count catches.
+A second simulation holds the bench. ``make pattern-compare`` runs it on the extracted array and on the netlister's schematic at tt, 27 C and 1.8 V with VPW at 0 V, and ``python3 -m eisberg.benches.pattern compare`` requires no failure in either and the extracted least differential within 15% of the schematic's. The schematic lacks the bit lines' wires, so its differential runs a little higher. In the runs of the table and ``signoff sim -j 1 --schematic`` at the same point, the extracted array gave 1322.7 mV and the schematic 1344.4 mV, 0.984 of it. With twice the bit-line load, which halves the read current's effect, the schematic gave 770.5 mV, so 15% catches a factor of 2. A swapped bit line gives every read the wrong sign, which the failure count catches.
 
 Checks of the figures
 ---------------------

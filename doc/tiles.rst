@@ -1,7 +1,7 @@
 Analog tiles
 ============
 
-The analog tiles are primitives that you place beside the array and the DAC: a matched nfet pair, an nfet and a pfet current mirror, a MIM decoupling capacitor and a PNP diode. Each is drawn by ``python3 -m eisberg.tiles`` from the placement model, one cell a file, and each stands alone under the kit's rules. ``make`` builds them at their default sizes, and ``signoff run signoff/tiles.toml`` signs them off with the resistor string.
+The analog tiles are primitives that you place beside the array and the DAC: a matched nfet pair, an nfet and a pfet current mirror, a MIM decoupling capacitor and a PNP diode. Each is drawn by ``python3 -m eisberg.compile.tiles`` from the placement model, one cell a file, and each stands alone under the kit's rules. ``make`` builds them at their default sizes, and ``signoff run signoff/tiles.toml`` signs them off with the resistor string.
 
 Every tile with devices in the substrate or a well sits inside a guard ring, a closed tap ring 0.41 um wide on li, contacted along every side, which ties the body of its devices. One generator draws every ring: the p+ rings of res_string_5b, pair_nfet, mirror_nfet and diode_pnp, the n+ ring of mirror_pfet, and the n+ base rings inside diode_pnp. A ring holds no device, so it is not a tile of its own. DRC, LVS and extraction of the tile that holds it sign it off.
 
@@ -36,19 +36,19 @@ The tiles
    * - Command
      - Inputs and their ranges
      - Default
-   * - ``eisberg.tiles pair_nfet``
+   * - ``eisberg.compile.tiles pair_nfet``
      - ``--width`` 1 to 20 um, ``--length`` 0.15 to 20 um, ``--fingers`` per device 4 to 16 in steps of 4
      - 2 um, 1 um, 4
-   * - ``eisberg.tiles mirror_nfet`` and ``mirror_pfet``
+   * - ``eisberg.compile.tiles mirror_nfet`` and ``mirror_pfet``
      - ``--width`` 1 to 20 um, ``--length`` 0.15 to 20 um, ``--ratio`` N from 1 to 4
      - 2 um, 2 um, 1:2
-   * - ``eisberg.tiles guard_ring_p`` and ``guard_ring_n``
+   * - ``eisberg.compile.tiles guard_ring_p`` and ``guard_ring_n``
      - ``--width`` and ``--height``, the inner size, 1 to 100 um, for a ring alone that you can look at
      - 5 by 5 um
-   * - ``eisberg.tiles decap_mim``
+   * - ``eisberg.compile.tiles decap_mim``
      - ``--width`` and ``--length`` of one unit's plate, 2 to 30 um, ``--columns`` and ``--rows`` 1 to 16
      - 10 by 10 um, 2 by 2 units
-   * - ``eisberg.tiles diode_pnp``
+   * - ``eisberg.compile.tiles diode_pnp``
      - ``--emitter`` 0.68 or 3.4 um, the kit's two drawn sizes, ``--count`` of devices in parallel 1 to 8
      - 3.4 um, 1
 
@@ -86,9 +86,9 @@ The pieces of an opened p+ ring meet again through the substrate, and those of a
 Benches
 -------
 
-The pair bench, ``python3 -m eisberg.analysis.tile_benches pair pair_nfet``, ties each device's gate to its drain and drives 10 uA into each, with S and B at ground. It prints pair.offset_mv, VGS of D1 less VGS of D2. The row pair_offset_sigma takes the sigma over 40 fixed-seed mismatch samples at tt_27_1v80.
+The pair bench, ``python3 -m eisberg.benches.tile_benches pair pair_nfet``, ties each device's gate to its drain and drives 10 uA into each, with S and B at ground. It prints pair.offset_mv, VGS of D1 less VGS of D2. The row pair_offset_sigma takes the sigma over 40 fixed-seed mismatch samples at tt_27_1v80.
 
-The mirror bench, ``python3 -m eisberg.analysis.tile_benches mirror mirror_nfet``, drives 10 uA into IN and sweeps OUT from 0.5 to 1.2 V in 10 mV steps. It prints mirror.ratio_error_pct, the largest error of the output current against 2 x 10 uA over the sweep, and mirror.rout_kohm from a straight fit of the output current. At 0.85 V it also prints rout_gds_kohm, the inverse of the summed gds of the output devices, the output current and VIN. For mirror_pfet, the bench ``mirror_p`` runs the same command on that tile with S and B at the corner's supply. It draws 10 uA out of IN, sweeps OUT from 1.2 V to 0.5 V below the supply, and takes every voltage as a drop below the sources, so VIN is the pfets' VSG. The bench fails a run whose operating point ngspice reached only by its transient fallback.
+The mirror bench, ``python3 -m eisberg.benches.tile_benches mirror mirror_nfet``, drives 10 uA into IN and sweeps OUT from 0.5 to 1.2 V in 10 mV steps. It prints mirror.ratio_error_pct, the largest error of the output current against 2 x 10 uA over the sweep, and mirror.rout_kohm from a straight fit of the output current. At 0.85 V it also prints rout_gds_kohm, the inverse of the summed gds of the output devices, the output current and VIN. For mirror_pfet, the bench ``mirror_p`` runs the same command on that tile with S and B at the corner's supply. It draws 10 uA out of IN, sweeps OUT from 1.2 V to 0.5 V below the supply, and takes every voltage as a drop below the sources, so VIN is the pfets' VSG. The bench fails a run whose operating point ngspice reached only by its transient fallback.
 
 Figures of ``signoff run signoff/tiles.toml`` on commit eb2eb7d, the same as on commit 54c0cb6 for the pair and mirror_nfet:
 
@@ -154,9 +154,9 @@ The pfets' VSG at 10 uA is 1.26 V against the nfets' 0.70 V, so VSG lies above t
 
 The bounds of the project's own rows are stretch rows, printed and gating nothing. The pair's offset sigma may reach 3 mV, 1.5 times the hand figure, which an analog designer accepts for 8 um2 a device and which a layout that loses half its area to mismatch would miss. Each mirror's ratio error may reach 5% over OUT from 0.5 to 1.2 V from its sources, and its output resistance must reach 100 kOhm. At L of 1 um the mirror's output resistance was about 500 kOhm and the error reached 5.4%, so the mirror's default length is 2 um.
 
-The decap bench, ``python3 -m eisberg.analysis.tile_benches decap decap_mim``, holds VDD at the corner's supply with VSS at ground and prints decap.leak_pa, the DC current from VDD, at that operating point. An AC run at 1 MHz then gives decap.c_pf, the capacitance from VDD to VSS as the imaginary part of the current over 2 pi f, and decap.c_ff_per_um2, that capacitance over the tile's area.
+The decap bench, ``python3 -m eisberg.benches.tile_benches decap decap_mim``, holds VDD at the corner's supply with VSS at ground and prints decap.leak_pa, the DC current from VDD, at that operating point. An AC run at 1 MHz then gives decap.c_pf, the capacitance from VDD to VSS as the imaginary part of the current over 2 pi f, and decap.c_ff_per_um2, that capacitance over the tile's area.
 
-The PNP bench, ``python3 -m eisberg.analysis.tile_benches pnp diode_pnp``, drives 1 uA and then 10 uA into E with VSS at ground and prints both Vbe as pnp.vbe_mv, their difference as pnp.dvbe_mv, and pnp.slope_mv_per_k, the change of Vbe at 1 uA between one kelvin below and one above the run's temperature. It sets those temperatures with ngspice's option temp. A dc sweep of temp is not used, because on an ideal diode it gave a slope 2% under two separate operating points at the same temperatures. The locked corners of the tiles pair each process with one temperature, so the PNP rows run at the tt process at -40, 27 and 125 C, by ``at = {temp = [-40, 27, 125]}``.
+The PNP bench, ``python3 -m eisberg.benches.tile_benches pnp diode_pnp``, drives 1 uA and then 10 uA into E with VSS at ground and prints both Vbe as pnp.vbe_mv, their difference as pnp.dvbe_mv, and pnp.slope_mv_per_k, the change of Vbe at 1 uA between one kelvin below and one above the run's temperature. It sets those temperatures with ngspice's option temp. A dc sweep of temp is not used, because on an ideal diode it gave a slope 2% under two separate operating points at the same temperatures. The locked corners of the tiles pair each process with one temperature, so the PNP rows run at the tt process at -40, 27 and 125 C, by ``at = {temp = [-40, 27, 125]}``.
 
 Both benches fail a run whose operating point ngspice reached only by its transient fallback, as the mirror bench does.
 

@@ -1,12 +1,10 @@
 """Command line: build arrays, with every input checked before anything is written."""
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
-from eisberg import gds, netlist
 from eisberg.compile.array import TAP_DISTANCE, compile_array, max_pitch, record
+from eisberg.compile.runner import refuse, write_mag, write_views
 from eisberg.primitives.bitcell import Frame, Sizes
 from eisberg.tech import CORNERS, KIT, MAX_SHAPE, MIN_LENGTH, MIN_WIDTH, NFET, PFET, SUPPLY_RANGE, TEMPERATURE_RANGE
 
@@ -95,8 +93,7 @@ def build(args):
         pitch = args.pitch or min(DEFAULT_PITCH, rows)
         print(f"eisberg: compiling sram_{rows}x{columns}, tap pitch {pitch} rows")
         top = compile_array(rows, columns, pitch, sizes, storage_labels=args.labels)
-        gds.write(top, out / "gds")
-        netlist.write(top, out / "spice")
+        write_views([top], out, mag=False)
         (out / "records").mkdir(parents=True, exist_ok=True)
         (out / "records" / f"{top.name}.toml").write_text(record(top, rows, columns, pitch, sizes))
         tops.append(top)
@@ -105,31 +102,12 @@ def build(args):
     return tops
 
 
-def write_mag(tops, out):
-    """Turn the GDS files into .mag files with Magic, leaves first."""
-    order = []
-    for top in tops:
-        for cell in top.children() + [top]:
-            if cell.name not in order:
-                order.append(cell.name)
-    script = Path(__file__).resolve().parent.parent / "scripts" / "gds2mag.tcl"
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    env = dict(os.environ, CELLS=" ".join(order), GDS_DIR=str((out / "gds").resolve()),
-               MAG_DIR=str((out / "mag").resolve()))
-    print(f"eisberg: writing {len(order)} Magic views")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                            env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if "GDS2MAG DONE" not in result.stdout or "Error:" in result.stdout:
-        raise RuntimeError(f"magic did not write the views:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-
-
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
         check_inputs(args)
     except InputError as error:
-        print(f"eisberg: refused: {error}; nothing was written", file=sys.stderr)
-        return 2
+        return refuse(error)
     build(args)
     return 0
 

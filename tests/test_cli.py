@@ -1,7 +1,8 @@
 """Input checks of the command line: each refused just past its limit, and nothing written."""
 import pytest
 
-from eisberg import cli, strings
+from eisberg import cli
+from eisberg.compile import strings
 
 REFUSED = [
     (["33x16"], "rows 33 is outside 1 to 32"),

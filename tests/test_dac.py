@@ -8,12 +8,13 @@ import pytest
 
 from conftest import project_copy
 from eisberg import netlist
-from eisberg.analysis import dac_points, picture, shifter
-from eisberg.analysis.sweep import MeasureError
-from eisberg.analysis.wells import supply_wells
+from eisberg.benches import dac_points, shifter
+from eisberg.benches.wells import supply_wells
 from eisberg.checks.blocks import flat_layout
 from eisberg.compile import dac
 from eisberg.primitives.hv import NFET_HV, PFET_HV
+from eisberg.reports import picture
+from eisberg.spice.readers import MeasureError
 from eisberg.tech import NFET, PFET
 
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")

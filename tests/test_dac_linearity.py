@@ -7,10 +7,11 @@ import numpy as np
 import pytest
 
 from conftest import project_copy
-from eisberg.analysis import dac_linearity, ngspice
-from eisberg.analysis.cell_leakage import subcircuit_ports
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches import dac_linearity
+from eisberg.benches.cell_leakage import subcircuit_ports
 from eisberg.primitives.resistors import placement
+from eisberg.spice import ngspice
+from eisberg.spice.readers import MeasureError
 
 CONFIG = """include = "signoff/tiles.limits.toml"
 [library]
@@ -103,7 +104,7 @@ def test_extracted_total_against_a_hand_calculation(root, tmp_path):
     folder = project_copy(root, tmp_path)
     (folder / "signoff" / "tiles.limits.toml").write_text((root / "signoff" / "tiles.limits.toml").read_text())
     print(f"building and extracting res_string_5b in {folder}")
-    subprocess.run([sys.executable, "-m", "eisberg.strings", "--out", "build", "--mag"], cwd=folder, check=True,
+    subprocess.run([sys.executable, "-m", "eisberg.compile.strings", "--out", "build", "--mag"], cwd=folder, check=True,
                    stdin=subprocess.DEVNULL)
     (folder / "signoff" / "string.toml").write_text(CONFIG)
     subprocess.run(["signoff", "extract", "signoff/string.toml", "res_string_5b"], cwd=folder, check=True,

@@ -1,8 +1,8 @@
 """File check: one cell a file, at most 50 KB."""
+from eisberg import gds, netlist
 from eisberg.checks import files
 from eisberg.compile.array import compile_array
-from eisberg import gds, netlist
-from eisberg.cli import write_mag
+from eisberg.compile.runner import write_mag
 
 import make_file_cases
 

@@ -5,8 +5,8 @@ import sys
 import pytest
 
 from conftest import project_copy
-from eisberg.analysis.junctions import compare, extracted_totals, netlister_totals
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches.junctions import compare, extracted_totals, netlister_totals
+from eisberg.spice.readers import MeasureError
 
 NFET = "sky130_fd_pr__nfet_01v8"
 FAULT = "tests/faults/sharing_dropped.patch"

@@ -155,7 +155,7 @@ def test_dummy_check_on_the_drawn_string(tmp_path, capsys):
 
 def test_dac_dummies_gone_fault_is_caught(root, tmp_path):
     folder = project_copy(root, tmp_path, "tests/faults/dac_dummies_gone.patch")
-    subprocess.run([sys.executable, "-m", "eisberg.strings", "--out", "build"], cwd=folder, check=True,
+    subprocess.run([sys.executable, "-m", "eisberg.compile.strings", "--out", "build"], cwd=folder, check=True,
                    stdin=subprocess.DEVNULL)
     done = subprocess.run([sys.executable, "-m", "eisberg.checks.dummies", "build/gds", "res_string_5b"], cwd=folder,
                           capture_output=True, text=True)

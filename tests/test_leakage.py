@@ -1,8 +1,8 @@
 """The array's standby leakage bench: its reader and figures on hand-made outputs."""
 import pytest
 
-from eisberg.analysis import leakage
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches import leakage
+from eisberg.spice.readers import MeasureError
 
 VDD = 1.62
 NODES = leakage.storage_nodes(1, 1)
@@ -185,7 +185,7 @@ def test_pairs_must_be_cross_coupled(tmp_path, second_gate, passes):
 
 
 def test_table_marks_the_least_and_writes_the_load(tmp_path):
-    from eisberg.analysis import leakage_table
+    from eisberg.reports import leakage_table
 
     # Give one corner a least at -0.3 V and the other at its deepest bias
     points = {"ff_125_1v62": {0.0: currents(), -0.3: currents(vdd=-2e-10), -0.6: currents(vdd=-5e-10)},
@@ -211,7 +211,7 @@ def test_table_marks_the_least_and_writes_the_load(tmp_path):
 
 
 def test_table_fails_on_a_missing_corner(tmp_path):
-    from eisberg.analysis import leakage_table
+    from eisberg.reports import leakage_table
 
     known = {"tt_27_1v80": {"name": "tt_27_1v80", "vdd": 1.8, "temp": 27, "process": "tt"}}
     with pytest.raises(MeasureError, match="no such file"):
@@ -227,7 +227,7 @@ def test_table_fails_on_a_missing_corner(tmp_path):
     ({1.0: [1.4, 1.6], 3.0: [2.0, 2.5]}, None),
 ])
 def test_least_factor_reaching_the_target(ratios, least):
-    from eisberg.analysis import factors
+    from eisberg.reports import factors
 
     found = factors.least_factor(ratios, 2.1)
     print(f"{ratios}: least factor {found}")
@@ -235,7 +235,7 @@ def test_least_factor_reaching_the_target(ratios, least):
 
 
 def test_factor_sizes_and_allowance():
-    from eisberg.analysis import factors
+    from eisberg.reports import factors
 
     sizes = factors.sizes_for(2.5)
     assert (sizes.pd_width, sizes.ax_width, sizes.pu_width, sizes.pu_length) == (1600, 1050, 420, 350)
@@ -244,7 +244,7 @@ def test_factor_sizes_and_allowance():
 
 
 def test_deck_holds_vpw_at_ground_at_every_bias():
-    from eisberg.analysis.wells import Junction, Wells
+    from eisberg.benches.wells import Junction, Wells
     junction = Junction(10.0, 20.0, 1)
     ports = ["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"]
     text = leakage.deck("header.spice", "cells.spice", "sram_1x1", ports, VDD, Wells(junction, junction, junction),

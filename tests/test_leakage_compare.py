@@ -1,8 +1,9 @@
 """The two leakage benches held together: the comparison, the header taken from a sign-off run, and its refusals."""
 import pytest
 
-from eisberg.analysis import leakage_compare, leakage_dac
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches import leakage_dac
+from eisberg.reports import leakage_compare
+from eisberg.spice.readers import MeasureError
 
 SIGNOFF = {"vpw_pa": 5.7683, "bias_pa": 510.6, "reference_pa": 782.0}
 

@@ -1,9 +1,9 @@
 """The leakage deck with the DAC on VPW: its counted figures and reader on hand-made outputs, and the deck."""
 import pytest
 
-from eisberg.analysis import leakage_dac
-from eisberg.analysis.leakage import storage_nodes
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches import leakage_dac
+from eisberg.benches.leakage import storage_nodes
+from eisberg.spice.readers import MeasureError
 
 VDD = 1.98
 NODES = storage_nodes(1, 1)
@@ -96,7 +96,7 @@ def test_missing_point_fails(tmp_path):
 
 
 def test_deck_holds_both_cells_and_every_point():
-    from eisberg.analysis.wells import Junction, Wells
+    from eisberg.benches.wells import Junction, Wells
     junction = Junction(10.0, 20.0, 1)
     nodes = storage_nodes(16, 16)
     text = leakage_dac.deck(["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"],
@@ -123,7 +123,7 @@ def nodes_of(line):
 
 
 def test_deck_holds_vpw_at_ground_where_its_current_is_read():
-    from eisberg.analysis.wells import Junction, Wells
+    from eisberg.benches.wells import Junction, Wells
     junction = Junction(10.0, 20.0, 1)
     text = leakage_dac.deck(["WL0", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"],
                             ["B0", "B1", "B2", "B3", "B4", "OUT", "VDD", "VSS", "VNEG"],

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from conftest import project_copy
-from eisberg.analysis import leakage
+from eisberg.benches import leakage
 
 CONFIG = """include = "signoff/sram.limits.toml"
 [library]

@@ -1,8 +1,8 @@
 """Butterfly, write margin, sweep reader and area measurements on hand-made inputs."""
 import pytest
 
-from eisberg.analysis import area, butterfly, write
-from eisberg.analysis.sweep import MeasureError, read_table
+from eisberg.benches import area, butterfly, write
+from eisberg.spice.readers import MeasureError, read_table
 
 STEP = 0.0025
 

@@ -8,13 +8,9 @@ import klayout.db as db
 import pytest
 
 from eisberg import gds, netlist
+from eisberg.checks.blocks import region
 from eisberg.compile.array import compile_array
 from eisberg.primitives.bitcell import BOUNDARIES, Sizes, bitcell
-from eisberg.tech import LAYERS
-
-
-def _region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
 
 
 def _diffusion_piece(folder, cell, x, y, frame, clip):
@@ -26,7 +22,7 @@ def _diffusion_piece(folder, cell, x, y, frame, clip):
     layout = db.Layout()
     layout.read(str(gds.write(cell, folder)[0]))
     top = layout.top_cell()
-    diffusion = _region(layout, top, "diff") - _region(layout, top, "poly")
+    diffusion = region(layout, top, "diff") - region(layout, top, "poly")
     point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
     pieces = [db.Region(piece) for piece in diffusion.each_merged() if not (db.Region(piece) & point).is_empty()]
     assert len(pieces) == 1

@@ -4,8 +4,9 @@ import stat
 
 import pytest
 
-from eisberg.analysis import leakage_dac, ngspice, pattern, wakeup
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches import leakage_dac, pattern, wakeup
+from eisberg.spice import ngspice
+from eisberg.spice.readers import MeasureError
 
 FALLBACK_LOG = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
                 "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")

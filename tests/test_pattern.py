@@ -1,8 +1,8 @@
 """The pattern bench's reader and failure count on hand-made outputs, and its deck's timing."""
 import pytest
 
-from eisberg.analysis import pattern
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches import pattern
+from eisberg.spice.readers import MeasureError
 
 VDD = 1.8
 

@@ -1,9 +1,9 @@
 """The values reader and the generators of the margin and mismatch documents."""
 import pytest
 
-from eisberg.analysis import distribution, margins, worst_corner
-from eisberg.analysis.sweep import MeasureError
-from eisberg.analysis.values import read_values
+from eisberg.reports import distribution, margins, worst_corner
+from eisberg.spice.readers import MeasureError
+from eisberg.spice.values import read_values
 
 HEADER = "row,where,value,unit,netlist\n"
 

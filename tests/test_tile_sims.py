@@ -11,7 +11,7 @@ import subprocess
 
 import pytest
 
-from eisberg.analysis.sweep import printed_figures
+from eisberg.spice.readers import printed_figures
 
 CORNER = "tt_27_1v80"
 KELVIN = 300.15

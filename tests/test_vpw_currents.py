@@ -1,8 +1,8 @@
 """The p-well current breakdown: one nfet's parts by hand, the array's sum, its closure, its reader and its table."""
 import pytest
 
-from eisberg.analysis import vpw_currents
-from eisberg.analysis.sweep import MeasureError
+from eisberg.benches import vpw_currents
+from eisberg.spice.readers import MeasureError
 
 CELLS = vpw_currents.kinds(16, 16)
 

@@ -4,10 +4,11 @@ import math
 import numpy as np
 import pytest
 
-from eisberg.analysis import wakeup, wakeup_compare
-from eisberg.analysis.leakage import storage_nodes
-from eisberg.analysis.sweep import MeasureError
-from eisberg.analysis.wells import Junction, Wells
+from eisberg.benches import wakeup
+from eisberg.benches.leakage import storage_nodes
+from eisberg.benches.wells import Junction, Wells
+from eisberg.reports import wakeup_compare
+from eisberg.spice.readers import MeasureError
 
 FINAL = -0.599
 TAU = 100e-9

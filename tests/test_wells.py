@@ -3,10 +3,11 @@ import klayout.db as db
 import pytest
 
 from eisberg import gds
-from eisberg.analysis import factors, wells
-from eisberg.compile.array import compile_array, dnwell_box, library
+from eisberg.benches import wells
 from eisberg.checks.blocks import LayoutProblem
+from eisberg.compile.array import compile_array, dnwell_box, library
 from eisberg.primitives.periphery import TAP_HEIGHT
+from eisberg.reports import factors
 from eisberg.tech import LAYERS
 from eisberg.tech import RULES as R
 

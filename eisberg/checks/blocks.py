@@ -3,9 +3,17 @@ from pathlib import Path
 
 import klayout.db as db
 
+from eisberg.tech import LAYERS
+
 
 class LayoutProblem(Exception):
     """A layout file that cannot be judged."""
+
+
+def region(layout, cell, layer):
+    """The merged shapes of one named layer of tech.LAYERS under cell, empty where the layout lacks it."""
+    index = layout.find_layer(*LAYERS[layer])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def read_file(path, name=None):

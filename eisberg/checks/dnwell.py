@@ -5,15 +5,9 @@ import sys
 
 import klayout.db as db
 
-from eisberg.checks.blocks import LayoutProblem, flat_layout, print_outcome
-from eisberg.tech import LAYERS
+from eisberg.checks.blocks import LayoutProblem, flat_layout, print_outcome, region
 
 MOST_PRINTED = 10
-
-
-def _region(layout, cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def _where(layout, box):
@@ -30,12 +24,12 @@ def check_layout(layout, top, thick_only=False):
     cell = layout.cell(top)
     if cell is None:
         raise LayoutProblem(f"no cell {top}")
-    poly, diff, nsdm = _region(layout, cell, "poly"), _region(layout, cell, "diff"), _region(layout, cell, "nsdm")
-    dnwell, nwell = _region(layout, cell, "dnwell"), _region(layout, cell, "nwell")
+    poly, diff, nsdm = region(layout, cell, "poly"), region(layout, cell, "diff"), region(layout, cell, "nsdm")
+    dnwell, nwell = region(layout, cell, "dnwell"), region(layout, cell, "nwell")
     gates = (poly & diff & nsdm).merged()
     kind = "nfet"
     if thick_only:
-        gates = gates & _region(layout, cell, "hvi")
+        gates = gates & region(layout, cell, "hvi")
         kind = "thick-oxide nfet"
     if gates.is_empty():
         raise LayoutProblem(f"{top} has no {kind}")

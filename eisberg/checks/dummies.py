@@ -4,13 +4,7 @@ import sys
 
 import klayout.db as db
 
-from eisberg.checks.blocks import LayoutProblem, flat_layout
-from eisberg.tech import LAYERS
-
-
-def _region(layout, cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+from eisberg.checks.blocks import LayoutProblem, flat_layout, region
 
 
 def rows_of(layout, top):
@@ -18,8 +12,8 @@ def rows_of(layout, top):
     cell = layout.cell(top)
     if cell is None:
         raise LayoutProblem(f"no cell {top}")
-    bodies = _region(layout, cell, "polyres")
-    poly = _region(layout, cell, "poly")
+    bodies = region(layout, cell, "polyres")
+    poly = region(layout, cell, "poly")
     segments = [piece.bbox() for piece in poly.each() if not (db.Region(piece) & bodies).is_empty()]
     if not segments:
         raise LayoutProblem(f"{top} has no resistor segment")
@@ -32,8 +26,8 @@ def rows_of(layout, top):
 def wired(layout, top, box):
     """Whether a segment's terminals reach metal: an mcon over the li that covers either end."""
     cell = layout.cell(top)
-    li = _region(layout, cell, "li")
-    mcon = _region(layout, cell, "mcon")
+    li = region(layout, cell, "li")
+    mcon = region(layout, cell, "mcon")
     ends = db.Region(box) & li
     terminals = li.interacting(ends)
     return not (mcon & terminals).is_empty()

@@ -4,21 +4,15 @@ import sys
 
 import klayout.db as db
 
-from eisberg.checks.blocks import LayoutProblem, flat_layout
-from eisberg.tech import LAYERS
+from eisberg.checks.blocks import LayoutProblem, flat_layout, region
 
 # Sheet resistance of li in ohm a square, from the kit's documentation (Parasitics, the typical li figure)
 LI_SHEET = 12.8
 
 
-def _region(layout, cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def loops(region):
+def loops(shapes):
     """The polygons of a merged region that close around a hole."""
-    return [polygon for polygon in region.each() if polygon.holes() > 0]
+    return [polygon for polygon in shapes.each() if polygon.holes() > 0]
 
 
 def ring_of(layout, top):
@@ -26,7 +20,7 @@ def ring_of(layout, top):
     cell = layout.cell(top)
     if cell is None:
         raise LayoutProblem(f"no cell {top}")
-    tap = _region(layout, cell, "tap")
+    tap = region(layout, cell, "tap")
     if tap.is_empty():
         raise LayoutProblem(f"{top} has no tap")
     tap_loops = loops(tap)
@@ -39,20 +33,20 @@ def ring_of(layout, top):
         raise LayoutProblem(f"no closed loop of the tap of {top} lies around all the rest of its tap, "
                             f"so its ring is open")
     ring = db.Region(around[0])
-    li = _region(layout, cell, "li")
+    li = region(layout, cell, "li")
     covering = [polygon for polygon in loops(li) if (ring - db.Region(polygon).hulls()).is_empty()]
     if len(covering) != 1 or not (ring - li).is_empty():
         raise LayoutProblem(f"the li of {top} does not close over its tap ring, so its ring is open")
 
     # Require an n+ ring to lie in one piece of n-well, a loop around it or a well that fills the tile
-    if not (ring & _region(layout, cell, "nsdm")).is_empty():
-        wells = [polygon for polygon in _region(layout, cell, "nwell").each()
+    if not (ring & region(layout, cell, "nsdm")).is_empty():
+        wells = [polygon for polygon in region(layout, cell, "nwell").each()
                  if (ring - db.Region(polygon)).is_empty()]
         if len(wells) != 1:
             raise LayoutProblem(f"the n-well of {top} does not close around its n+ ring, so its ring is open")
 
     # Require every diffusion inside the ring
-    diffusion = _region(layout, cell, "diff")
+    diffusion = region(layout, cell, "diff")
     outside = diffusion - ring.hulls()
     if not outside.is_empty():
         raise LayoutProblem(f"{top} has diffusion outside its ring")

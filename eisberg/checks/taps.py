@@ -5,19 +5,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
-
-from eisberg.checks.blocks import LayoutProblem, flat_layout, print_outcome
-from eisberg.tech import LABELS, LAYERS
+from eisberg.checks.blocks import LayoutProblem, flat_layout, print_outcome, region
+from eisberg.tech import LABELS
 
 TAP_DISTANCE = 15000
 STEP = 5
 WORD_LINE = re.compile(r"WL\d+")
-
-
-def _region(layout, cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def read_pitch(records, block):
@@ -88,9 +81,9 @@ def check_layout(layout, top, pitch, limit=TAP_DISTANCE):
     if cell is None:
         raise LayoutProblem(f"no cell {top}")
     unit = layout.dbu
-    tap, diff = _region(layout, cell, "tap"), _region(layout, cell, "diff")
-    nsdm, psdm = _region(layout, cell, "nsdm"), _region(layout, cell, "psdm")
-    dnwell, nwell = _region(layout, cell, "dnwell"), _region(layout, cell, "nwell")
+    tap, diff = region(layout, cell, "tap"), region(layout, cell, "diff")
+    nsdm, psdm = region(layout, cell, "nsdm"), region(layout, cell, "psdm")
+    dnwell, nwell = region(layout, cell, "dnwell"), region(layout, cell, "nwell")
     ptaps, ntaps = tap & psdm, tap & nsdm
     if ptaps.is_empty() or ntaps.is_empty():
         raise LayoutProblem(f"{top} has no {'p+' if ptaps.is_empty() else 'n+'} tap")

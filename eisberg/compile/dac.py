@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from functools import cached_property
 
-from eisberg import strings
+from eisberg.compile import strings
 from eisberg.model import Cell
 from eisberg.primitives import hv
 from eisberg.primitives.dnwell import draw_dnwell

@@ -1,0 +1,112 @@
+"""Worst, mean and sigma of a mismatch row's samples, written as a table for doc/."""
+import argparse
+import statistics
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+from eisberg.spice.readers import MeasureError
+from eisberg.spice.rst import simple_table
+from eisberg.spice.values import read_values
+
+
+def summarise(values, samples, worst="least"):
+    """For each corner and bias, (count, worst, sample of the worst, mean, sigma).
+
+    The worst is the least value, or the greatest with worst="greatest". Every group must hold
+    exactly `samples` values, numbered 1 to samples.
+    """
+    pick = {"least": min, "greatest": max}[worst]
+    groups = defaultdict(list)
+    for value in values:
+        if value["sample"] is not None:
+            groups[(value["corner"], value["at"])].append(value)
+    if not groups:
+        raise MeasureError("no mismatch samples were found")
+    summary = {}
+    for place, group in sorted(groups.items()):
+        numbers = sorted(value["sample"] for value in group)
+        if numbers != list(range(1, samples + 1)):
+            raise MeasureError(f"{' '.join(place)}: {len(numbers)} samples, expected 1 to {samples}")
+        chosen = pick(group, key=lambda value: value["value"])
+        figures = [value["value"] for value in group]
+        summary[place] = (len(figures), chosen["value"], chosen["sample"], statistics.fmean(figures),
+                          statistics.stdev(figures))
+    return summary
+
+
+def six_sigma(mean, sigma, worst="least"):
+    """The mean less six sigma where the least is worst, or plus six sigma where the greatest is."""
+    return mean - 6 * sigma if worst == "least" else mean + 6 * sigma
+
+
+def limit(path, row, worst="least"):
+    """The row's bound from a limits file: its min where the least is worst, its max where the greatest is."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        specs = {spec.get("name"): spec for spec in tomllib.loads(path.read_text()).get("spec", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    key = "min" if worst == "least" else "max"
+    if row not in specs or key not in specs[row]:
+        raise MeasureError(f"{path}: row {row} has no {key}")
+    return specs[row][key]
+
+
+def table(runs, unit, bound, worst="least"):
+    """One table row for each run, corner and bias, four significant digits.
+
+    runs is a list of summaries, numbered from 1 in the table.
+    """
+    sense, word = ("at least", "less") if worst == "least" else ("at most", "plus")
+    rows = []
+    for number, summary in enumerate(runs, start=1):
+        for (corner, at), (count, chosen, sample, mean, sigma) in summary.items():
+            rows.append((number, corner, at or "none", count, f"{chosen:.4g} (sample {sample})", f"{mean:.4g}",
+                         f"{sigma:.4g}", f"{six_sigma(mean, sigma, worst):.4g}", f"{sense} {bound:g}"))
+    return simple_table(["Run", "Corner", "Bias", "Samples", f"{worst.capitalize()} ({unit})", f"Mean ({unit})",
+                         f"Sigma ({unit})", f"Mean {word} 6 sigma ({unit})", f"Limit ({unit})"], rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="eisberg.reports.distribution", description=__doc__)
+    parser.add_argument("row", help="the mismatch row, for example read_snm_mc")
+    parser.add_argument("--input", nargs=3, action="append", required=True, metavar=("VALUES", "SAMPLES", "RUN"),
+                        help="spec/values.csv of a run, the samples that each corner and bias must hold, and the "
+                             "command and commit that made it")
+    parser.add_argument("--limits", required=True, help="the limits file that holds the row's bound")
+    parser.add_argument("--out", required=True, help="the document to write")
+    parser.add_argument("--title", required=True)
+    parser.add_argument("--worst", choices=("least", "greatest"), default="least",
+                        help="whether the least or the greatest sample is the worst")
+    args = parser.parse_args(argv)
+    try:
+        bound = limit(args.limits, args.row, args.worst)
+        runs, units = [], set()
+        for values_path, count, run in args.input:
+            if not count.isdigit() or int(count) < 2:
+                raise MeasureError(f"{values_path}: '{count}' is not a count of two or more samples")
+            samples = int(count)
+            values = read_values(values_path, {args.row})
+            runs.append(summarise(values, samples, args.worst))
+            units |= {value["unit"] for value in values}
+        if len(units) != 1:
+            raise MeasureError(f"row {args.row} comes in more than one unit: {', '.join(sorted(units))}")
+    except MeasureError as error:
+        print(f"distribution: {error}", file=sys.stderr)
+        return 1
+    lines = [".. Generated by python3 -m eisberg.reports.distribution from the values of the runs below.", "",
+             args.title, "=" * len(args.title), "",
+             f"Row {args.row}, fixed-seed mismatch samples on the extracted netlist, from these runs.", ""]
+    lines += [f"{index}. ``{run}``" for index, (_, _, run) in enumerate(args.input, start=1)]
+    lines += ["", table(runs, units.pop(), bound, args.worst)]
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"distribution: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -50,11 +50,26 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 | make datasheet | doc/datasheet.rst and its plots doc/datasheet-m40c.png, doc/datasheet-27c.png and doc/datasheet-125c.png, from the sign-off run that `make signoff` leaves in build/signoff/sram and the tables of make leakage and make mc. It writes nothing unless every source is a run of the same design as the checked-out commit |
 | make cell-leakage | the standby leakage deck on the bitcell's four boundary variants at ff and 125 C, and its table in doc/cell-leakage-table.rst |
 | .venv/bin/python -m eisberg.cli --pitch P RxC | one array of R rows and C columns, 1 to 32 each, with a tap strip at both ends and after every P rows, and with --labels its storage nodes labelled |
-| .venv/bin/python -m eisberg.strings --bits N --length L | the string of 2^N - 1 units, N from 4 to 6, of segments L um long |
+| .venv/bin/python -m eisberg.compile.strings --bits N --length L | the string of 2^N - 1 units, N from 4 to 6, of segments L um long |
 | .venv/bin/python -m eisberg.compile.dac --bits N --length L | the DAC dac_Nb around that string, N from 4 to 6 |
-| .venv/bin/python -m eisberg.tiles TILE | one analog tile, pair_nfet, mirror_nfet, mirror_pfet, decap_mim or diode_pnp, at the sizes that its options give, or a guard ring alone, guard_ring_p or guard_ring_n, to look at |
+| .venv/bin/python -m eisberg.compile.tiles TILE | one analog tile, pair_nfet, mirror_nfet, mirror_pfet, decap_mim or diode_pnp, at the sizes that its options give, or a guard ring alone, guard_ring_p or guard_ring_n, to look at |
 | make ring-table | the ring check's table of every guarded tile's ring in doc/ring-table.rst |
 
 The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row count or so long that a diffusion lies 15 um or more from a tap, a device size under the kit's minimum, a supply outside 1.60 to 1.98 V, a temperature outside -40 to 125 C, an unknown corner and any kit but sky130. It names the input, the value and the range, and writes nothing.
+
+## Package
+
+| Folder or module | Holds |
+|---|---|
+| eisberg/tech.py, model.py, gds.py, netlist.py | the layers and drawing rules, the placement model, the GDS writer and the SPICE netlister |
+| eisberg/spice/ | the ngspice runner and the readers that the benches and reports share |
+| eisberg/primitives/ | one module a primitive |
+| eisberg/compile/ | the array, string, DAC and tile compilers and the command runner that they share |
+| eisberg/checks/ | the project's own layout checks |
+| eisberg/benches/ | what signoff's benches run: decks written from the built blocks, and their post steps |
+| eisberg/reports/ | tables, plots, the datasheet and the comparisons run after the sign-off |
+| eisberg/cli.py | the array command |
+
+A module imports only from its own line of this table or the lines above it, and `tests/test_imports.py` fails on an import that points down.
 
 See doc/datasheet.rst for the blocks' figures, doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/leakage-study.rst for the standby leakage study, doc/dac.rst for the DAC and its resistor string, doc/tiles.rst for the analog tiles, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
