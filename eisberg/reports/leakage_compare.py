@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from eisberg.benches import leakage, leakage_dac
+from eisberg.reports import agreement
 from eisberg.reports.leakage_table import corners
 from eisberg.reports.load_check import LIMITS, deck_corner
 from eisberg.spice.readers import MeasureError, number
@@ -68,15 +69,7 @@ def second_bench(run, folder, gds):
 
 def compare(first, second, tolerance=TOLERANCE):
     """[(figure, sign-off, sweep, relative difference, within)] for each figure."""
-    rows = []
-    for name in FIGURES:
-        if name not in first or name not in second:
-            raise MeasureError(f"no {name} in {'the sign-off deck' if name not in first else 'the sweep bench'}")
-        if first[name] <= 0:
-            raise MeasureError(f"the sign-off deck gives {name} = {first[name]:g}, not a positive current")
-        difference = (second[name] - first[name]) / first[name]
-        rows.append((name, first[name], second[name], difference, abs(difference) <= tolerance))
-    return rows
+    return agreement.compare(first, second, FIGURES, tolerance, ("the sign-off deck", "the sweep bench"), "current")
 
 
 def compare_corner(spec, corner, limits, out, gds):

@@ -16,6 +16,7 @@ from eisberg.benches.dac_bench import LOAD_TABLE, load_source
 from eisberg.benches.dac_linearity import read_load
 from eisberg.benches.dac_points import VNEG
 from eisberg.benches.wakeup import LSB, START, STEP_NS, STEPS, excess_charges, transition
+from eisberg.reports import agreement
 from eisberg.reports.leakage_table import corners
 from eisberg.reports.load_check import LIMITS, deck_corner
 from eisberg.spice import ngspice
@@ -23,6 +24,7 @@ from eisberg.spice.readers import MeasureError, printed_figures, read_table
 
 CORNER = "ff_125_1v62"
 TOLERANCE = 0.10
+FIGURES = ("time_ns", "charge_pc", "vneg_charge_pc")
 
 # The array's elements and storage-node settings in the bench's deck, which the DAC's deck leaves out
 ARRAY_LINES = ("Xdut ", "Vvdd ", "Vvss ", "Vwl ", "Vbl ", "Vblb ", "Vvnw ", "Vdnwell ", "Xdnwell ", "Vpwell ", "Epwell ",
@@ -108,15 +110,7 @@ def second_simulation(run, folder, volts, amps):
 
 def compare(bench, second, tolerance=TOLERANCE):
     """[(figure, bench, second, relative difference, within)] for the time and both charges."""
-    rows = []
-    for name in ("time_ns", "charge_pc", "vneg_charge_pc"):
-        if name not in bench or name not in second:
-            raise MeasureError(f"no {name} in {'the bench' if name not in bench else 'the second simulation'}")
-        if bench[name] <= 0:
-            raise MeasureError(f"the bench gives {name} = {bench[name]:g}, not a positive figure")
-        difference = (second[name] - bench[name]) / bench[name]
-        rows.append((name, bench[name], second[name], difference, abs(difference) <= tolerance))
-    return rows
+    return agreement.compare(bench, second, FIGURES, tolerance, ("the bench", "the second simulation"))
 
 
 def main(argv=None):
