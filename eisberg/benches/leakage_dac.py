@@ -99,8 +99,8 @@ def deck(array_ports, dac_ports, array_wells, dac_wells, nodes, bits=5):
     lines += [".control", "set num_threads=1"]
     for point in ("reference", *(f"code{code}" for code in CODES), "bias"):
         lines += steps[point] + ["op", f"echo \"leakage point {point}\""]
-        for number, (label, vector) in enumerate(figures):
-            lines += [f"let f{number} = {vector}", f"echo \"leakage {label} $&f{number}\""]
+        for number_, (label, vector) in enumerate(figures):
+            lines += [f"let f{number_} = {vector}", f"echo \"leakage {label} $&f{number_}\""]
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -53,10 +53,9 @@ def supply_of(header):
     return number(found[0].strip(), "the header's vdd")
 
 
-def second_bench(run, folder, gds):
-    """The sweep bench's figures on the cells of the sign-off run folder run."""
+def second_bench(run, header, folder, gds):
+    """The sweep bench's figures on the cells of the sign-off run folder run, with its deck's header lines."""
     run, folder = Path(run).resolve(), Path(folder).resolve()
-    header = header_of(run / "run.sp")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     cells = run / "cells.spice"
@@ -78,11 +77,12 @@ def compare_corner(spec, corner, limits, out, gds):
     found = deck_corner(run / "run.sp", corners(limits))
     if found != corner:
         raise MeasureError(f"{run}: the run is of {found}, not {corner}")
-    vdd = supply_of(header_of(run / "run.sp"))
+    header = header_of(run / "run.sp")
+    vdd = supply_of(header)
     rows, columns = leakage.shape_of(leakage_dac.ARRAY)
     readings = leakage_dac.read_output(run / leakage_dac.OUTPUT, leakage.storage_nodes(rows, columns), vdd)
     print(f"leakage compare: {corner}, running the sweep bench on the sign-off run's cells", flush=True)
-    return compare(signoff_figures(readings), second_bench(run, Path(out) / corner, gds))
+    return compare(signoff_figures(readings), second_bench(run, header, Path(out) / corner, gds))
 
 
 def main(argv=None):
