@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles dacs views committed-views pin-table decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.reports.runs)
@@ -17,7 +17,7 @@ STRINGS := res_string_5b
 TILES := $(STRINGS) pair_nfet mirror_nfet mirror_pfet decap_mim diode_pnp
 DACS := dac_5b
 
-all: arrays tiles dacs decks check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings
+all: arrays tiles dacs views decks check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings
 
 # Compile each array with its own tap pitch, then write the Magic views
 arrays:
@@ -33,6 +33,21 @@ tiles:
 # Compile the bias DAC around its string
 dacs:
 	$(PYTHON) -m eisberg.compile.dac --out $(BUILD) --mag --bits 5
+
+# Write each block's and tile's LEF, and the Verilog of the arrays and the DAC, from the placement model
+VIEW_CELLS := $(BLOCKS) $(DACS) $(TILES)
+views: arrays tiles dacs
+	$(PYTHON) -m eisberg.views.build --out $(BUILD) $(VIEW_CELLS)
+
+# Copy the views that make writes to views/, where they are committed
+committed-views: views
+	mkdir -p views/lef views/verilog
+	cp $(foreach cell,$(VIEW_CELLS),$(BUILD)/lef/$(cell).lef) views/lef/
+	cp $(foreach cell,$(BLOCKS) $(DACS),$(BUILD)/verilog/$(cell).v) views/verilog/
+
+# Write each macro's pin table in doc/pin-table.rst from the committed LEF files
+pin-table:
+	$(PYTHON) -m eisberg.views.pins --out doc/pin-table.rst $(foreach cell,$(VIEW_CELLS),views/lef/$(cell).lef)
 
 # Write the leakage and wake-up decks, which hold the built sram_16x16 and dac_5b, and the pattern
 # deck, which signoff reads from build/benches

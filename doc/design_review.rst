@@ -162,6 +162,12 @@ Findings of the review of the views, comparison and crossings plan
    * - W5
      - The short compare takes each row at tt_27_1v80 where it has that corner and otherwise at its first own corner.
      - Not built yet. signoff/pending lists the schematic against extracted comparison.
+   * - Model
+     - The array's Verilog model chooses read or write when a word line rises and holds the choice until the word lines change, because a model that decides from the bit line that it pulls itself releases it at once and never settles.
+     - ``tests/test_views.py::test_pattern_reads_match_the_transistor_bench`` runs the pattern bench's sequence on the sram_16x16 model in iverilog and matches all 512 reads of the transistor-level bench at tt_27_1v80, VPW 0 and -0.6 V, kept in tests/cases/pattern from the sign-off run of .ci/run on commit 1f5e191. ``test_random_words_read_back`` reads back random words on all four arrays while the model pulls the lines that it reads.
+   * - Views
+     - PIN and OBS on li1 to met3 cover every metal that the blocks and tiles draw.
+     - signoff's lef check passes every cell of signoff/sram.toml and signoff/tiles.toml in ``make signoff``. decap_mim's VDD is its only met4 net, and its pin holds all of it.
    * - Rings
      - A guard ring holds no device, so it is no tile of its own. One generator draws every ring, and lvs, drc and pex of the tile that it guards sign it off, its tap on the body net of the tile's devices. The ring check covers the opens that lvs cannot see.
      - ``signoff run signoff/tiles.toml`` signs off res_string_5b, pair_nfet, mirror_nfet, diode_pnp (p+ rings) and mirror_pfet (n+ ring) with SIGNOFF PASS on commit eb2eb7d (doc/tiles.rst). ``tests/test_tiles.py::test_string_ring_comes_from_the_one_ring_generator`` holds the string's ring to the generator's shapes, and ``test_ring_opened_fault_is_caught`` opens the generator's rings and requires the ring check to fail all five guarded tiles, as the [[fault]] of signoff/tiles.toml does with ``make check-rings``.
@@ -204,3 +210,7 @@ Findings of the project's own work
      - At tt, 27 C and 1.8 V with VPW at -0.6 V, the sign-off's leakage deck read 82.08 pA out of VPW and the sweep bench 8.6 pA, and the sweep's column did not follow the bias. The reading followed the element that joined VPW to its source, not the array (the Leakage study, section The current out of VPW at tt).
      - Both benches hold VPW at ground and return every other source to a node at minus the bias, set by a parameter that moves the .nodeset values with it, so that VPW is at 0 V where its current is read. The deck's open switches are 1 POhm.
      - ``make leakage-compare`` in ``.ci/run`` holds the two benches within 5% at tt_27_1v80 and ff_125_1v98 on the sign-off run's own cells, and ``tests/test_leakage_compare.py`` runs the comparison just inside and just past 5% both ways. ``make vpw-currents`` adds up the nfets' body currents on the schematic and requires the bench's reading within 5% of that sum (``tests/test_vpw_currents.py``).
+   * - LEF shapes moved twice
+     - The LEF writer's first version wrote every shape from the lower left corner of the macro and also wrote that corner's offset as ORIGIN. signoff's lef check then found every pin of the tiles off its net and 333 pieces of the string's metal under no PIN or OBS.
+     - Shapes keep the layout's own coordinates, and only ORIGIN moves the placement point.
+     - tests/faults/lef_origin_twice.patch brings the fault back, and signoff/sram.toml lists it as a [[fault]] that the lef check must fail, in every run of ``.ci/run``.

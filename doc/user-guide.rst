@@ -189,10 +189,89 @@ The dnwell lies as close to the rows as the rules allow. Its n-well ring's inner
 
 The netlister writes AD, AS, PD and PS of every device from its drawn diffusion, the perimeter including the gate edge. The diffusion between pull-down and access is shared, and each device takes half. Where a cell's edge is shared, each device takes the diffusion from its gate to the edge and no edge is counted across it. Where a tap strip ends the sharing, the device also takes the diffusion's end past the contact. ``tests/test_netlist.py`` compares the left pull-down's source in each variant with a hand calculation and with the drawn GDS. ``tests/test_junctions.py`` builds sram_4x2 at pitch 2 and sram_3x1 at pitch 1, which hold all four kinds of boundary, extracts them with ``signoff extract`` and compares the junction area and edge of every source or drain net, for each device model, with the netlister's within 1%. The planted fault tests/faults/sharing_dropped.patch makes the netlister count every edge as unshared, and the same comparison must then fail.
 
+Views for a chip integrator
+---------------------------
+
+``make`` writes a LEF abstract of every block and tile and a behavioural Verilog model of each array and of dac_5b, both from the placement model, with ``python3 -m eisberg.views.build``. The same files are committed, and ``make committed-views`` copies them there after a change to the design.
+
+.. list-table:: Views
+   :header-rows: 1
+
+   * - View
+     - Built
+     - Committed
+     - Cells
+   * - LEF
+     - build/lef/CELL.lef
+     - views/lef/CELL.lef
+     - the four arrays, dac_5b, res_string_5b, pair_nfet, mirror_nfet, mirror_pfet, decap_mim, diode_pnp
+   * - Verilog
+     - build/verilog/CELL.v
+     - views/verilog/CELL.v
+     - sram_2x2, sram_8x8, sram_16x16, sram_32x8, dac_5b
+
+Each LEF is one CLASS BLOCK macro. Its SIZE covers the cell's boundary and every drawn shape, wells included. Its shapes keep the layout's own coordinates, and ORIGIN moves the placement point to the lower left corner of that box. Each port is one PIN that holds every shape of its net on the layer where the port is labelled. A word line runs in poly across its row, so its pin is the two met1 straps at the ends of the row. The bit lines and the supplies are met2 stripes that run the full height of the array's metal, so you reach them at its top or bottom edge. Every other shape on li1, met1, met2 and met3 lies under an OBS rectangle. The writer closes gaps between obstructions only as far as it must to keep the file under 50 KB, and keeps a closed gap half a spacing away from every pin. Each file's second line gives the gap that it closed.
+
+Pins of each macro
+~~~~~~~~~~~~~~~~~~
+
+The tables come from the committed LEF files (``make pin-table``). The DAC's OUT and the tiles' terminals are analog nets, written with USE SIGNAL.
+
+.. include:: pin-table.rst
+
+Simulating the Verilog models
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array model keeps one bit a cell in ``bits[row][column]``, which your testbench may preload or read. It reads VDD but not VPW or VNW.
+
+You drive the bit lines as the array's periphery would. Keep every bit line high at weak strength as a precharge, for example ``assign (weak0, weak1) BL0 = precharge ? 1'b1 : 1'bz;`` on each line, and drive a write at strong strength. While exactly one word line is high, the model pulls the bit line on the 0 side of each column that it reads at pull strength, through a resistive switch, which beats your precharge and loses to your write driver. The model chooses for each column when a word line rises, and holds the choice until the word lines change again.
+
+.. list-table:: What the array model does when a word line rises
+   :header-rows: 1
+
+   * - BL and BLB of a column
+     - Result
+   * - one high and one low
+     - write: the bit takes BL, and follows your driver until the word line falls
+   * - both high
+     - read: the 0 side is pulled low
+   * - both floating
+     - nothing: the bit is kept
+   * - both low, or X on either
+     - the bit becomes X
+
+Two word lines high write both rows and drive X on every column that is read. A word line at X makes the written bits of its row X and the reads X. While VDD is not high every bit is X, and a read of an X bit drives X on both bit lines.
+
+The DAC model takes B0 to B4, B0 the least significant, and leaves OUT undriven, because OUT is the analog p-well bias. It gives the selected code in ``code``, whether the output is known in ``known`` (VDD high and no bit X or floating), and the ideal output in ``out_nanovolts``, -code/31 of the magnitude of the parameter VNEG_VOLTS, which is -0.6 V by default.
+
+.. list-table:: Checks of each view
+   :header-rows: 1
+
+   * - View
+     - Check
+     - Run by
+   * - LEF
+     - signoff's lef check: the size, each pin on its own net's metal, and all metal under a PIN or OBS
+     - ``make signoff``, on every cell of signoff/sram.toml and signoff/tiles.toml
+   * - LEF and Verilog
+     - signoff's rebuilt check: each committed file equals the one that make builds
+     - ``make signoff``
+   * - LEF
+     - the project's tests of the writer on hand-made cells: a net in two pieces, a resistor body, a missing label, the size limit
+     - ``make test`` (tests/test_views.py)
+   * - Verilog
+     - the project's iverilog runs: the pattern bench's sequence on sram_16x16 against the transistor-level reads, random words on every array, two word lines, a low VDD, floating bit lines, and the DAC model at every code against the DAC table
+     - ``make test`` (tests/test_views.py)
+   * - Verilog
+     - yosys reads every model with read_verilog
+     - ``make test`` (tests/test_views.py)
+
+signoff/sram.toml names the models in ``verilog`` of its library. In a run of ``signoff run signoff/sram.toml --only lef,rebuilt`` with two ports of the built dac_5b model swapped, the lef check passed and only rebuilt failed, so signoff does not hold a model's ports to its cell. The project's tests ``test_array_model_ports_follow_the_subcircuit`` and ``test_dac_model_ports_follow_the_subcircuit`` hold them to the placement model's, which the netlister writes as the subcircuit's ports.
+
 Sign-off
 --------
 
-``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2, sram_8x8, sram_16x16, sram_32x8 and the DAC dac_5b, by DRC, LVS and extraction. It runs the hold, read and write benches on the extracted sram_2x2 at every corner and bias, with 40 mismatch samples of the read bench, the standby leakage bench on the extracted sram_16x16 driven by the extracted dac_5b at the corners of the leakage rows, and the DAC bench on the extracted dac_5b at every corner and over 40 mismatch samples. It plants the widened-access fault, which the read row must catch, the off-grid edge, dropped tap rows and removed dnwell faults, which the project's own checks must catch, and the shorted DAC taps, which lvs of dac_5b must catch. doc/leakage-study.rst describes the leakage bench and gives its figures. doc/margins.rst describes the benches and gives their figures. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The leakage bench drives VPW from the extracted DAC and counts the DAC's current, and the pattern bench writes and reads the whole extracted sram_16x16 at three corners and both biases (doc/margins.rst). doc/dac.rst describes the DAC and its bench.
+``make signoff`` runs ``signoff run signoff/sram.toml``. It signs off the blocks that stand alone under the kit's rules, sram_2x2, sram_8x8, sram_16x16, sram_32x8 and the DAC dac_5b, by DRC, LVS and extraction. It runs the hold, read and write benches on the extracted sram_2x2 at every corner and bias, with 40 mismatch samples of the read bench, the standby leakage bench on the extracted sram_16x16 driven by the extracted dac_5b at the corners of the leakage rows, and the DAC bench on the extracted dac_5b at every corner and over 40 mismatch samples. It plants the widened-access fault, which the read row must catch, the off-grid edge, dropped tap rows and removed dnwell faults, which the project's own checks must catch, the shorted DAC taps, which lvs of dac_5b must catch, and the LEF writer's origin applied twice, which signoff's lef check must catch. doc/leakage-study.rst describes the leakage bench and gives its figures. doc/margins.rst describes the benches and gives their figures. Only a last line of SIGNOFF PASS is signed off, and signoff/pending lists every item that is open and why. The leakage bench drives VPW from the extracted DAC and counts the DAC's current, and the pattern bench writes and reads the whole extracted sram_16x16 at three corners and both biases (doc/margins.rst). doc/dac.rst describes the DAC and its bench.
 
 The bitcell, the edge cells, the rows and the tap strips are not listed, because they cannot stand alone. The tapless cells have no tap for the kit's nwell.4, LU.2 and LU.3, and a tap strip holds no device for LVS. They are checked inside each block that holds them. Magic extracts a block's layout flat, so LVS compares every device of every child with its size, and the block's DRC covers every shape of its children.
 

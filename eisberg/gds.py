@@ -8,7 +8,7 @@ from eisberg.tech import LABELS, LAYERS, PINS
 DBU = 0.001
 
 
-def _transform(instance):
+def transform(instance):
     """The klayout transformation of a placed child."""
     width, height = instance.cell.width, instance.cell.height
     if instance.flip_x and instance.flip_y:
@@ -44,7 +44,7 @@ def layout_of(cell):
     for ghost in ghosts.values():
         ghost.ghost_cell = True
     for instance in cell.instances:
-        top.insert(db.CellInstArray(ghosts[instance.cell.name].cell_index(), _transform(instance)))
+        top.insert(db.CellInstArray(ghosts[instance.cell.name].cell_index(), transform(instance)))
     return layout
 
 

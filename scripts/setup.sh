@@ -8,6 +8,14 @@ if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
     echo "setup: installing make, rsync, patch and python3-venv"
     apt-get update -qq
     apt-get install -y -qq make rsync patch python3-venv >/dev/null
+
+    # Install iverilog and yosys for the Verilog models' tests where the machine lacks them
+    for tool in iverilog yosys; do
+        if ! command -v "$tool" >/dev/null; then
+            echo "setup: installing $tool"
+            apt-get install -y -qq "$tool" >/dev/null
+        fi
+    done
 fi
 
 # Create the project's environment
@@ -26,7 +34,7 @@ echo "setup: installing requirements.txt into .venv ($(.venv/bin/python --versio
 
 # Check the tools that no registry serves
 missing=0
-for tool in magic ngspice signoff; do
+for tool in magic ngspice signoff iverilog vvp yosys; do
     if command -v "$tool" >/dev/null; then
         echo "setup: found $tool at $(command -v "$tool")"
     else

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
     bash scripts/setup.sh && make
     make test
 
-The first installs the Debian packages that the project uses, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2, sram_8x8, sram_16x16, sram_32x8, the resistor string res_string_5b and the DAC dac_5b as GDS, Magic views and SPICE under build/, then checks their files, that every shape lies on the kit's grid, and that the GDS equals what Magic writes back from the views that signoff checks. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
+The first installs the Debian packages that the project uses, iverilog and yosys among them where the machine lacks them, creates the project's Python environment in .venv with the packages of requirements.txt, and builds sram_2x2, sram_8x8, sram_16x16, sram_32x8, the resistor string res_string_5b, the analog tiles and the DAC dac_5b as GDS, Magic views and SPICE under build/, with a LEF of each and a Verilog model of each array and of dac_5b, then checks their files, that every shape lies on the kit's grid, and that the GDS equals what Magic writes back from the views that signoff checks. The second runs the tests with pytest. The Makefile runs every Python step from .venv and puts .venv/bin first on PATH, so that the bench scripts that signoff calls find the same Python. Run your own Python commands with .venv/bin/python, or put .venv/bin first on PATH before you call signoff yourself.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/sram.toml`, which signs off the four arrays and dac_5b by DRC, LVS and extraction, plants the project's faults and runs the hold, read and write margin benches on the extracted sram_2x2, the standby leakage bench, with its well diodes, on the extracted sram_16x16 driven by the extracted dac_5b, the write-and-read pattern bench on the extracted sram_16x16, the wake-up bench, which steps the extracted dac_5b from code 0 to code 31 with the extracted sram_16x16 on its output, and the DAC bench, loaded by the array's p-well current, on the extracted dac_5b. Their bitcells, edge cells and rows have no taps and their tap strips hold no device, so none of them stands alone. They are checked inside each block, whose layout is extracted flat. `make signoff` also runs `signoff run signoff/tiles.toml`, which signs off the resistor string and the analog tiles by DRC, LVS and extraction, each guard ring inside the tile that it guards, decap_mim by the kit's density rules too, and runs the string's linearity bench, the pair's offset bench, the mirrors' ratio benches, the decap's capacitance bench and the PNP diode's Vbe bench. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -36,7 +36,10 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 
 | Command | Result |
 |---|---|
-| make | the four arrays, res_string_5b, the analog tiles and dac_5b under build/gds, build/mag and build/spice, each array's record under build/records, and the file, grid, same-layout, dummy, tap, dnwell and ring checks |
+| make | the four arrays, res_string_5b, the analog tiles and dac_5b under build/gds, build/mag and build/spice, their LEF and Verilog views under build/lef and build/verilog, each array's record under build/records, and the file, grid, same-layout, dummy, tap, dnwell and ring checks |
+| make views | the LEF of every block and tile under build/lef and the Verilog model of each array and of dac_5b under build/verilog, written from the placement model (part of make) |
+| make committed-views | the same files copied to views/lef and views/verilog, where they are committed |
+| make pin-table | the pin table of every macro in doc/pin-table.rst, from the committed LEF files |
 | make pictures | the picture of dac_5b's layout in doc/dac-5b.png |
 | make signoff | signoff run on signoff/sram.toml and on signoff/tiles.toml |
 | make test | pytest |
@@ -65,11 +68,16 @@ The compiler refuses a shape outside 1 to 32, a tap pitch of 0, above the row co
 | eisberg/spice/ | the ngspice runner and the readers that the benches and reports share |
 | eisberg/primitives/ | one module a primitive |
 | eisberg/compile/ | the array, string, DAC and tile compilers and the command runner that they share |
+| eisberg/views/ | the LEF and Verilog writers, the command that writes them for every cell, the pin table and the checks of the Verilog models |
 | eisberg/checks/ | the project's own layout checks |
 | eisberg/benches/ | what signoff's benches run: decks written from the built blocks, and their post steps |
 | eisberg/reports/ | tables, plots, the datasheet and the comparisons run after the sign-off |
 | eisberg/cli.py | the array command |
 
 A module imports only from its own line of this table or the lines above it, and `tests/test_imports.py` fails on an import that points down.
+
+## Views
+
+The committed views are views/lef/CELL.lef and views/verilog/CELL.v. Each file's first line names its generator. signoff's lef check judges every LEF file that signoff/sram.toml and signoff/tiles.toml name, and its rebuilt check holds each committed LEF and Verilog file equal to what make builds. signoff judges nothing else of the Verilog models. The project's own tests in tests/test_views.py run them in iverilog (the pattern bench's sequence against the transistor-level reads, random words on every array, two word lines, a low VDD, floating bit lines, and the DAC model at every code against the DAC table), hold their ports to the subcircuits' and have yosys read them. The user guide's section for a chip integrator gives each macro's pins and how to drive the bit lines.
 
 See doc/datasheet.rst for the blocks' figures, doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/leakage-study.rst for the standby leakage study, doc/dac.rst for the DAC and its resistor string, doc/tiles.rst for the analog tiles, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
