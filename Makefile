@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs views committed-views pin-table decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all arrays tiles dacs views committed-views pin-table lib lib-runs lib-files signoff-views decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.reports.runs)
@@ -121,6 +121,33 @@ leakage-compare:
 
 leakage-compare-%:
 	$(PYTHON) -m eisberg.reports.leakage_compare $(BUILD)/signoff/sram/spec --corner $* --out $(BUILD)/leakage-compare
+
+# Characterise sram_16x16 and dac_5b on the netlists that signoff extract writes, after make signoff, and write
+# one Liberty library a corner under build/lib: one array run a process with its other corners stepped inside
+# it, one array run at tt_125_1v62 alone, and one DAC run a corner. Then compare the figures that signoff
+# does not simulate again with a hand sum or a second simulation.
+LIB_CORNERS = tt_27_1v80,ss_27_1v62,ff_27_1v98,tt_125_1v62
+lib: lib-runs
+	$(MAKE) lib-files
+
+# The characterisation runs alone, after make, which need no sign-off run; CI starts them while the tests run
+lib-runs:
+	signoff extract signoff/sram.toml sram_16x16 dac_5b
+	rm -rf $(BUILD)/lib
+	signoff sim --out $(BUILD)/lib/runs/array signoff/sweep.toml lib_array --corner $(LIB_CORNERS) --samples 0
+	signoff sim --out $(BUILD)/lib/runs/dac signoff/sweep.toml lib_dac --samples 0
+
+# The libraries and their comparisons, from the runs of make lib-runs and the sign-off run of make signoff,
+# whose files are first copied to build/lib/inputs
+lib-files:
+	$(PYTHON) -m eisberg.views.liberty collect --runs $(BUILD)/lib/runs --signoff $(BUILD)/signoff/sram \
+		--extracted $(BUILD)/extracted --out $(BUILD)/lib/inputs
+	$(PYTHON) -m eisberg.views.liberty write --inputs $(BUILD)/lib/inputs --out $(BUILD)/lib
+	$(PYTHON) -m eisberg.reports.liberty_compare --lib $(BUILD)/lib --inputs $(BUILD)/lib/inputs
+
+# Sign off the Liberty libraries that make lib writes
+signoff-views: lib
+	signoff run signoff/views.toml
 
 # Write doc/datasheet.rst and its plots from the sign-off run of make signoff and the tables of make
 # leakage and make mc, which must all be runs of the checked-out design

@@ -149,13 +149,13 @@ Findings of the review of the views, comparison and crossings plan
      - Covered by
    * - W1
      - Liberty pin capacitances and leakage are compared with a hand sum and with the sram run's benches, each with a case a factor of 2 off.
-     - Not built yet. signoff/pending lists the Liberty views.
+     - ``python3 -m eisberg.reports.liberty_compare``, the last step of ``make lib`` in ``.ci/run``, reads the written libraries and holds WL0 and BL0 of sram_16x16 and B0 of dac_5b at tt_27_1v80 to a hand sum of gate, junction and extracted capacitance within 30%, and the array's leakage at ff_125_1v98 and tt_27_1v80 and dac_5b's code 31 at ff_125_1v98 to the sign-off run's leakage deck within 5%. ``tests/test_liberty.py`` fails each comparison a factor of 2 off both ways, just past its tolerance in both orders, and on a library written with twice the array's leakage and capacitance.
    * - W2
      - ``make lib`` measures the array's standby current itself at each corner's chosen bias.
-     - Not built yet. signoff/pending lists the Liberty views.
+     - The bench lib_array of signoff/sweep.toml solves the extracted sram_16x16 in standby at every locked corner at the VPW of the datasheet's chosen code, with the array's well diodes, and fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_liberty.py``). The array's leakage at ff_125_1v98 and tt_27_1v80 is held to the leakage deck as W1 says.
    * - W3
      - One ngspice run a process for ``make lib``, checked against a fresh run at one point within 1%.
-     - Not built yet. signoff/pending lists the Liberty views.
+     - ``make lib`` runs the extracted array once for each of tt, ss and ff with the other corners' temperature and supply set inside the run, and once at tt_125_1v62 alone. Its comparison holds every figure of that point, the counted current, the power and all 48 capacitances, to the fresh run within 1%, and ``test_stepped_against_fresh_just_inside_and_past_one_percent`` tries 0.9% and 1.1% both ways. doc/ci-minutes.rst records the CI minutes on 2 cores.
    * - W4
      - ``make crossings`` sweeps the p-well at the 14 crossing corners first and passes that table to the DAC bench.
      - Not built yet. signoff/pending lists the crossing runs.
@@ -214,3 +214,11 @@ Findings of the project's own work
      - The LEF writer's first version wrote every shape from the lower left corner of the macro and also wrote that corner's offset as ORIGIN. signoff's lef check then found every pin of the tiles off its net and 333 pieces of the string's metal under no PIN or OBS.
      - Shapes keep the layout's own coordinates, and only ORIGIN moves the placement point.
      - tests/faults/lef_origin_twice.patch brings the fault back, and signoff/sram.toml lists it as a [[fault]] that the lef check must fail, in every run of ``.ci/run``.
+   * - KLU only where it was held to the default solver
+     - With ngspice's KLU solver, a copy of the leakage deck of the sign-off run on commit 1f5e191 at ff_125_1v98 solved the four points before its reset as the default solver did, but at the bias point after the reset it read 7.9 mA out of VDD with storage nodes up to 1.23 V off.
+     - Only the pattern deck and the Liberty characterisation solve with KLU. The leakage and wake-up decks keep the default solver.
+     - Copies of all six pattern runs of that sign-off run printed every sense and node voltage within 1e-13 V of the default solver's (doc/margins.rst). The characterisation's operating points are held to the leakage deck within 5% by ``make lib`` (W1).
+   * - Inputs of a planted fault
+     - signoff copies the project and its build for each [[fault]], but leaves out the contents of its own run folders, build/signoff/*/spec and build/lib/runs among them, and ``needs`` did not bring them back. The Liberty fault's command then failed on the clean copy.
+     - ``python3 -m eisberg.views.liberty collect`` copies the characterisation's figures, the sign-off run's codes tables and leakage outputs and the extracted netlists into build/lib/inputs, and the writer and the comparisons read only that folder.
+     - The [[fault]] of tests/faults/lib_supply_swapped.patch in signoff/views.toml, in every run of ``.ci/run``.

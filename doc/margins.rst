@@ -75,7 +75,7 @@ At ff, 125 C and 1.98 V with VPW at 0 V, the least of the 200 samples is 206.7 m
 The pattern test
 ----------------
 
-The bench ``pattern`` of signoff/sram.toml is a transient of the whole extracted sram_16x16, the deck build/benches/pattern.sp, which ``make`` writes from the built netlist with ``python3 -m eisberg.benches.pattern deck``. Its word-line drivers, bit-line write drivers, precharge switches and bit-line loads are bench elements, never part of the block. Every storage node starts from a checkerboard set by .ic. The deck writes the inverse pattern row by row, reads every row, holds the array in standby with the word lines low and the bit lines at VDD for the retention cycles, and reads every row again. signoff runs it once for each p-well bias of the row, 0 V and -0.6 V, because the specification's row lists both, and each run spends about 80 s expanding the array.
+The bench ``pattern`` of signoff/sram.toml is a transient of the whole extracted sram_16x16, the deck build/benches/pattern.sp, which ``make`` writes from the built netlist with ``python3 -m eisberg.benches.pattern deck``. Its word-line drivers, bit-line write drivers, precharge switches and bit-line loads are bench elements, never part of the block. Every storage node starts from a checkerboard set by .ic. The deck writes the inverse pattern row by row, reads every row, holds the array in standby with the word lines low and the bit lines at VDD for the retention cycles, and reads every row again. signoff runs it once for each p-well bias of the row, 0 V and -0.6 V, because the specification's row lists both, and each run spends about 80 s expanding the array. The deck solves with ngspice's KLU solver. Copies of the six pattern runs of the sign-off run of ``.ci/run`` on commit 1f5e191, with KLU added and nothing else changed, took 163 to 170 s each where the default solver took 283 s at tt_27_1v80, and printed every sense and node voltage within 1e-13 V of the default solver's.
 
 The post script, ``python3 -m eisberg.benches.pattern post``, decides each bit from the bit-line differential BL - BLB at the sense instant. A differential under 100 mV either way counts as a failure and is never guessed, and so does a bit read with the wrong sign. After the writes it reads both nodes of every cell, and a cell whose nodes end less than 0.8 VDD apart counts as a failure too. It prints pattern.failures, pattern.least_differential_mv and pattern.least_separation, the least node separation as a fraction of VDD.
 

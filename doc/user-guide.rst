@@ -209,8 +209,33 @@ Views for a chip integrator
      - build/verilog/CELL.v
      - views/verilog/CELL.v
      - sram_2x2, sram_8x8, sram_16x16, sram_32x8, dac_5b
+   * - Liberty
+     - build/lib/CORNER/eisberg.lib
+     - not committed
+     - sram_16x16 and dac_5b, one library for each of the specification's 19 corners
 
 Each LEF is one CLASS BLOCK macro. Its SIZE covers the cell's boundary and every drawn shape, wells included. Its shapes keep the layout's own coordinates, and ORIGIN moves the placement point to the lower left corner of that box. Each port is one PIN that holds every shape of its net on the layer where the port is labelled. A word line runs in poly across its row, so its pin is the two met1 straps at the ends of the row. The bit lines and the supplies are met2 stripes that run the full height of the array's metal, so you reach them at its top or bottom edge. Every other shape on li1, met1, met2 and met3 lies under an OBS rectangle. The writer closes gaps between obstructions only as far as it must to keep the file under 50 KB, and keeps a closed gap half a spacing away from every pin. Each file's second line gives the gap that it closed.
+
+Liberty libraries
+~~~~~~~~~~~~~~~~~
+
+``make lib`` writes the libraries after ``make signoff``, from ``python3 -m eisberg.views.liberty``. It characterises both cells on the netlists that ``signoff extract signoff/sram.toml`` writes, which are the netlists that signoff simulates. Each library holds its corner's supply and temperature, each cell's area from its LEF, its supplies as pg_pins and each input's capacitance and leakage power.
+
+.. list-table:: What each library holds
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - sram_16x16 capacitance of each word line and bit line
+     - charge over swing, each input stepped from its standby level to the other rail and back in turn, in one ngspice run for each process (tt, ss, ff) with the other corners' temperature and supply set inside it
+   * - sram_16x16 leakage power
+     - the same runs' operating point in standby at the corner's chosen VPW, with the array's well diodes, counted as the datasheet counts it
+   * - dac_5b capacitance of B0 to B4
+     - charge over swing of each bit stepped in turn, one run a corner
+   * - dac_5b leakage power at each code
+     - the codes table that the DAC bench of the same sign-off run writes at that corner, one group a code selected by ``when`` on B0 to B4, with the array's current into OUT left to the array
+
+The chosen code of each corner and its VPW come from the datasheet's table, and the library's VPW voltage is that VPW. VPW is a pwell pg_pin, VNW an nwell pg_pin and VNEG a ground at -0.6 V. Power is each supply's current times its voltage, VPW's at its own voltage. dac_5b's cell leakage is the mean over its codes. Neither cell has logic or timing arcs that Liberty can state, so both are marked dont_use and dont_touch.
 
 Pins of each macro
 ~~~~~~~~~~~~~~~~~~
@@ -265,6 +290,15 @@ The DAC model takes B0 to B4, B0 the least significant, and leaves OUT undriven,
    * - Verilog
      - yosys reads every model with read_verilog
      - ``make test`` (tests/test_views.py)
+   * - Liberty
+     - signoff's liberty check: OpenSTA and Yosys read every library, and its voltage, temperature, pins and area agree with the LEF and the Verilog
+     - ``signoff run signoff/views.toml`` in ``.ci/run``
+   * - Liberty
+     - in place of logic and arcs, the DAC bench's INL and DNL rows on dac_5b at every corner, and the pattern bench on sram_16x16 at the pattern row's three corners at the chosen VPW
+     - ``signoff run signoff/views.toml`` in ``.ci/run``
+   * - Liberty
+     - the project's comparisons: the stepped point tt_125_1v62 against a fresh run there within 1% for every figure, WL0 and BL0 of sram_16x16 and B0 of dac_5b at tt_27_1v80 against a hand sum of gate, junction and extracted capacitance within 30%, and the array's leakage at ff_125_1v98 and tt_27_1v80 and dac_5b's code 31 at ff_125_1v98 against the sign-off run's leakage deck within 5%
+     - ``make lib`` (``python3 -m eisberg.reports.liberty_compare``), tested in tests/test_liberty.py
 
 signoff/sram.toml names the models in ``verilog`` of its library. In a run of ``signoff run signoff/sram.toml --only lef,rebuilt`` with two ports of the built dac_5b model swapped, the lef check passed and only rebuilt failed, so signoff does not hold a model's ports to its cell. The project's tests ``test_array_model_ports_follow_the_subcircuit`` and ``test_dac_model_ports_follow_the_subcircuit`` hold them to the placement model's, which the netlister writes as the subcircuit's ports.
 

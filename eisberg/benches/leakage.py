@@ -74,11 +74,12 @@ def _lines(text):
 
 
 def subcircuit_lines(netlist, cell):
-    """The ports and the element lines of one subcircuit of a netlist file."""
+    """The ports and the element lines of one subcircuit of a netlist file, or of a file that it includes.
+    signoff's runs of a configuration of kind models hand the benches a file that only includes the netlist."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise MeasureError(f"{netlist}: no such file")
-    ports, body, inside = None, [], False
+    ports, body, inside, included = None, [], False, []
     for line in _lines(netlist.read_text(errors="replace")):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
@@ -87,6 +88,16 @@ def subcircuit_lines(netlist, cell):
             return ports, body
         elif inside and fields:
             body.append(fields)
+        elif len(fields) == 2 and fields[0].lower() == ".include":
+            included.append(netlist.parent / fields[1].strip("\"'"))
+
+    # Look in the included files
+    for path in included:
+        if path.is_file():
+            try:
+                return subcircuit_lines(path, cell)
+            except MeasureError:
+                continue
     raise MeasureError(f"{netlist}: no complete subcircuit {cell}")
 
 

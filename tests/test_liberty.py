@@ -1,0 +1,315 @@
+"""Liberty libraries: the views configuration, the characterisation's decks and readers, the writer and the comparisons."""
+import re
+
+import pytest
+
+from eisberg.benches import characterise
+from eisberg.benches.leakage import storage_nodes
+from eisberg.reports import liberty_compare as compare
+from eisberg.spice import corners
+from eisberg.spice.readers import MeasureError
+from eisberg.views import liberty, pins
+
+VIEWS = "signoff/views.toml"
+
+
+def test_views_configuration_restates_the_locked_corners_and_rows(root):
+    print("holding signoff/views.toml to the locked corners, rows and the datasheet's chosen codes")
+    assert liberty.configuration_problems(root / VIEWS, root / liberty.LIMITS, root / liberty.DATASHEET) == []
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('name = "tt_m40_1v62"\nprocess = "tt"\nvdd = 1.62', 'name = "tt_m40_1v62"\nprocess = "tt"\nvdd = 1.6',
+     "tt_m40_1v62: vdd 1.6"),
+    ('params = {vpw = -0.5992}', 'params = {vpw = -0.6}', "chosen -0.5992"),
+    ('name = "dac_inl"\nfigure = "dac.inl_lsb"\nmax = 0.5', 'name = "dac_inl"\nfigure = "dac.inl_lsb"\nmax = 0.6',
+     "row dac_inl: max 0.6"),
+    ('lib = ["build/lib/ff_27_1v62/eisberg.lib"]', 'lib = ["build/lib/ff_27_1v98/eisberg.lib"]', "corner ff_27_1v62: lib"),
+])
+def test_views_configuration_that_differs_fails(root, tmp_path, old, new, says):
+    text = (root / VIEWS).read_text()
+    assert old in text
+    changed = tmp_path / "views.toml"
+    changed.write_text(text.replace(old, new, 1))
+    problems = liberty.configuration_problems(changed, root / liberty.LIMITS, root / liberty.DATASHEET)
+    print(problems)
+    assert any(says in problem for problem in problems)
+
+
+def test_views_configuration_without_a_corner_fails(root, tmp_path):
+    text = (root / VIEWS).read_text()
+    start = text.index('[[corner]]\nname = "ss_27_1v98"')
+    end = text.index("[[corner]]", start + 1)
+    changed = tmp_path / "views.toml"
+    changed.write_text(text[:start] + text[end:])
+    assert "corner ss_27_1v98 is missing" in liberty.configuration_problems(
+        changed, root / liberty.LIMITS, root / liberty.DATASHEET)
+
+
+DATASHEET_TABLE = """\
+===========  ====  =======  ============
+Corner       Code  VPW (V)  Counted (nA)
+===========  ====  =======  ============
+{rows}
+===========  ====  =======  ============
+"""
+
+
+@pytest.mark.parametrize("rows, says", [
+    ("tt_27_1v80   31    -0.6000  0.509\ntt_27_1v80   0     0.0000   0.509", "given twice"),
+    ("tt_27_1v80   31    abc      0.509", "unreadable row"),
+    ("", "unreadable row"),
+])
+def test_garbled_chosen_codes_fail(tmp_path, rows, says):
+    path = tmp_path / "datasheet.rst"
+    path.write_text(DATASHEET_TABLE.format(rows=rows))
+    with pytest.raises(MeasureError, match=says):
+        corners.chosen(path)
+
+
+def test_chosen_codes_and_missing_table(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    path.write_text(DATASHEET_TABLE.format(rows="ss_m40_1v62  0     0.0011   0.163\ntt_27_1v80   31    -0.6000  0.509"))
+    assert corners.chosen(path) == {"ss_m40_1v62": (0, 0.0011), "tt_27_1v80": (31, -0.6)}
+    path.write_text("no table\n")
+    with pytest.raises(MeasureError, match="0 chosen-code tables"):
+        corners.chosen(path)
+    with pytest.raises(MeasureError, match="no such file"):
+        corners.chosen(tmp_path / "none.rst")
+
+
+def test_stepped_run_takes_every_corner_of_its_process(root, monkeypatch):
+    monkeypatch.chdir(root)
+    names = [point.name for point in characterise.points("ss_27_1v62", fresh=False)]
+    assert names == ["ss_m40_1v62", "ss_m40_1v98", "ss_27_1v62", "ss_27_1v98", "ss_125_1v62", "ss_125_1v98"]
+    assert [point.name for point in characterise.points("tt_125_1v62", fresh=True)] == ["tt_125_1v62"]
+    with pytest.raises(MeasureError, match="nokit_corner is not a locked corner"):
+        characterise.points("nokit_corner", fresh=False)
+
+
+PORTS = ["WL0", "WL1", "BL0", "BLB0", "VDD", "VSS", "VPW", "VNW"]
+
+
+class Wells:
+    class Part:
+        area, edge = 10.0, 20.0
+    dnwell = pwell = nwell_outside = Part()
+
+
+def _deck(stepped):
+    run_points = [characterise.Point("tt_27_1v80", 27, 1.8, -0.6), characterise.Point("tt_125_1v62", 125, 1.62, -0.599)]
+    return characterise.array_deck("header.spice", "cells.spice", PORTS, Wells(), storage_nodes(1, 1), run_points,
+                                   stepped)
+
+
+def test_stepped_deck_sets_each_point_in_place_and_a_fresh_one_does_not():
+    stepped, fresh = _deck(True), _deck(False)
+    assert stepped.count("option temp=") == 2 and "option temp=125" in stepped
+    assert "alter edrive_bl0 gain=1.62" in stepped and "alter vvdd dc=1.62" in stepped
+    assert "option temp" not in fresh and "alter vvdd" not in fresh
+    assert "alter vvpw dc=-0.599" in fresh
+    assert stepped.count("\ntran ") == 2 and stepped.count("meas tran q_") == 8
+    print("each input's slot:", characterise.slots(PORTS))
+    assert [slot[0] for slot in characterise.slots(PORTS)] == ["WL0", "WL1", "BL0", "BLB0"]
+
+
+def _array_output(vdd=1.8, gap=1.8, charge="-2.4e-14", skip=None):
+    lines = ["lib point tt_27_1v80 27 1.8 -0.6"]
+    lines += [f"lib current {name} -1e-10" for name in characterise.CURRENTS]
+    for node in storage_nodes(1, 1):
+        for number, probe in enumerate(node.probes("extracted")):
+            lines.append(f"lib voltage {probe.removeprefix('xdut.')} {gap if number == 0 else 0}")
+    lines += [f"lib charge {port} {charge}" for port in ("WL0", "WL1", "BL0", "BLB0") if port != skip]
+    return "\n".join(lines) + "\n"
+
+
+def test_array_reader_takes_every_figure(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(_array_output())
+    point = characterise.Point("tt_27_1v80", 27, 1.8, -0.6)
+    readings = characterise.read_array(path, [point], PORTS, storage_nodes(1, 1))
+    rows = dict(characterise.array_figures(readings["tt_27_1v80"], point))
+    print(rows)
+    assert rows["cap_ff BL0"] == pytest.approx(24 / 1.8)
+    assert rows["counted_na"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("text, says", [
+    (_array_output(skip="BLB0"), "no charge at tt_27_1v80 for BLB0"),
+    (_array_output(gap=1.43), "metastable"),
+    (_array_output(charge="abc"), "not a number|abc"),
+    ("lib current VDD 1e-9\n", "before the first point"),
+])
+def test_array_reader_fails_on_a_gap_or_a_metastable_cell(tmp_path, text, says):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=says):
+        characterise.read_array(path, [characterise.Point("tt_27_1v80", 27, 1.8, -0.6)], PORTS, storage_nodes(1, 1))
+
+
+def test_cell_at_just_over_the_least_separation_holds(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(_array_output(gap=1.441))
+    assert characterise.read_array(path, [characterise.Point("tt_27_1v80", 27, 1.8, -0.6)], PORTS, storage_nodes(1, 1))
+
+
+@pytest.mark.parametrize("text, says", [
+    ("point,name,value\ntt_27_1v80,counted_na,abc\n", "not a number"),
+    ("corner,name,value\ntt_27_1v80,counted_na,1\n", "columns"),
+    ("point,name,value\ntt_27_1v80,counted_na,1\ntt_27_1v80,counted_na,2\n", "given twice"),
+    ("point,name,value\n", "no figures"),
+])
+def test_garbled_figures_fail(tmp_path, text, says):
+    path = tmp_path / "figures.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=says):
+        liberty.read_figures(path)
+
+
+def test_codes_table_needs_every_code(tmp_path):
+    path = tmp_path / "codes.csv"
+    rows = "\n".join(f"{code},0.1,1,0.01,0.001,0" for code in range(31))
+    path.write_text("code,vdd_na,vneg_na,load_na,pwell_na,nwell_na\n" + rows + "\n")
+    with pytest.raises(MeasureError, match="not 0 to 31"):
+        liberty.read_codes(path)
+
+
+def test_dac_power_by_hand():
+    row = {"vdd_na": 1.0, "vneg_na": 10.0, "load_na": 4.0, "pwell_na": 2.0, "nwell_na": 0.5}
+    assert liberty.dac_power_nw(row, 1.8, last=False) == pytest.approx(1.8 * 1.5 + 0.6 * 12)
+    assert liberty.dac_power_nw(row, 1.8, last=True) == pytest.approx(1.8 * 1.5 + 0.6 * 8)
+    assert liberty.when(5, 31) == "B0 & B1 & B2 & B3 & B4"
+    assert liberty.when(5, 2) == "!B0 & B1 & !B2 & !B3 & !B4"
+
+
+def _library(root, array_power=50.0, wl_cap=42.0):
+    figures = {"counted_na": 30.0, "power_nw": array_power}
+    figures.update({f"cap_ff WL{row}": wl_cap for row in range(16)})
+    figures.update({f"cap_ff {kind}{column}": 13.3 for kind in ("BL", "BLB") for column in range(16)})
+    dac = {f"cap_ff B{bit}": 13.2 for bit in range(5)}
+    codes = [{"code": code, "vdd_na": 0.002, "vneg_na": 0.007 if code in (0, 31) else 972.0, "load_na": 0.005,
+              "pwell_na": 0.0, "nwell_na": 0.0} for code in range(32)]
+    lef_pins = {cell: pins.read_pins(root / "views" / "lef" / f"{cell}.lef")[1] for cell in ("sram_16x16", "dac_5b")}
+    corner = corners.locked(root / liberty.LIMITS)["tt_27_1v80"]
+    return liberty.library("tt_27_1v80", corner, -0.6, figures, dac, codes,
+                           {"sram_16x16": 3066.0, "dac_5b": 5290.0}, lef_pins, ["a test"])
+
+
+def test_library_reads_back(root, tmp_path):
+    path = tmp_path / "eisberg.lib"
+    path.write_text(_library(root))
+    cells = compare.read_library(path)
+    assert cells["sram_16x16"]["capacitance"]["WL3"] == pytest.approx(0.042)
+    assert cells["sram_16x16"]["leakage"] == {"": 50.0}
+    assert len(cells["dac_5b"]["leakage"]) == 32
+    assert cells["dac_5b"]["leakage"][liberty.when(5, 31)] == pytest.approx(1.8 * 0.002 + 0.6 * 0.002)
+    assert "VPW" not in cells["sram_16x16"]["capacitance"]
+
+
+def test_library_without_a_capacitance_fails(root):
+    figures = {"counted_na": 30.0, "power_nw": 50.0}
+    lef_pins = {cell: pins.read_pins(root / "views" / "lef" / f"{cell}.lef")[1] for cell in ("sram_16x16", "dac_5b")}
+    with pytest.raises(MeasureError, match="no capacitance of sram_16x16 pins WL0"):
+        liberty.library("tt_27_1v80", corners.locked(root / liberty.LIMITS)["tt_27_1v80"], -0.6, figures, {},
+                        [], {}, lef_pins, [])
+
+
+@pytest.mark.parametrize("stepped, fresh, passes", [(100.9, 100.0, True), (101.1, 100.0, False),
+                                                    (100.0, 100.9, True), (100.0, 101.1, False)])
+def test_stepped_against_fresh_just_inside_and_past_one_percent(stepped, fresh, passes):
+    problems = compare.stepped_against_fresh({"counted_na": stepped, "cap_ff WL0": 42.0},
+                                             {"counted_na": fresh, "cap_ff WL0": 42.0})
+    assert (problems == []) == passes
+
+
+def test_stepped_against_fresh_needs_every_figure():
+    assert compare.stepped_against_fresh({"counted_na": 1.0}, {"counted_na": 1.0, "cap_ff WL0": 42.0}) == [
+        "cap_ff WL0: given by one run only"]
+
+
+@pytest.mark.parametrize("found, hand, passes", [(42.0, 42.0, True), (84.0, 42.0, False), (21.0, 42.0, False),
+                                                 (54.5, 42.0, True), (54.7, 42.0, False), (29.5, 42.0, True),
+                                                 (29.3, 42.0, False)])
+def test_capacitance_against_hand_sum(found, hand, passes):
+    assert (compare.check_hand(found, hand, "WL0") is None) == passes
+
+
+@pytest.mark.parametrize("found, second, passes", [(100.0, 100.0, True), (200.0, 100.0, False),
+                                                   (50.0, 100.0, False), (104.9, 100.0, True), (105.1, 100.0, False),
+                                                   (100.0, 104.9, True), (100.0, 105.4, False)])
+def test_leakage_against_the_leakage_deck(found, second, passes):
+    assert (compare.check_leakage(found, second, "sram_16x16") is None) == passes
+
+
+def test_library_with_twice_the_leakage_fails_the_comparison(root, tmp_path):
+    path = tmp_path / "eisberg.lib"
+    path.write_text(_library(root, array_power=100.0, wl_cap=84.0))
+    cells = compare.read_library(path)
+    assert compare.check_leakage(cells["sram_16x16"]["leakage"][""], 50.0, "sram_16x16") is not None
+    assert compare.check_hand(cells["sram_16x16"]["capacitance"]["WL0"] * 1000, 42.0, "WL0") is not None
+
+
+HAND_NETLIST = """\
+* a word line, two nfet_01v8 gates and one diffusion by hand
+.subckt hand WL BL
+X0 q WL BL VPW sky130_fd_pr__nfet_01v8 ad=0.35 pd=2.1 as=0.15 ps=1.3 w=1 l=0.15
+X1 qb WL BL VPW sky130_fd_pr__nfet_01v8 ad=0.35 pd=2.1 as=0.15 ps=1.3 w=1 l=0.15
+C0 WL VSS 5e-15
+C1 BL VSS 2e-15
+.ends
+"""
+
+
+def test_hand_sum_of_a_word_line_by_hand(tmp_path):
+    path = tmp_path / "hand.spice"
+    path.write_text(HAND_NETLIST)
+    oxide, overlap, offset = compare.GATES["sky130_fd_pr__nfet_01v8"]
+    channel = compare.EPSILON_OX / oxide * 1e-6 * (0.15e-6 - 2 * offset) * (1.8 - 0.5) / 1.8
+    expected = (5e-15 + 2 * (2 * overlap * 1e-6) + channel) * 1e15
+    print(f"one channel of {channel * 1e15:.3f} fF, in all {expected:.3f} fF")
+    found = compare.hand_capacitance(path, "WL", {"q": 0.0, "qb": 1.8, "BL": 1.8}, 1.8, -0.6)
+    assert found == pytest.approx(expected)
+    bit_line = compare.hand_capacitance(path, "BL", {}, 1.8, -0.6)
+    assert bit_line > 2.0
+
+
+def test_hand_sum_of_an_unknown_net_or_model_fails(tmp_path):
+    path = tmp_path / "hand.spice"
+    path.write_text(HAND_NETLIST)
+    with pytest.raises(MeasureError, match="nothing lies on WL9"):
+        compare.hand_capacitance(path, "WL9", {}, 1.8, -0.6)
+    path.write_text(HAND_NETLIST.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit"))
+    with pytest.raises(MeasureError, match="no gate parameters"):
+        compare.hand_capacitance(path, "WL", {}, 1.8, -0.6)
+
+
+def test_garbled_library_fails(tmp_path):
+    path = tmp_path / "eisberg.lib"
+    path.write_text("library (x) {\n}\n")
+    with pytest.raises(MeasureError, match="no cell"):
+        compare.read_library(path)
+    with pytest.raises(MeasureError, match="no such file"):
+        compare.read_library(tmp_path / "none.lib")
+    path.write_text("library (x) {\n  cell (a) {\n    dont_use : true;\n  }\n}\n")
+    with pytest.raises(MeasureError, match="has no area"):
+        compare.read_library(path)
+
+
+def test_every_array_input_has_a_slot_in_order():
+    ports = [f"WL{row}" for row in range(16)] + [f"BL{column}" for column in range(16)] + [
+        f"BLB{column}" for column in range(16)] + ["VDD", "VSS", "VPW", "VNW"]
+    found = characterise.slots(ports)
+    assert len(found) == 48
+    starts = [start for _, start, *_ in found]
+    assert starts == sorted(starts) and len(set(starts)) == 48
+    assert all(re.fullmatch(r"(WL|BLB?)\d+", port) for port, *_ in found)
+
+
+def test_subcircuit_found_through_an_include(tmp_path):
+    from eisberg.benches.leakage import subcircuit_lines
+    (tmp_path / "cell.spice").write_text(".subckt cell A B\nR0 A B 1k\n.ends\n")
+    (tmp_path / "cells.spice").write_text('* the cells of a bench\n.include "cell.spice"\n')
+    assert subcircuit_lines(tmp_path / "cells.spice", "cell") == (["A", "B"], [["R0", "A", "B", "1k"]])
+    (tmp_path / "cells.spice").write_text('.include "none.spice"\n')
+    with pytest.raises(MeasureError, match="no complete subcircuit cell"):
+        subcircuit_lines(tmp_path / "cells.spice", "cell")
