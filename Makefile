@@ -123,10 +123,12 @@ leakage-compare-%:
 	$(PYTHON) -m eisberg.reports.leakage_compare $(BUILD)/signoff/sram/spec --corner $* --out $(BUILD)/leakage-compare
 
 # Characterise sram_16x16 and dac_5b on the netlists that signoff extract writes, after make signoff, and write
-# one Liberty library a corner under build/lib: one array run a process with its other corners stepped inside
-# it, one array run at tt_125_1v62 alone, and one DAC run a corner. Then compare the figures that signoff
-# does not simulate again with a hand sum or a second simulation.
-LIB_CORNERS = tt_27_1v80,ss_27_1v62,ff_27_1v98,tt_125_1v62
+# one Liberty library a corner under build/lib: one array run for tt with its other corners stepped inside it,
+# ff_125_1v98 alone, tt_125_1v62 alone to hold the stepping to, and one DAC run a corner. Then compare the
+# figures that signoff does not simulate again with a hand sum or a second simulation. The ss and the other ff
+# corners are left out for CI's minutes, and name no library in signoff/views.toml.
+LIB_CORNERS = tt_27_1v80,ff_125_1v98,tt_125_1v62
+LIB_DAC_CORNERS = tt_27_1v80,tt_m40_1v62,tt_m40_1v98,tt_27_1v62,tt_27_1v98,tt_125_1v62,tt_125_1v98,ff_125_1v98
 lib: lib-runs
 	$(MAKE) lib-files
 
@@ -135,7 +137,7 @@ lib-runs:
 	signoff extract signoff/sram.toml sram_16x16 dac_5b
 	rm -rf $(BUILD)/lib
 	signoff sim --out $(BUILD)/lib/runs/array signoff/sweep.toml lib_array --corner $(LIB_CORNERS) --samples 0
-	signoff sim --out $(BUILD)/lib/runs/dac signoff/sweep.toml lib_dac --samples 0
+	signoff sim --out $(BUILD)/lib/runs/dac signoff/sweep.toml lib_dac --corner $(LIB_DAC_CORNERS) --samples 0
 
 # The libraries and their comparisons, from the runs of make lib-runs and the sign-off run of make signoff,
 # whose files are first copied to build/lib/inputs

@@ -152,10 +152,10 @@ Findings of the review of the views, comparison and crossings plan
      - ``python3 -m eisberg.reports.liberty_compare``, the last step of ``make lib`` in ``.ci/run``, reads the written libraries and holds WL0 and BL0 of sram_16x16 and B0 of dac_5b at tt_27_1v80 to a hand sum of gate, junction and extracted capacitance within 30%, and the array's leakage at ff_125_1v98 and tt_27_1v80 and dac_5b's code 31 at ff_125_1v98 to the sign-off run's leakage deck within 5%. ``tests/test_liberty.py`` fails each comparison a factor of 2 off both ways, just past its tolerance in both orders, and on a library written with twice the array's leakage and capacitance.
    * - W2
      - ``make lib`` measures the array's standby current itself at each corner's chosen bias.
-     - The bench lib_array of signoff/sweep.toml solves the extracted sram_16x16 in standby at every locked corner at the VPW of the datasheet's chosen code, with the array's well diodes, and fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_liberty.py``). The array's leakage at ff_125_1v98 and tt_27_1v80 is held to the leakage deck as W1 says.
+     - The bench lib_array of signoff/sweep.toml solves the extracted sram_16x16 in standby at every characterised corner, the seven tt corners and ff_125_1v98, at the VPW of the datasheet's chosen code, with the array's well diodes, and fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_liberty.py``). The array's leakage at ff_125_1v98 and tt_27_1v80 is held to the leakage deck as W1 says.
    * - W3
      - One ngspice run a process for ``make lib``, checked against a fresh run at one point within 1%.
-     - ``make lib`` runs the extracted array once for each of tt, ss and ff with the other corners' temperature and supply set inside the run, and once at tt_125_1v62 alone. Its comparison holds every figure of that point, the counted current, the power and all 48 capacitances, to the fresh run within 1%, and ``test_stepped_against_fresh_just_inside_and_past_one_percent`` tries 0.9% and 1.1% both ways. doc/ci-minutes.rst records the CI minutes on 2 cores.
+     - ``make lib`` runs the extracted array once for tt with the other tt corners' temperature and supply set inside the run, once at ff_125_1v98 alone and once at tt_125_1v62 alone. The ss and the other ff corners are left out for CI's minutes, and their corners in signoff/views.toml name no library. Its comparison holds every figure of that point, the counted current, the power and all 48 capacitances, to the fresh run within 1%, and ``test_stepped_against_fresh_just_inside_and_past_one_percent`` tries 0.9% and 1.1% both ways. doc/ci-minutes.rst records the CI minutes on 2 cores.
    * - W4
      - ``make crossings`` sweeps the p-well at the 14 crossing corners first and passes that table to the DAC bench.
      - Not built yet. signoff/pending lists the crossing runs.
@@ -221,4 +221,8 @@ Findings of the project's own work
    * - Inputs of a planted fault
      - signoff copies the project and its build for each [[fault]], but leaves out the contents of its own run folders, build/signoff/*/spec and build/lib/runs among them, and ``needs`` did not bring them back. The Liberty fault's command then failed on the clean copy.
      - ``python3 -m eisberg.views.liberty collect`` copies the characterisation's figures, the sign-off run's codes tables and leakage outputs and the extracted netlists into build/lib/inputs, and the writer and the comparisons read only that folder.
-     - The [[fault]] of tests/faults/lib_supply_swapped.patch in signoff/views.toml, in every run of ``.ci/run``.
+     - The [[fault]] of tests/faults/lib_corner_swapped.patch in signoff/views.toml, in every run of ``.ci/run``.
+   * - The p-well diode read at its anode
+     - The first characterisation deck read the array's p-well diode at the source on its anode, which the kit's series resistance of about 1e-9 ohm leaves at 0 A. At tt_125_1v62 it counted 61.06 nA, where the leakage sweep of ``make leakage`` on commit abdbea6 gives 62.95 nA at -0.6 V, the difference being that diode's 1.9 nA under bias.
+     - The deck reads the diode at its cathode, as the leakage bench does, and counts it twice under bias as the datasheet does.
+     - A run of the bench lib_array at tt_125_1v62 alone on commit 5810c49 with the fix counted 62.96 nA. ``tests/test_liberty.py::test_stepped_deck_sets_each_point_in_place_and_a_fresh_one_does_not`` requires the cathode's source in the deck.

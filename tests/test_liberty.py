@@ -24,7 +24,10 @@ def test_views_configuration_restates_the_locked_corners_and_rows(root):
     ('params = {vpw = -0.5992}', 'params = {vpw = -0.6}', "chosen -0.5992"),
     ('name = "dac_inl"\nfigure = "dac.inl_lsb"\nmax = 0.5', 'name = "dac_inl"\nfigure = "dac.inl_lsb"\nmax = 0.6',
      "row dac_inl: max 0.6"),
-    ('lib = ["build/lib/ff_27_1v62/eisberg.lib"]', 'lib = ["build/lib/ff_27_1v98/eisberg.lib"]', "corner ff_27_1v62: lib"),
+    ('lib = ["build/lib/tt_27_1v62/eisberg.lib"]', 'lib = ["build/lib/tt_27_1v98/eisberg.lib"]', "corner tt_27_1v62: lib"),
+    ('name = "ss_27_1v62"\nprocess = "ss"\nvdd = 1.62\ntemp = 27\nres = "high"\ncap = "high"\n',
+     'name = "ss_27_1v62"\nprocess = "ss"\nvdd = 1.62\ntemp = 27\nres = "high"\ncap = "high"\n'
+     'lib = ["build/lib/ss_27_1v98/eisberg.lib"]\n', "corner ss_27_1v62: lib"),
 ])
 def test_views_configuration_that_differs_fails(root, tmp_path, old, new, says):
     text = (root / VIEWS).read_text()
@@ -111,6 +114,7 @@ def test_stepped_deck_sets_each_point_in_place_and_a_fresh_one_does_not():
     assert stepped.count("\ntran ") == 2 and stepped.count("meas tran q_") == 8
     print("each input's slot:", characterise.slots(PORTS))
     assert [slot[0] for slot in characterise.slots(PORTS)] == ["WL0", "WL1", "BL0", "BLB0"]
+    assert "= i(vpwell)" in stepped and "i(vpwell_anode)" not in stepped
 
 
 def _array_output(vdd=1.8, gap=1.8, charge="-2.4e-14", skip=None):
@@ -313,3 +317,28 @@ def test_subcircuit_found_through_an_include(tmp_path):
     (tmp_path / "cells.spice").write_text('.include "none.spice"\n')
     with pytest.raises(MeasureError, match="no complete subcircuit cell"):
         subcircuit_lines(tmp_path / "cells.spice", "cell")
+
+
+def test_corners_left_out_are_those_with_no_lib(root, tmp_path):
+    assert liberty.left_out(root / VIEWS) == {f"ss_{temp}_{vdd}" for temp in ("m40", "27", "125")
+                                              for vdd in ("1v62", "1v98")} | {
+        "ff_m40_1v62", "ff_m40_1v98", "ff_27_1v62", "ff_27_1v98", "ff_125_1v62"}
+    with pytest.raises(MeasureError, match="cannot read"):
+        liberty.left_out(tmp_path / "none.toml")
+
+
+def test_writer_needs_every_corner_that_is_not_left_out(root, tmp_path):
+    inputs = tmp_path / "inputs"
+    for kind in ("array", "dac"):
+        (inputs / kind).mkdir(parents=True)
+        (inputs / kind / "ff_125_1v98.csv").write_text("point,name,value\nff_125_1v98,counted_na,1\n")
+    views = tmp_path / "views.toml"
+    views.write_text("".join(f'[[corner]]\nname = "{name}"\nlib = ["x"]\n'
+                             for name in corners.locked(root / liberty.LIMITS)))
+    with pytest.raises(MeasureError, match="no array characterisation at tt_27_1v80"):
+        liberty.write(inputs, root / "views" / "lef", tmp_path / "lib", root / liberty.LIMITS,
+                      root / liberty.DATASHEET, views)
+    views.write_text("".join(f'[[corner]]\nname = "{name}"\n' for name in corners.locked(root / liberty.LIMITS)))
+    with pytest.raises(MeasureError, match="ff_125_1v98 is characterised, but"):
+        liberty.write(inputs, root / "views" / "lef", tmp_path / "lib", root / liberty.LIMITS,
+                      root / liberty.DATASHEET, views)

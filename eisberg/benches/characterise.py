@@ -69,7 +69,7 @@ def slots(ports):
             found.append((port, 0, 1))
         elif re.fullmatch(r"BLB?\d+", port):
             found.append((port, 1, 0))
-    return [(port, START_PS + number * SLOT_PS, low, high) for number, (port, low, high) in enumerate(found)]
+    return [(port, START_PS + number * SLOT_PS, first, second) for number, (port, first, second) in enumerate(found)]
 
 
 def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
@@ -98,10 +98,10 @@ def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
              "* Each input: a shape from 0 to 1, scaled to the supply, and a 0 V source that reads its current"]
 
     # Drive each input through its own meter
-    for port, start, low, high in steps:
+    for port, start, first, second in steps:
         pin = _pin(port)
-        shape = (f"pwl(0 {low} {start}p {low} {start + EDGE_PS}p {high} {start + SLOT_PS // 2}p {high} "
-                 f"{start + SLOT_PS // 2 + EDGE_PS}p {low})")
+        shape = (f"pwl(0 {first} {start}p {first} {start + EDGE_PS}p {second} {start + SLOT_PS // 2}p {second} "
+                 f"{start + SLOT_PS // 2 + EDGE_PS}p {first})")
         lines += [f"Vshape_{pin} shape_{pin} 0 {shape}", f"Edrive_{pin} drive_{pin} 0 shape_{pin} 0 {{vdd}}",
                   f"Vmeter_{pin} drive_{pin} {pin} 0"]
 
@@ -113,7 +113,9 @@ def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
 
     # Solve and step each point
     stop = steps[-1][1] + SLOT_PS
-    figures = {"VDD": "i(vvdd)", "VNW": "i(vvnw)", "VPW": "i(vvpw)", "VSS": "i(vvss)", "PWELL": "i(vpwell_anode)",
+    # Read the p-well diode at its cathode, as the leakage bench does: the kit's diode has about 1e-9 ohm in
+    # series with its anode, and the anode's source reads nothing useful
+    figures = {"VDD": "i(vvdd)", "VNW": "i(vvnw)", "VPW": "i(vvpw)", "VSS": "i(vvss)", "PWELL": "i(vpwell)",
                "DNWELL": "i(vdnwell)", "NWELL": "i(vnwell)"}
     for kind in ("WL", "BL", "BLB"):
         meters = [f"i(vmeter_{_pin(port)})" for port, *_ in steps if re.fullmatch(rf"{kind}\d+", port)]
@@ -207,8 +209,9 @@ def write_figures(folder, rows_by_point, name=FIGURES):
     return path
 
 
-def run_array(header, netlist, base, fresh, folder, gds=GDS):
-    """Run one array deck and write its figures."""
+def run_array(header, netlist, base, fresh, folder, gds=GDS, check=False):
+    """Run one array deck and write its figures: a fresh run's as the stepped runs' check when check is set,
+    else as a corner of the libraries."""
     run_points = points(base, fresh)
     nodes = storage_nodes(16, 16)
     ports, _ = subcircuit_lines(netlist, ARRAY)
@@ -221,12 +224,12 @@ def run_array(header, netlist, base, fresh, folder, gds=GDS):
     output = ngspice.run(folder, DECK, text, OUTPUT)
     readings = read_array(output, run_points, ports, nodes)
     rows = {point.name: array_figures(readings[point.name], point) for point in run_points}
-    return write_figures(folder, rows, FRESH if fresh else FIGURES)
+    return write_figures(folder, rows, FRESH if check else FIGURES)
 
 
 def dac_deck(header, netlist, ports, vdd):
     """The deck of one DAC run at the header's corner: each code bit stepped in turn from 0 V to VDD and back,
-    the other bits low, OUT loaded by nothing but the array's p-well, which the leakage deck holds apart."""
+    the other bits low and OUT unloaded, since a bit's gates do not see OUT's load."""
     bits = [port for port in ports if re.fullmatch(r"B\d+", port)]
     nets = {"VDD": "VDD", "VSS": "0", "VNEG": "VNEG", "OUT": "out"}
     lines = [f"* pin charge of {DAC} for its Liberty libraries, written by eisberg.benches.characterise",
@@ -282,7 +285,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="eisberg.benches.characterise", description=__doc__)
     parser.add_argument("cell", choices=("array", "dac"))
     parser.add_argument("extracted", help="build/extracted/CELL.spice, which signoff extract writes")
-    parser.add_argument("--fresh-at", default="", help="a corner whose run takes its own point alone, nothing stepped")
+    parser.add_argument("--fresh-at", default="", help="a corner whose run takes its own point alone, nothing "
+                        "stepped, to check the stepped runs")
+    parser.add_argument("--alone", default="", help="corners, split by commas, that the libraries take from a run "
+                        "of their own point alone")
     args = parser.parse_args(argv)
     try:
         require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
@@ -291,7 +297,9 @@ def main(argv=None):
         print(f"characterise: {args.cell} from {corner} in {folder}", flush=True)
         require_same(netlist, args.extracted, ARRAY if args.cell == "array" else DAC)
         if args.cell == "array":
-            path = run_array(os.environ["SIGNOFF_HEADER"], netlist, corner, corner == args.fresh_at, folder)
+            check = corner == args.fresh_at
+            fresh = check or corner in args.alone.split(",")
+            path = run_array(os.environ["SIGNOFF_HEADER"], netlist, corner, fresh, folder, check=check)
         else:
             path = run_dac(os.environ["SIGNOFF_HEADER"], netlist, corner,
                            number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD"), folder)

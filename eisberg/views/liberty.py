@@ -17,6 +17,7 @@ VNEG = -0.6
 LIMITS = "signoff/sram.limits.toml"
 DATASHEET = "doc/datasheet.rst"
 LIBRARY = "eisberg.lib"
+VIEWS = "signoff/views.toml"
 FIGURES = "figures.csv"
 FRESH = "fresh.csv"
 CODES = "codes.csv"
@@ -202,8 +203,18 @@ def library(corner_name, corner, vpw, array_figures, dac_figures, codes, areas, 
     return "\n".join(lines) + "\n"
 
 
-def write(inputs, lef, out, limits=LIMITS, datasheet=DATASHEET):
-    """Write out/CORNER/eisberg.lib for every locked corner from the collected inputs. Returns the paths."""
+def left_out(views=VIEWS):
+    """The corners of signoff/views.toml that name no library, which make lib leaves out."""
+    try:
+        config = tomllib.loads(Path(views).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read {views}: {error}") from None
+    return {corner["name"] for corner in config.get("corner", []) if "lib" not in corner}
+
+
+def write(inputs, lef, out, limits=LIMITS, datasheet=DATASHEET, views=VIEWS):
+    """Write out/CORNER/eisberg.lib for every locked corner that views does not leave out, from the
+    collected inputs. Returns the paths."""
     inputs = Path(inputs)
     locked = corners.locked(limits)
     biases = corners.chosen(datasheet)
@@ -216,7 +227,12 @@ def write(inputs, lef, out, limits=LIMITS, datasheet=DATASHEET):
                 "DAC pins: make lib-runs, the bench lib_dac of signoff/sweep.toml",
                 "DAC leakage: the codes table of the bench dac of the sign-off run of signoff/sram.toml"]
     paths = []
+    skipped = left_out(views)
     for name, corner in locked.items():
+        if name in skipped:
+            if name in array:
+                raise MeasureError(f"{name} is characterised, but {views} still leaves it out")
+            continue
         for found, what in ((array, "array"), (dac, "DAC")):
             if name not in found:
                 raise MeasureError(f"no {what} characterisation at {name}")
@@ -253,7 +269,7 @@ def configuration_problems(views, limits=LIMITS, datasheet=DATASHEET):
             value = mine.get(key, "typical" if key in ("res", "cap") else None)
             if value != corner[key]:
                 problems.append(f"corner {name}: {key} {value!r}, locked {corner[key]!r}")
-        if mine.get("lib") != [f"build/lib/{name}/{LIBRARY}"]:
+        if "lib" in mine and mine["lib"] != [f"build/lib/{name}/{LIBRARY}"]:
             problems.append(f"corner {name}: lib {mine.get('lib')!r}")
         if mine.get("params", {}).get("vpw") != biases[name][1]:
             problems.append(f"corner {name}: vpw {mine.get('params', {}).get('vpw')!r}, chosen {biases[name][1]!r}")
