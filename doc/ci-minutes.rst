@@ -1,7 +1,7 @@
 CI minutes
 ==========
 
-``.ci/run`` prints the time of each stage. The table below records one run of it on commit 305ab48, in a fresh clone with an empty HOME, a copy of the shared folder beside it and the process held to two cores with ``taskset -c 2,3``, while a second CI run on commit 6ba7505 held cores 0 and 1. Both sign-offs ended in SIGNOFF PASS.
+``.ci/run`` prints the time of each stage. The table below records one run of it on commit bb86c7a, in a fresh clone with an empty HOME, a copy of the shared folder beside it and the process held to two cores with ``taskset -c 0,1``, with nothing else running on the machine. All three sign-offs ended in SIGNOFF PASS. The Liberty characterisation starts in the background before the tests and shares the two cores with them, and the wake-up comparison runs in the background from the end of the sram sign-off, so their minutes fall in the stages around them.
 
 .. list-table::
    :header-rows: 1
@@ -10,34 +10,44 @@ CI minutes
      - What runs
      - Seconds
    * - setup
-     - apt-get for make, rsync, patch and python3-venv, the project's .venv with requirements.txt, and a look for magic, ngspice, signoff and the kit
-     - 14
+     - apt-get for make, rsync, patch and python3-venv, iverilog and yosys where missing, the project's .venv with requirements.txt, and a look for magic, ngspice, signoff, iverilog, vvp, yosys and the kit
+     - 20
    * - build
-     - sram_2x2, sram_8x8, sram_16x16, sram_32x8, res_string_5b, the analog tiles and dac_5b as GDS, SPICE and Magic views, the leakage, wake-up and pattern decks, and the file, grid, same-layout, dummy, tap, dnwell and ring checks
-     - 11
+     - the four arrays, res_string_5b, the analog tiles and dac_5b as GDS, SPICE and Magic views, their LEF and Verilog views, the leakage, wake-up and pattern decks, and the file, grid, same-layout, dummy, tap, dnwell and ring checks
+     - 13
    * - test
-     - pytest, 586 tests, among them the DAC's builds at 4, 5 and 6 bits, its level shifter's transients and its operating points at every code on the extracted dac_5b, sram_32x32 with its Magic views, the margin benches beside their second simulations, the leakage bench on the extracted and the schematic sram_16x16, the decap, PNP and pfet mirror benches against their hand figures, and builds under the planted faults and the import order under its two planted imports
-     - 232
+     - pytest, 696 tests, among them the iverilog runs of the Verilog models and the Liberty writer's and comparisons' cases; beside it ``make lib-runs``, the array's stepped tt run, its runs at ff_125_1v98 and tt_125_1v62 alone and the DAC's eight runs
+     - 531
    * - signoff sram
-     - ``signoff run signoff/sram.toml``: the lock, DRC, LVS and extraction of the four arrays and dac_5b, the margin benches at 19 corners with 80 mismatch runs of the read bench, the leakage deck with the DAC at three corners, the pattern bench at three corners and two biases, the wake-up bench at two corners, the DAC bench at 19 corners and 40 mismatch samples, the area bench, and the faults
-     - 2160
+     - ``signoff run signoff/sram.toml``: the lock, DRC, LVS, extraction and LEF of the four arrays and dac_5b, the margin benches at 19 corners with 80 mismatch runs of the read bench, the leakage deck with the DAC at three corners, the pattern bench at three corners and two biases, the wake-up bench at two corners, the DAC bench at 19 corners and 40 mismatch samples, the area bench, the rebuilt views and the faults
+     - 1996
    * - signoff tiles
-     - ``signoff run signoff/tiles.toml``: the lock, DRC with the density rules of decap_mim, LVS and extraction of res_string_5b, pair_nfet, mirror_nfet, mirror_pfet, decap_mim and diode_pnp, their benches at three corners with 80 mismatch runs of the string and 40 of the pair, its goals and two faults
-     - 37
+     - ``signoff run signoff/tiles.toml``: the lock, DRC with the density rules of decap_mim, LVS, extraction and LEF of the tiles, their benches, their goals, the rebuilt LEF files and two faults; beside it the wake-up comparison
+     - 52
+   * - lib
+     - ``make lib-files``: the inputs collected, eight libraries written and their seven comparisons
+     - 1
+   * - signoff views
+     - ``signoff run signoff/views.toml``: the lock, the liberty check of the eight libraries, the DAC bench at 19 corners and the pattern bench at three corners at the chosen VPW in place of logic and arcs, and the Liberty fault
+     - 322
    * - load check
      - the DAC loaded by the extracted array against the DAC loaded by the table, from the sign-off run, at both corners of 125 C
-     - 0
+     - 1
    * - wake-up comparison
-     - one transient of the extracted sram_16x16 under an ideal step and one of dac_5b alone into its lumped load, at ff_125_1v62
-     - 133
+     - the wait for the background run: one transient of the extracted sram_16x16 under an ideal step and one of dac_5b alone into its lumped load, at ff_125_1v62
+     - 0
    * - leakage comparison
      - the sweep bench at 0 V and -0.6 V on the sign-off run's cells at tt_27_1v80 and ff_125_1v98, a corner a core
-     - 123
+     - 157
    * - all
      - the whole of ``.ci/run``
-     - 2710
+     - 3093
 
-The limit is 60 minutes on two cores, and this run took 45 minutes. The run on commit 6ba7505 beside it took 2725 s, with 229 s of tests and 2168 s of the sram sign-off. The sram sign-off took 1730 s on commit 74f3b8b, with other jobs on the other cores. Since commit abdbea6 the leakage deck parses the circuit a second time for its bias, about 40 s more a corner. Earlier runs took 1944 s on commit 74f3b8b and 2134 s on commit 4fa5efc, with the wake-up comparison. Earlier runs under the same conditions took 989 s on commit edab9db, before the DAC, 1096 s on commit d966a6d, with dac_5b signed off, 1302 s on commit 82fdc6d, with the DAC bench, 1922 s on commit 375782d, with the leakage deck that holds the DAC, 2203 s on commit 0b708fc, with the pattern bench, and 2200 s on commit 1edd1fa, with the decap, PNP and pfet mirror tiles. Each of the pattern bench's six runs, one a corner and bias, spent 4 to 6 minutes on one core when eight ran side by side on commit 375782d with the bench's files added, for its 1500 steps of 0.2 ns after about 80 s expanding the array. The DAC bench spent 105 s of one core on its 19 corners in ``make dac-table`` on commit dc8934e, about 5 s a run. The leakage deck with the DAC spends about 80 s expanding the array and 30 s on each of its five operating points, about 4 minutes a corner alone on a core. The read deck of a run on commit 3dfe55c at tt, 27 C and 1.8 V with VPW at 0 V, rerun alone on one core with signoff's start-up file, took 3.1 s. Without its two sweeps of 401 points it took 0.5 s, so the sweeps take most of the time of the margin benches.
+The limit is 60 minutes on two cores, and this run took 52 minutes. The pattern deck's KLU solver took the sram sign-off from 2694 s in the run on commit 1f5e191 under the same conditions to 1996 s. A run on commit 90ae24f, with the LEF and Verilog views and no Liberty, took 3451 s, with 2811 s of sram sign-off, while other simulations ran on the machine's other cores.
+
+A run on commit 5810c49 characterised all 19 corners: the stepped runs of tt, ss and ff and the run at tt_125_1v62 alone, with the DAC at every corner. Its test stage took 620 s beside that characterisation, whose array runs took 922 s for tt, 458 s for ss, 720 s for ff and 115 s for the lone point, sharing the two cores with the tests and then with the sram sign-off. It was stopped after 49 minutes, still in its sram sign-off, with the views sign-off and the comparisons, about 8 minutes in the run above, still to come. The ss corners and the ff corners other than ff_125_1v98 are therefore left out of the libraries.
+
+Earlier records: the run on commit 305ab48 took 2710 s with 232 s of tests and 2160 s of sram sign-off, beside a second CI run on other cores. The sram sign-off took 1730 s on commit 74f3b8b, with other jobs on the other cores. Earlier runs took 1944 s on commit 74f3b8b and 2134 s on commit 4fa5efc, with the wake-up comparison, 989 s on commit edab9db, before the DAC, 1096 s on commit d966a6d, with dac_5b signed off, 1302 s on commit 82fdc6d, with the DAC bench, 1922 s on commit 375782d, with the leakage deck that holds the DAC, 2203 s on commit 0b708fc, with the pattern bench, and 2200 s on commit 1edd1fa, with the decap, PNP and pfet mirror tiles. The DAC bench spent 105 s of one core on its 19 corners in ``make dac-table`` on commit dc8934e, about 5 s a run. The leakage deck with the DAC spends about 80 s expanding the array and 30 s on each of its five operating points. The read deck of a run on commit 3dfe55c at tt, 27 C and 1.8 V with VPW at 0 V, rerun alone on one core with signoff's start-up file, took 3.1 s, and 0.5 s without its two sweeps of 401 points.
 
 Setup on a system Python
 ------------------------
