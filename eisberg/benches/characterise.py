@@ -62,14 +62,38 @@ def _pin(port):
 
 
 def slots(ports):
-    """[(port, start in ps, first level, second level)] of every input that the transient steps in turn."""
+    """[(port, start in ps, first level, second level)] of every input that the transient steps in turn: the
+    word lines and the DAC's code bits from low, the bit lines from high."""
     found = []
     for port in ports:
-        if re.fullmatch(r"WL\d+", port):
+        if re.fullmatch(r"WL\d+|B\d+", port):
             found.append((port, 0, 1))
         elif re.fullmatch(r"BLB?\d+", port):
             found.append((port, 1, 0))
     return [(port, START_PS + number * SLOT_PS, first, second) for number, (port, first, second) in enumerate(found)]
+
+
+def drive_lines(steps):
+    """Each input's source: a shape from its first level to its second and back, scaled to the supply by an
+    E source whose gain a stepped run alters, and a 0 V meter that reads its current."""
+    lines = []
+    for port, start, first, second in steps:
+        pin = _pin(port)
+        shape = (f"pwl(0 {first} {start}p {first} {start + EDGE_PS}p {second} {start + SLOT_PS // 2}p {second} "
+                 f"{start + SLOT_PS // 2 + EDGE_PS}p {first})")
+        lines += [f"Vshape_{pin} shape_{pin} 0 {shape}", f"Edrive_{pin} drive_{pin} 0 shape_{pin} 0 {{vdd}}",
+                  f"Vmeter_{pin} drive_{pin} {pin} 0"]
+    return lines
+
+
+def transient_lines(steps):
+    """The transient over every slot, and each input's charge over the first half of its slot."""
+    lines = [f"tran {EDGE_PS}p {steps[-1][1] + SLOT_PS}p 0 {SLOT_PS // 2}p"]
+    for port, start, *_ in steps:
+        pin = _pin(port)
+        lines += [f"meas tran q_{pin} integ i(vmeter_{pin}) from={start}p to={start + SLOT_PS // 2}p",
+                  f"echo \"lib charge {port} $&q_{pin}\""]
+    return lines
 
 
 def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
@@ -95,15 +119,8 @@ def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
              f"Xpwell pwell_a pwell_k {PWELL_DIODE} area={wells.pwell.area:.4f} perim={wells.pwell.edge:.4f}",
              "Vnwell VNW nwell_k 0",
              f"Dnwell 0 nwell_k {NWELL_DIODE} area={wells.nwell_outside.area:.4f} pj={wells.nwell_outside.edge:.4f}",
-             "* Each input: a shape from 0 to 1, scaled to the supply, and a 0 V source that reads its current"]
-
-    # Drive each input through its own meter
-    for port, start, first, second in steps:
-        pin = _pin(port)
-        shape = (f"pwl(0 {first} {start}p {first} {start + EDGE_PS}p {second} {start + SLOT_PS // 2}p {second} "
-                 f"{start + SLOT_PS // 2 + EDGE_PS}p {first})")
-        lines += [f"Vshape_{pin} shape_{pin} 0 {shape}", f"Edrive_{pin} drive_{pin} 0 shape_{pin} 0 {{vdd}}",
-                  f"Vmeter_{pin} drive_{pin} {pin} 0"]
+             "* Each input: a shape from 0 to 1, scaled to the supply, and a 0 V source that reads its current",
+             *drive_lines(steps)]
 
     # Set every storage node
     for node in nodes:
@@ -112,7 +129,6 @@ def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
         lines.append(f".nodeset v({first})={high} v({second})={low}")
 
     # Solve and step each point
-    stop = steps[-1][1] + SLOT_PS
     # Read the p-well diode at its cathode, as the leakage bench does: the kit's diode has about 1e-9 ohm in
     # series with its anode, and the anode's source reads nothing useful
     figures = {"VDD": "i(vvdd)", "VNW": "i(vvnw)", "VPW": "i(vvpw)", "VSS": "i(vvss)", "PWELL": "i(vpwell)",
@@ -133,12 +149,7 @@ def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
         for node in nodes:
             for probe in node.probes("extracted"):
                 lines += [f"let f = v({probe})", f"echo \"lib voltage {probe.removeprefix('xdut.')} $&f\""]
-        lines += [f"tran {EDGE_PS}p {stop}p 0 {SLOT_PS // 2}p"]
-        for port, start, *_ in steps:
-            pin = _pin(port)
-            lines += [f"meas tran q_{pin} integ i(vmeter_{pin}) from={start}p to={start + SLOT_PS // 2}p",
-                      f"echo \"lib charge {port} $&q_{pin}\""]
-        lines += ["destroy all"]
+        lines += [*transient_lines(steps), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -185,13 +196,18 @@ def read_array(path, run_points, ports, nodes):
     return readings
 
 
+def power_nw(currents, vdd, vpw):
+    """The array's standby power in nW from its sources' currents in A: VDD, the bit lines and VNW at the
+    supply, and under bias VPW with the p-well diode at VPW's magnitude."""
+    positive = sum(abs(currents[source]) for source in ("VDD", "BL", "BLB", "VNW"))
+    negative = abs(currents["VPW"]) + abs(currents["PWELL"]) if vpw != 0 else 0.0
+    return (positive * vdd + negative * abs(vpw)) * 1e9
+
+
 def array_figures(reading, point):
     """Rows of (name, value) of one point: the counted current and power, and each input's capacitance."""
     currents = reading["current"]
-    total = counted(currents, point.vpw)
-    positive = sum(abs(currents[source]) for source in ("VDD", "BL", "BLB", "VNW"))
-    negative = abs(currents["VPW"]) + abs(currents["PWELL"]) if point.vpw != 0 else 0.0
-    rows = [("counted_na", total * 1e9), ("power_nw", (positive * point.vdd + negative * abs(point.vpw)) * 1e9)]
+    rows = [("counted_na", counted(currents, point.vpw) * 1e9), ("power_nw", power_nw(currents, point.vdd, point.vpw))]
     rows += [(f"cap_ff {port}", abs(charge) / point.vdd * 1e15) for port, charge in reading["charge"].items()]
     return rows
 
@@ -227,30 +243,17 @@ def run_array(header, netlist, base, fresh, folder, gds=GDS, check=False):
     return write_figures(folder, rows, FRESH if check else FIGURES)
 
 
-def dac_deck(header, netlist, ports, vdd):
+def dac_deck(header, netlist, ports):
     """The deck of one DAC run at the header's corner: each code bit stepped in turn from 0 V to VDD and back,
     the other bits low and OUT unloaded, since a bit's gates do not see OUT's load."""
-    bits = [port for port in ports if re.fullmatch(r"B\d+", port)]
+    steps = slots(ports)
     nets = {"VDD": "VDD", "VSS": "0", "VNEG": "VNEG", "OUT": "out"}
     lines = [f"* pin charge of {DAC} for its Liberty libraries, written by eisberg.benches.characterise",
              f".include {header}", f".include {netlist}", *ngspice.SHUNT,
              f"Xdac {' '.join(nets.get(port, _pin(port)) for port in ports)} {DAC}",
-             "Vvdd VDD 0 {vdd}", "Vvneg VNEG 0 -0.6"]
-    for number_, port in enumerate(bits):
-        start = START_PS + number_ * SLOT_PS
-        pin = _pin(port)
-        lines += [f"Vdrive_{pin} drive_{pin} 0 pwl(0 0 {start}p 0 {start + EDGE_PS}p {{vdd}} "
-                  f"{start + SLOT_PS // 2}p {{vdd}} {start + SLOT_PS // 2 + EDGE_PS}p 0)",
-                  f"Vmeter_{pin} drive_{pin} {pin} 0"]
-    stop = START_PS + len(bits) * SLOT_PS
-    lines += [".control", "set num_threads=1", f"tran {EDGE_PS}p {stop}p 0 {SLOT_PS // 2}p"]
-    for number_, port in enumerate(bits):
-        start = START_PS + number_ * SLOT_PS
-        pin = _pin(port)
-        lines += [f"meas tran q_{pin} integ i(vmeter_{pin}) from={start}p to={start + SLOT_PS // 2}p",
-                  f"echo \"lib charge {port} $&q_{pin}\""]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", bits
+             "Vvdd VDD 0 {vdd}", "Vvneg VNEG 0 -0.6", *drive_lines(steps),
+             ".control", "set num_threads=1", *transient_lines(steps), ".endc", ".end"]
+    return "\n".join(lines) + "\n", [port for port, *_ in steps]
 
 
 def read_dac(path, bits, vdd):
@@ -270,7 +273,7 @@ def read_dac(path, bits, vdd):
 def run_dac(header, netlist, corner, vdd, folder):
     """Run the DAC's charge deck at one corner and write its figures."""
     ports, _ = subcircuit_lines(netlist, DAC)
-    text, bits = dac_deck(header, Path(netlist).resolve(), ports, vdd)
+    text, bits = dac_deck(header, Path(netlist).resolve(), ports)
     output = ngspice.run(folder, DECK, text, OUTPUT)
     return write_figures(folder, {corner: read_dac(output, bits, vdd)})
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from eisberg.benches import leakage_dac
+from eisberg.benches import characterise, leakage_dac
 from eisberg.benches.leakage import storage_nodes
 from eisberg.spice import corners
 from eisberg.spice.readers import MeasureError
@@ -170,17 +170,17 @@ def check_hand(found_ff, hand_ff, what, tolerance=HAND):
 
 
 def array_power_nw(reading, vdd, vneg=VNEG):
-    """The array's power in nW at the leakage deck's bias point, counted as the Liberty writer counts it."""
-    current = {name: abs(value) for name, value in reading["current"].items()}
-    positive = current["VDD"] + current["BL"] + current["BLB"] + current["VNW"]
-    return (vdd * positive + abs(vneg) * (current["VPW"] + current["PWELL"])) * 1e9
+    """The array's power in nW at the leakage deck's bias point, counted by the characterisation's rule."""
+    return characterise.power_nw(reading["current"], vdd, vneg)
 
 
-def dac_power_nw(reading, vdd, vneg=VNEG):
-    """The DAC's own power in nW at the leakage deck's code 31, the array's current into OUT taken out."""
-    current = {name: abs(value) for name, value in reading["current"].items()}
-    own = current["VNEG"] - current["TODAC"] + current["DACPWELL"]
-    return (vdd * (current["DACVDD"] + current["DACNWELL"]) + abs(vneg) * own) * 1e9
+def dac_power_nw(reading, vdd):
+    """The DAC's own power in nW at the leakage deck's code 31, counted by the Liberty writer's rule for the
+    last code, which takes the array's current into OUT out of VNEG's."""
+    current = {name: abs(value) * 1e9 for name, value in reading["current"].items()}
+    row = {"vdd_na": current["DACVDD"], "vneg_na": current["VNEG"], "load_na": current["TODAC"],
+           "pwell_na": current["DACPWELL"], "nwell_na": current["DACNWELL"]}
+    return liberty.dac_power_nw(row, vdd, last=True)
 
 
 def check_leakage(found_nw, second_nw, what, tolerance=LEAKAGE):
