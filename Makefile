@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all arrays tiles dacs views committed-views pin-table lib lib-runs lib-files signoff-views decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all crossings crossings-runs crossings-doc arrays tiles dacs views committed-views pin-table lib lib-runs lib-files signoff-views decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.reports.runs)
@@ -102,8 +102,12 @@ ring-table: tiles
 	$(PYTHON) -m eisberg.reports.ring_table $(BUILD)/gds $(RINGS) --run "make ring-table on commit $(COMMIT)" \
 		--out doc/ring-table.rst
 
+# Sign off the arrays and the tiles, each run's commit written beside it, since signoff's report names none
 signoff: all
+	mkdir -p $(BUILD)/signoff
+	echo "$(COMMIT)" > $(BUILD)/signoff/sram.commit
 	signoff run signoff/sram.toml
+	echo "$(COMMIT)" > $(BUILD)/signoff/tiles.commit
 	signoff run signoff/tiles.toml
 
 test:
@@ -239,6 +243,38 @@ vpw-currents: all
 # Build and run sram_16x16 at each NMOS width factor, and pick the least that meets the leakage target
 factors: all
 	$(PYTHON) -m eisberg.reports.factors --jobs 2 --run "make factors on commit $(COMMIT)" --out doc/factor-table.rst
+
+# Run each block's shortest bench once at the corner crossings of signoff/crossings.toml, outside CI: first the
+# p-well sweep, whose table loads the DAC bench, then the margin benches of sram_2x2 and the DAC bench, with
+# their mismatch samples, the leakage deck at the hot crossings and the tiles' benches at the passive ones.
+# signoff sim exits with 1 while a row is unmet; the document then reads every run and names each miss.
+CROSSINGS_JOBS := 6
+CROSSINGS_CORNERS = $(shell $(PYTHON) -m eisberg.reports.crossings corners signoff/crossings.toml $(1))
+CROSSINGS_SIM = signoff sim -j $(CROSSINGS_JOBS) signoff/crossings.toml
+crossings: crossings-runs
+	$(MAKE) crossings-doc
+
+crossings-runs: all
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	echo "$(COMMIT)" > $(BUILD)/crossings/commit
+	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" $(CROSSINGS_SIM) --out $(BUILD)/crossings/pwell pwell \
+		--corner $(call CROSSINGS_CORNERS,all) --samples 0
+	$(PYTHON) -m eisberg.reports.leakage_table $(BUILD)/crossings/pwell/spec/pwell --limits signoff/crossings.toml \
+		--corners $(call CROSSINGS_CORNERS,all) --biases "$(LEAKAGE_BIASES)" \
+		--run "make crossings-runs on commit $(COMMIT)" --out $(BUILD)/crossings/pwell-table.rst \
+		--plots $(BUILD)/crossings/plots --pwell $(BUILD)/crossings/pwell-load.csv
+	$(CROSSINGS_SIM) --out $(BUILD)/crossings/blocks hold read write dac --corner $(call CROSSINGS_CORNERS,all) \
+		--samples 40 || test $$? -eq 1
+	$(CROSSINGS_SIM) --out $(BUILD)/crossings/leakage leakage --corner $(call CROSSINGS_CORNERS,hot) \
+		--samples 0 || test $$? -eq 1
+	$(CROSSINGS_SIM) --out $(BUILD)/crossings/tiles string mirror mirror_p --corner $(call CROSSINGS_CORNERS,passive) \
+		--samples 0 || test $$? -eq 1
+
+# Write doc/crossings.rst from the runs of make crossings-runs and the sign-off run of make signoff
+crossings-doc:
+	$(PYTHON) -m eisberg.reports.crossings document signoff/crossings.toml --runs $(BUILD)/crossings \
+		--signoff $(BUILD)/signoff --out doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -24,6 +24,14 @@ def corners(limits):
     return {entry["name"]: entry for entry in entries}
 
 
+def only(known, names, limits):
+    """The corners of known that names lists, in that order, each required."""
+    missing = [name for name in names if name not in known]
+    if missing:
+        raise MeasureError(f"{limits}: no corner {', '.join(missing)}")
+    return {name: known[name] for name in names}
+
+
 def read_runs(folder, known, rows, columns, biases):
     """{corner: readings} from the run folder of each corner under folder, every corner and bias required."""
     folder = Path(folder)
@@ -129,6 +137,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="eisberg.reports.leakage_table", description=__doc__)
     parser.add_argument("runs", help="folder with one run folder of the leakage bench a corner")
     parser.add_argument("--limits", required=True, help="limits file whose [[corner]] entries the runs cover")
+    parser.add_argument("--corners", help="only these corners of the limits file, with commas between them")
     parser.add_argument("--shape", default="16x16", help="ROWSxCOLUMNS of the array")
     parser.add_argument("--biases", required=True, help="the biases of every run, in V with spaces between them")
     parser.add_argument("--run", required=True, help="the command and commit that made the runs")
@@ -140,6 +149,8 @@ def main(argv=None):
         rows, columns = (int(part) for part in args.shape.split("x"))
         biases = tuple(number(word, "--biases") for word in args.biases.split())
         known = corners(args.limits)
+        if args.corners:
+            known = only(known, args.corners.split(","), args.limits)
         runs = read_runs(args.runs, known, rows, columns, biases)
     except (MeasureError, ValueError) as error:
         print(f"leakage_table: {error}", file=sys.stderr)
