@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all crossings crossings-runs crossings-doc arrays tiles dacs views committed-views pin-table lib lib-runs lib-files signoff-views decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all cell-choice cell-choice-runs cell-choice-doc crossings crossings-runs crossings-doc arrays tiles dacs views committed-views pin-table lib lib-runs lib-files signoff-views decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.reports.runs)
@@ -243,6 +243,41 @@ vpw-currents: all
 # Build and run sram_16x16 at each NMOS width factor, and pick the least that meets the leakage target
 factors: all
 	$(PYTHON) -m eisberg.reports.factors --jobs 2 --run "make factors on commit $(COMMIT)" --out doc/factor-table.rst
+
+# Compare the small cell of the leakage study's attempt 2 with the kept cell, outside CI. Build sram_2x2 and
+# sram_16x16 with attempt 2's sizes, sign them off with drc and lvs, sweep both arrays over the p-well bias at
+# every corner, load the DAC bench with each array's p-well table, and run the margin benches of both sram_2x2.
+# signoff sim exits with 1 while a row is unmet; the document then reads every run.
+SMALL_SIZES := --pd 0.64/0.15 --ax 0.42/0.15 --pu 0.42/0.35
+SMALL_TAG := _640_150_420_150_420_350
+CHOICE_JOBS := 6
+CHOICE_SIM = signoff sim -j $(CHOICE_JOBS) --corner $(ALL_CORNERS) --samples 0
+CHOICE_RUN = make cell-choice-runs on commit $(COMMIT)
+cell-choice: cell-choice-runs
+	$(MAKE) cell-choice-doc
+
+cell-choice-runs: all
+	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag --labels $(SMALL_SIZES) 2x2
+	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag --labels $(SMALL_SIZES) 16x16
+	rm -rf $(BUILD)/choice
+	mkdir -p $(BUILD)/choice/decks
+	echo "$(COMMIT)" > $(BUILD)/choice/commit
+	$(foreach bench,hold read write,sed 's/ sram_2x2$$/ sram_2x2$(SMALL_TAG)/' benches/$(bench).sp > $(BUILD)/choice/decks/$(bench).sp &&) true
+	signoff run signoff/choice.toml --only drc,lvs
+	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" $(CHOICE_SIM) --out $(BUILD)/choice/sweep signoff/choice.toml leakage leakage_kept
+	$(foreach cell,small kept,$(PYTHON) -m eisberg.reports.leakage_table \
+		$(BUILD)/choice/sweep/spec/$(if $(filter small,$(cell)),leakage,leakage_kept) --limits signoff/sram.limits.toml \
+		--biases "$(LEAKAGE_BIASES)" --run "$(CHOICE_RUN)" --out $(BUILD)/choice/$(cell)-leakage.rst \
+		--plots $(BUILD)/choice/plots-$(cell) --pwell $(BUILD)/choice/$(cell)-pwell-load.csv &&) true
+	$(CHOICE_SIM) --out $(BUILD)/choice/benches signoff/choice.toml dac dac_kept hold read write || test $$? -eq 1
+	$(CHOICE_SIM) --out $(BUILD)/choice/kept-margins signoff/sram.toml hold read write || test $$? -eq 1
+	LEAKAGE_BIASES="0 -0.6" signoff sim --out $(BUILD)/choice/schematic --schematic --corner ff_125_1v62 \
+		signoff/choice.toml leakage_schematic
+
+# Write doc/cell-choice.rst, which the datasheet includes, from the runs of make cell-choice-runs
+cell-choice-doc:
+	$(PYTHON) -m eisberg.reports.cell_choice --runs $(BUILD)/choice --signoff $(BUILD)/signoff/choice \
+		--gds $(BUILD)/gds --small-tag $(SMALL_TAG) --limits signoff/sram.limits.toml --out doc/cell-choice.rst
 
 # Run each block's shortest bench once at the corner crossings of signoff/crossings.toml, outside CI: first the
 # p-well sweep, whose table loads the DAC bench, then the margin benches of sram_2x2 and the DAC bench, with

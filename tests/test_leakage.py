@@ -272,3 +272,14 @@ def test_deck_holds_vpw_at_ground_at_every_bias():
 def test_shift_parses_again_and_takes_no_negative_zero():
     assert leakage.shifted(0.6) == ["alterparam shift=0.6", "reset"]
     assert leakage.shifted(-0.0) == ["alterparam shift=0", "reset"]
+
+
+@pytest.mark.parametrize("cell, shape", [("sram_16x16", (16, 16)), ("sram_2x2_640_150_420_150_420_350", (2, 2)),
+                                         ("sram_16x16_640", None), ("sram_16x16_a_b_c_d_e_f", None)])
+def test_shape_of_a_tagged_array(cell, shape):
+    print(f"leakage: {cell} gives {shape}")
+    if shape is None:
+        with pytest.raises(MeasureError):
+            leakage.shape_of(cell)
+    else:
+        assert leakage.shape_of(cell) == shape

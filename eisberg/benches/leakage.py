@@ -277,8 +277,8 @@ def summary(readings, bits):
 
 
 def shape_of(cell):
-    """(rows, columns) of an array named sram_RxC."""
-    match = re.fullmatch(r"sram_(\d+)x(\d+)", cell)
+    """(rows, columns) of an array named sram_RxC, or sram_RxC with the compiler's tag of six sizes."""
+    match = re.fullmatch(r"sram_(\d+)x(\d+)(?:(?:_\d+){6})?", cell)
     if not match:
         raise MeasureError(f"{cell} is not named sram_RxC")
     return int(match[1]), int(match[2])
@@ -321,6 +321,8 @@ def bench(argv=None):
     parser = argparse.ArgumentParser(prog="eisberg.benches.leakage", description=__doc__)
     parser.add_argument("gds", help="folder of the block's GDS files, for its wells")
     parser.add_argument("cell", help="the array, sram_RxC")
+    parser.add_argument("--style", choices=("extracted", "schematic"), default="extracted",
+                        help="the netlist's naming of the storage nodes, as signoff extract or the netlister writes it")
     args = parser.parse_args(argv)
     try:
         require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -329,7 +331,7 @@ def bench(argv=None):
         print(f"leakage: {args.cell} at {os.environ.get('SIGNOFF_CORNER', 'its corner')}, VPW "
               f"{', '.join(f'{bias:g}' for bias in biases)} V, in {os.environ['SIGNOFF_DIR']}", flush=True)
         readings = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.cell, args.gds, vdd,
-                           os.environ["SIGNOFF_DIR"], biases=biases)
+                           os.environ["SIGNOFF_DIR"], style=args.style, biases=biases)
         rows, columns = shape_of(args.cell)
         figures = summary(readings, rows * columns)
     except MeasureError as error:
