@@ -5,7 +5,7 @@ import sys
 
 from eisberg.spice.readers import MeasureError
 
-# Documents, their generator, the tests, the p-well load table and the pending list do not change
+# Documents, their generators, the tests, the p-well load table and the pending list do not change
 # what a run measures, so their edits do not make another design
 OUTSIDE_DESIGN = ("doc", "README.md", "tests", "eisberg/reports/datasheet.py", "eisberg/reports/crossings.py", "benches/pwell-load.csv", "signoff/pending")
 LOCAL = " with local changes"
