@@ -45,7 +45,13 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 | make signoff-views | make lib, then `signoff run signoff/views.toml` on the libraries |
 | make pin-table | the pin table of every macro in doc/pin-table.rst, from the committed LEF files |
 | make pictures | the picture of dac_5b's layout in doc/dac-5b.png |
-| make signoff | signoff run on signoff/sram.toml and on signoff/tiles.toml |
+| make signoff | signoff run on signoff/sram.toml and on signoff/tiles.toml, each run's commit written to build/signoff/sram.commit and build/signoff/tiles.commit |
+| make cell-choice | make cell-choice-runs, then make cell-choice-doc |
+| make cell-choice-runs | outside CI, sram_2x2 and sram_16x16 built with the small cell of the leakage study's attempt 2 and signed off with drc and lvs by signoff/choice.toml, the p-well sweep of both sram_16x16 at every corner, the DAC bench loaded by each, the margin benches of both sram_2x2, and the small array's sweep on its schematic at ff_125_1v62, on CHOICE_JOBS cores (6 unless you set it) |
+| make cell-choice-doc | doc/cell-choice.rst, the table of both cells at every corner that the datasheet includes, with its paragraph on which cell to choose |
+| make crossings | make crossings-runs, then make crossings-doc |
+| make crossings-runs | outside CI, the p-well sweep of sram_16x16 at the 14 corner crossings of signoff/crossings.toml into build/crossings/pwell-load.csv, then the hold, read and write benches of sram_2x2 and the DAC bench of dac_5b there with their mismatch samples, the leakage deck at the six hot crossings and the string and mirror benches at the six passive ones, on CROSSINGS_JOBS cores (6 unless you set it) |
+| make crossings-doc | after make crossings-runs and make signoff on the same design, doc/crossings.rst with every row's worst figure at each crossing beside the worst of the locked corners |
 | make test | pytest |
 | make margins | the spec checks, and the margin tables in doc/margins-table.rst |
 | make mc | the read bench over 1000 fixed-seed mismatch samples at tt and 200 at the corner of least nominal read SNM, the string's linearity bench and the DAC bench over 1000 each, and their distributions in doc/read-snm-mc.rst, doc/string-inl-mc.rst, doc/string-dnl-mc.rst, doc/dac-inl-mc.rst and doc/dac-dnl-mc.rst |
