@@ -222,6 +222,10 @@ Findings of the project's own work
      - signoff copies the project and its build for each [[fault]], but leaves out the contents of its own run folders, build/signoff/*/spec and build/lib/runs among them, and ``needs`` did not bring them back. The Liberty fault's command then failed on the clean copy.
      - ``python3 -m eisberg.views.liberty collect`` copies the characterisation's figures, the sign-off run's codes tables and leakage outputs and the extracted netlists into build/lib/inputs, and the writer and the comparisons read only that folder.
      - The [[fault]] of tests/faults/lib_corner_swapped.patch in signoff/views.toml, in every run of ``.ci/run``.
+   * - Liberty corners under no pending row
+     - With ``views:liberty:ss_m40_1v62/present`` added to signoff/pending on commit ee78f58, ``signoff run signoff/views.toml --only liberty`` printed "nothing fails under the pending row views:liberty:ss_m40_1v62/present: remove the row", because a corner with no lib is printed as a note and not as a failed item. The eleven corners without a library and sram_8x8 and sram_32x8 then stood in no pending row.
+     - The row eisberg:view:liberty of signoff/pending names every corner of signoff/views.toml that has no library and every array of the specification that has none, with the reason why the views:liberty key cannot hold them.
+     - ``tests/test_liberty.py::test_pending_row_names_every_corner_and_array_with_no_library`` reads the row against signoff/views.toml, and ``test_pending_row_that_misses_or_adds_a_name_fails`` fails a row that leaves out a corner or an array or names one that has a library.
    * - The p-well diode read at its anode
      - The first characterisation deck read the array's p-well diode at the source on its anode, which the kit's series resistance of about 1e-9 ohm leaves at 0 A. At tt_125_1v62 it counted 61.06 nA, where the leakage sweep of ``make leakage`` on commit abdbea6 gives 62.95 nA at -0.6 V, the difference being that diode's 1.9 nA under bias.
      - The deck reads the diode at its cathode, as the leakage bench does, and counts it twice under bias as the datasheet does.

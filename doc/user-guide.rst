@@ -219,7 +219,7 @@ Each LEF is one CLASS BLOCK macro. Its SIZE covers the cell's boundary and every
 Liberty libraries
 ~~~~~~~~~~~~~~~~~
 
-``make lib`` writes the libraries after ``make signoff``, from ``python3 -m eisberg.views.liberty``. It covers the seven tt corners and ff_125_1v98. The ss corners and the other ff corners do not fit in CI's 60 minutes on two cores. In the CI run on commit 5810c49, which characterised all 19 corners and was stopped in its sram sign-off, the ss run took 458 s and the ff run 720 s while they shared the two cores with the tests (doc/ci-minutes.rst). Their corners in signoff/views.toml name no library, and ``signoff run signoff/views.toml`` notes them as corners with no lib. signoff's help asks for a pending row views:liberty:CORNER/present for each, but its pending check fails such a row in a run that is no release, because nothing fails under it, so signoff/pending holds none. To add them, run the bench lib_array from ss_27_1v62 and ff_27_1v98 in place of ff_125_1v98 alone and the bench lib_dac at every corner, and give their corners a lib. It characterises both cells on the netlists that ``signoff extract signoff/sram.toml`` writes, which are the netlists that signoff simulates. Each library holds its corner's supply and temperature, each cell's area from its LEF, its supplies as pg_pins and each input's capacitance and leakage power.
+``make lib`` writes the libraries after ``make signoff``, from ``python3 -m eisberg.views.liberty``. It covers the seven tt corners and ff_125_1v98. The ss corners and the other ff corners do not fit in CI's 60 minutes on two cores. In the CI run on commit 5810c49, which characterised all 19 corners and was stopped in its sram sign-off, the ss run took 458 s and the ff run 720 s while they shared the two cores with the tests (doc/ci-minutes.rst). Their corners in signoff/views.toml name no library, and ``signoff run signoff/views.toml`` notes them as corners with no lib. signoff's help asks for a pending row views:liberty:CORNER/present for each, but its pending check fails such a row in a run that is no release, because nothing fails under it. signoff/pending therefore lists them in the row eisberg:view:liberty, which also names sram_8x8 and sram_32x8, and ``tests/test_liberty.py`` fails when that row leaves out a corner or an array with no library or names one that has a library. To add them, run the bench lib_array from ss_27_1v62 and ff_27_1v98 in place of ff_125_1v98 alone and the bench lib_dac at every corner, and give their corners a lib. It characterises both cells on the netlists that ``signoff extract signoff/sram.toml`` writes, which are the netlists that signoff simulates. Each library holds its corner's supply and temperature, each cell's area from its LEF, its supplies as pg_pins and each input's capacitance and leakage power.
 
 .. list-table:: What each library holds
    :header-rows: 1

@@ -342,3 +342,33 @@ def test_writer_needs_every_corner_that_is_not_left_out(root, tmp_path):
     with pytest.raises(MeasureError, match="ff_125_1v98 is characterised, but"):
         liberty.write(inputs, root / "views" / "lef", tmp_path / "lib", root / liberty.LIMITS,
                       root / liberty.DATASHEET, views)
+
+
+def test_pending_row_names_every_corner_and_array_with_no_library(root):
+    print("liberty: the pending row names exactly the corners and arrays with no library")
+    assert liberty.pending_problems(root / "signoff" / "pending", root / VIEWS) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (("ff_125_1v62", "tt_27_1v62"), "does not name ff_125_1v62"),
+    (("ss_m40_1v62, ", "ss_m40_1v62, tt_125_1v98, "), "names tt_125_1v98, which has a library"),
+    (("sram_8x8 and ", ""), "does not name sram_8x8"),
+    (("sram_32x8, ", "sram_32x8 and sram_16x16, "), "names sram_16x16, which has a library")])
+def test_pending_row_that_misses_or_adds_a_name_fails(root, tmp_path, change, message):
+    print(f"liberty: the pending row with '{change[0]}' made '{change[1]}' must fail")
+    pending = tmp_path / "pending"
+    text = (root / "signoff" / "pending").read_text()
+    assert change[0] in text
+    pending.write_text(text.replace(change[0], change[1], 1))
+    assert any(message in problem for problem in liberty.pending_problems(pending, root / VIEWS))
+
+
+def test_pending_row_missing_or_unreadable_fails(root, tmp_path):
+    print("liberty: no pending row, a row without reason or no pending file must fail")
+    pending = tmp_path / "pending"
+    pending.write_text("eisberg:check:views  the comparison is not written yet\n")
+    assert liberty.pending_problems(pending, root / VIEWS) == [f"{pending}: no row eisberg:view:liberty"]
+    pending.write_text("eisberg:view:liberty\n")
+    assert liberty.pending_problems(pending, root / VIEWS)
+    with pytest.raises(MeasureError, match="cannot read"):
+        liberty.pending_problems(tmp_path / "none", root / VIEWS)

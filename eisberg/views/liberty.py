@@ -18,6 +18,11 @@ LIMITS = "signoff/sram.limits.toml"
 DATASHEET = "doc/datasheet.rst"
 LIBRARY = "eisberg.lib"
 VIEWS = "signoff/views.toml"
+PENDING = "signoff/pending"
+PENDING_KEY = "eisberg:view:liberty"
+
+# The arrays and the DAC that the specification asks a Liberty library of
+ARRAYS = ("sram_8x8", "sram_16x16", "sram_32x8", "dac_5b")
 FIGURES = "figures.csv"
 FRESH = "fresh.csv"
 CODES = "codes.csv"
@@ -210,6 +215,35 @@ def left_out(views=VIEWS):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"cannot read {views}: {error}") from None
     return {corner["name"] for corner in config.get("corner", []) if "lib" not in corner}
+
+
+def pending_problems(pending=PENDING, views=VIEWS, arrays=ARRAYS):
+    """Every way in which the pending row eisberg:view:liberty fails to name exactly the corners of views that
+    name no library and the arrays that have none."""
+    try:
+        config = tomllib.loads(Path(views).read_text())
+        lines = Path(pending).read_text().splitlines()
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the pending row or {views}: {error}") from None
+    rows = [line.split(None, 1) for line in lines if line.split(None, 1)[:1] == [PENDING_KEY]]
+    missing_corners = left_out(views)
+    missing_cells = [cell for cell in arrays if cell not in config.get("library", {}).get("cells", [])]
+    if not rows:
+        return [f"{pending}: no row {PENDING_KEY}"] if missing_corners or missing_cells else []
+    if len(rows) > 1 or len(rows[0]) < 2:
+        return [f"{pending}: the row {PENDING_KEY} must stand once, with its reason"]
+    named = set(re.findall(r"\b(?:ss|tt|ff|sf|fs)_(?:m40|27|125)_1v\d\d\b", rows[0][1]))
+    every = {corner["name"] for corner in config.get("corner", [])}
+    problems = [f"{pending}: {PENDING_KEY} does not name {corner}, which has no library"
+                for corner in sorted(missing_corners - named)]
+    problems += [f"{pending}: {PENDING_KEY} names {corner}, which has a library" for corner in sorted(named & every - missing_corners)]
+    problems += [f"{pending}: {PENDING_KEY} names {corner}, which is no corner of {views}" for corner in sorted(named - every)]
+    named_cells = set(re.findall(r"\bsram_\d+x\d+\b|\bdac_\db\b", rows[0][1]))
+    problems += [f"{pending}: {PENDING_KEY} does not name {cell}, which has no library" for cell in missing_cells
+                 if cell not in named_cells]
+    problems += [f"{pending}: {PENDING_KEY} names {cell}, which has a library" for cell in sorted(named_cells)
+                 if cell not in missing_cells]
+    return problems
 
 
 def write(inputs, lef, out, limits=LIMITS, datasheet=DATASHEET, views=VIEWS):

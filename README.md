@@ -88,6 +88,6 @@ A module imports only from its own line of this table or the lines above it, and
 
 ## Views
 
-The committed views are views/lef/CELL.lef and views/verilog/CELL.v. `make lib`, after `make signoff`, writes one Liberty library of sram_16x16 and dac_5b under build/lib, which are not committed, for 8 of the specification's 19 corners: the seven tt corners and ff_125_1v98. CI on two cores has no room for the other eleven, whose corners in signoff/views.toml name no library. Each file's first line names its generator. signoff's lef check judges every LEF file that signoff/sram.toml and signoff/tiles.toml name, and its rebuilt check holds each committed LEF and Verilog file equal to what make builds. Beyond that, only the liberty check of signoff/views.toml reads the models of sram_16x16 and dac_5b, to hold their pins to the libraries'. The project's own tests in tests/test_views.py run them in iverilog (the pattern bench's sequence against the transistor-level reads, random words on every array, two word lines, a low VDD, floating bit lines, and the DAC model at every code against the DAC table), hold their ports to the subcircuits' and have yosys read them. `signoff run signoff/views.toml` judges the libraries: OpenSTA and Yosys read them, their voltage, temperature, pins and area must agree with the LEF and Verilog, and since neither cell has logic that Liberty can state, the DAC bench's INL and DNL rows and the pattern bench stand in for logic and arcs. signoff does not simulate the pin capacitances or the leakage again in that case, so those figures are the project's own comparison, not signoff's: `make lib` holds a stepped corner to a fresh run within 1%, three pin capacitances to a hand sum within 30% and the array's and the DAC's leakage to the sign-off run's leakage deck within 5% (`python3 -m eisberg.reports.liberty_compare`). The user guide's section for a chip integrator gives each macro's pins, what each library holds and how to drive the bit lines.
+The committed views are views/lef/CELL.lef and views/verilog/CELL.v. `make lib`, after `make signoff`, writes one Liberty library of sram_16x16 and dac_5b under build/lib, which are not committed, for 8 of the specification's 19 corners: the seven tt corners and ff_125_1v98. CI on two cores has no room for the other eleven, whose corners in signoff/views.toml name no library. The pending row eisberg:view:liberty names them and sram_8x8 and sram_32x8, which have no library either. Each file's first line names its generator. signoff's lef check judges every LEF file that signoff/sram.toml and signoff/tiles.toml name, and its rebuilt check holds each committed LEF and Verilog file equal to what make builds. Beyond that, only the liberty check of signoff/views.toml reads the models of sram_16x16 and dac_5b, to hold their pins to the libraries'. The project's own tests in tests/test_views.py run them in iverilog (the pattern bench's sequence against the transistor-level reads, random words on every array, two word lines, a low VDD, floating bit lines, and the DAC model at every code against the DAC table), hold their ports to the subcircuits' and have yosys read them. `signoff run signoff/views.toml` judges the libraries: OpenSTA and Yosys read them, their voltage, temperature, pins and area must agree with the LEF and Verilog, and since neither cell has logic that Liberty can state, the DAC bench's INL and DNL rows and the pattern bench stand in for logic and arcs. signoff does not simulate the pin capacitances or the leakage again in that case, so those figures are the project's own comparison, not signoff's: `make lib` holds a stepped corner to a fresh run within 1%, three pin capacitances to a hand sum within 30% and the array's and the DAC's leakage to the sign-off run's leakage deck within 5% (`python3 -m eisberg.reports.liberty_compare`). The user guide's section for a chip integrator gives each macro's pins, what each library holds and how to drive the bit lines.
 
 See doc/datasheet.rst for the blocks' figures, doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/leakage-study.rst for the standby leakage study, doc/dac.rst for the DAC and its resistor string, doc/tiles.rst for the analog tiles, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
