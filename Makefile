@@ -264,15 +264,15 @@ cell-choice-runs: all
 	echo "$(COMMIT)" > $(BUILD)/choice/commit
 	$(foreach bench,hold read write,sed 's/ sram_2x2$$/ sram_2x2$(SMALL_TAG)/' benches/$(bench).sp > $(BUILD)/choice/decks/$(bench).sp &&) true
 	signoff run signoff/choice.toml --only drc,lvs
-	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" $(CHOICE_SIM) --out $(BUILD)/choice/sweep signoff/choice.toml leakage leakage_kept
+	LEAKAGE_BIASES="$(LEAKAGE_BIASES)" $(CHOICE_SIM) --out $(BUILD)/choice/sweep signoff/choice.toml sweep sweep_kept
 	$(foreach cell,small kept,$(PYTHON) -m eisberg.reports.leakage_table \
-		$(BUILD)/choice/sweep/spec/$(if $(filter small,$(cell)),leakage,leakage_kept) --limits signoff/sram.limits.toml \
+		$(BUILD)/choice/sweep/spec/$(if $(filter small,$(cell)),sweep,sweep_kept) --limits signoff/sram.limits.toml \
 		--biases "$(LEAKAGE_BIASES)" --run "$(CHOICE_RUN)" --out $(BUILD)/choice/$(cell)-leakage.rst \
 		--plots $(BUILD)/choice/plots-$(cell) --pwell $(BUILD)/choice/$(cell)-pwell-load.csv &&) true
 	$(CHOICE_SIM) --out $(BUILD)/choice/benches signoff/choice.toml dac dac_kept hold read write || test $$? -eq 1
 	$(CHOICE_SIM) --out $(BUILD)/choice/kept-margins signoff/sram.toml hold read write || test $$? -eq 1
 	LEAKAGE_BIASES="0 -0.6" signoff sim --out $(BUILD)/choice/schematic --schematic --corner ff_125_1v62 \
-		signoff/choice.toml leakage_schematic
+		signoff/choice.toml sweep_schematic
 
 # Write doc/cell-choice.rst, which the datasheet includes, from the runs of make cell-choice-runs
 cell-choice-doc:

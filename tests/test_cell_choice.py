@@ -64,7 +64,7 @@ def make_runs(folder):
     (runs / "benches" / "spec" / "values.csv").write_text(values_csv(-100))
     (runs / "kept-margins" / "spec").mkdir(parents=True)
     (runs / "kept-margins" / "spec" / "values.csv").write_text(values_csv(-50))
-    log = runs / "schematic" / "spec" / "leakage_schematic" / "ff_125_1v62" / "command.log"
+    log = runs / "schematic" / "spec" / "sweep_schematic" / "ff_125_1v62" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text("leakage: sram_16x16 at ff_125_1v62\ni0_na = 72.0\nibias_na = 50.0\n")
     signoff.mkdir()
@@ -148,7 +148,7 @@ def test_missing_or_garbled_input_fails(tmp_path, damage, message):
         path = runs / "benches" / "spec" / "values.csv"
         path.write_text(path.read_text().replace(",500,", ",5OO,", 1))
     elif damage == "schematic":
-        path = runs / "schematic" / "spec" / "leakage_schematic" / "ff_125_1v62" / "command.log"
+        path = runs / "schematic" / "spec" / "sweep_schematic" / "ff_125_1v62" / "command.log"
         path.write_text("leakage: failed\n")
     with pytest.raises(MeasureError, match=message):
         collect(runs, signoff, limits)

@@ -117,7 +117,7 @@ def collect(folder, signoff, gds, tag, limits, same_design=runs.same_design, foo
     margins = {"small": read_values(folder / "benches" / "spec" / "values.csv", set(MARGINS)),
                "kept": read_values(folder / "kept-margins" / "spec" / "values.csv", set(MARGINS))}
     bits = {cell: footprint(gds, names[cell][1]) for cell in CELLS}
-    schematic = printed_figures(folder / "schematic" / "spec" / "leakage_schematic" / SECOND_CORNER / "command.log")
+    schematic = printed_figures(folder / "schematic" / "spec" / "sweep_schematic" / SECOND_CORNER / "command.log")
     if "i0_na" not in schematic:
         raise MeasureError(f"{folder / 'schematic'}: the schematic run printed no i0_na")
     gap = second_simulation(sweeps["small"][1][SECOND_CORNER], schematic["i0_na"])
