@@ -451,7 +451,7 @@ The runs are ``make leakage`` on commit b24cf7e for attempt 1 and on commit 8229
 Decision
 --------
 
-The study keeps attempt 3 at factor 2.5, on the cell of attempts 1 and 2. It is the only attempt that reaches the specification's 2x on the extracted array with its wells, and with 5 nA for the DAC it still gives 2.13 at 1.62 V and 2.34 at 1.98 V. Every margin row stays met, and drc, lvs and pex stay clean. The price is a bitcell 42% larger than attempt 2's, an array 40% larger, about 2.7 times the current at VPW 0 V and 1.8 times at -0.6 V, and a heavier load on the DAC. With the DAC driving VPW and its current counted, the kept cell meets the leakage row at both supplies (section The array with the DAC). You can still build the smaller cell of attempt 2 through the compiler's size input, ``--pd 0.64/0.15 --ax 0.42/0.15``, for the least absolute current where the bias is not used.
+The study keeps attempt 3 at factor 2.5, on the cell of attempts 1 and 2. It is the only attempt that reaches the specification's 2x on the extracted array with its wells, and with 5 nA for the DAC it still gives 2.13 at 1.62 V and 2.34 at 1.98 V. Every margin row stays met, and drc, lvs and pex stay clean. The price is a bitcell 42% larger than attempt 2's, an array 40% larger, about 2.7 times the current at VPW 0 V and 1.8 times at -0.6 V, and a heavier load on the DAC. With the DAC driving VPW and its current counted, the kept cell meets the leakage row at both supplies (section The array with the DAC). You can still build the smaller cell of attempt 2 through the compiler's size input, ``--pd 0.64/0.15 --ax 0.42/0.15``, for the least absolute current where the bias is not used. ``make cell-choice`` builds it, signs it off with drc and lvs and sets both cells side by side at every corner, and the datasheet gives that table in its section Cell choice.
 
 The kept cell's sweep from 0 to -1.2 V at every corner, ``make leakage`` on commit 822950d, gave the figures of this paragraph. doc/leakage-table.rst and the plots below hold its rerun on commit abdbea6, which gives the same figures at 125 C. At ff and 125 C the counted current falls steadily down to -1.2 V, where the ratio reaches 2.71 at 1.62 V and 3.09 at 1.98 V. At tt and 125 C it reaches 1.26 and 1.43 there. At ss and 125 C the least current lies at 0 V, because the p-well's 23.7 nA into VPW outweighs what the bias saves, so the best code there is 0. At 27 C and below the currents are under 3.3 nA at every corner.
 

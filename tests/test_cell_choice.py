@@ -68,7 +68,7 @@ def make_runs(folder):
     log.parent.mkdir(parents=True)
     log.write_text("leakage: sram_16x16 at ff_125_1v62\ni0_na = 72.0\nibias_na = 50.0\n")
     signoff.mkdir()
-    cells = [f"sram_16x16{TAG}", f"sram_2x2{TAG}", "sram_16x16", "sram_2x2"]
+    cells = [f"sram_16x16{TAG}", f"sram_2x2{TAG}", "sram_16x16"]
     items = [{"name": cell, "status": "pass", "text": "match"} for cell in cells]
     report = {"checks": {"drc": {"status": "pass", "items": items}, "lvs": {"status": "pass", "items": items}},
               "figures": {f"{cell}.area_um2": {"value": 1000.0 + index} for index, cell in enumerate(cells)}}
@@ -104,6 +104,7 @@ def test_document(tmp_path):
     assert collected["margins"]["small"]["read_snm"]["value"] == 100
     assert collected["margins"]["kept"]["read_snm"]["value"] == 150
     assert collected["bits"] == {"small": 2.0, "kept": pytest.approx(2.8)}
+    assert collected["areas"] == {"small": 1000.0, "kept": 1002.0}
 
 
 @pytest.mark.parametrize("small, kept, expected", [(1.0, 2.0, "small"), (2.0, 1.0, "kept")])
@@ -162,3 +163,25 @@ def test_sweep_of_another_design_fails(tmp_path):
     assert collect(runs, signoff, limits)
     with pytest.raises(MeasureError, match="another design"):
         collect(runs, signoff, limits, same_design=lambda first, second: False)
+
+
+@pytest.mark.parametrize("small, kept, expected", [(1.0, 1.0009, None), (1.0009, 1.0, None), (1.0, 1.0011, "small"),
+                                                   (1.0011, 1.0, "kept")])
+def test_lesser_cell_within_and_past_the_resolution(small, kept, expected):
+    print(f"cell choice: {small} against {kept} nA gives {expected}")
+    figures = {"small": {"zero": small, "code": small + 1}, "kept": {"zero": kept + 1, "code": kept}}
+    assert cell_choice.lesser_cell(figures) == expected
+
+
+def test_paragraph_names_where_each_cell_draws_less(tmp_path):
+    print("cell choice: the paragraph counts each cell's corners and names those where the kept cell draws less")
+    collected = collect(*make_runs(tmp_path))
+    text = cell_choice.choice_paragraph(collected)
+    assert "Of the 1 corners at -40 C, the small cell draws less at 1 (ss_m40_1v62)." in text
+    assert "The kept cell draws less than the small cell at no corner." in text
+    collected["figures"]["small"]["ff_125_1v98"] = {"zero": 100.0, "code": 99.0, "best": 31}
+    text = cell_choice.choice_paragraph(collected)
+    assert "the kept cell draws less at 1 (ff_125_1v98)" in text
+    assert "work near ff_125_1v98, where it draws less" in text
+    collected["figures"]["small"]["ff_125_1v98"] = {"zero": 90.5, "code": 91.0, "best": 0}
+    assert "the two lie within 0.001 nA at 1 (ff_125_1v98)" in cell_choice.choice_paragraph(collected)

@@ -18,6 +18,9 @@ ARRAYS = {"small": ("sram_16x16{tag}", "sram_2x2{tag}"), "kept": ("sram_16x16", 
 COLUMNS = {("small", "zero"): "small cell, VPW 0 V", ("small", "code"): "small cell, chosen code",
            ("kept", "zero"): "kept cell, VPW 0 V", ("kept", "code"): "kept cell, chosen code"}
 SPEC_RATIO = 2.0
+
+# The leakage table prints its currents to 0.001 nA, so two cells closer than that cannot be told apart
+RESOLUTION_NA = 0.001
 RATIO_CORNERS = ("ff_125_1v62", "ff_125_1v98")
 
 # The schematic's counted current at VPW 0 V against the extracted sweep's, at one corner
@@ -26,7 +29,8 @@ SECOND_TOLERANCE = 0.20
 
 
 def read_report(path, cells):
-    """{cell: area in um2} from signoff's report of the drc and lvs run, each of which must pass every cell."""
+    """{cell: area in um2} from signoff's report of the drc and lvs run, each of which must pass every one of
+    cells."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -81,6 +85,14 @@ def least_column(figures):
     return min(options, key=lambda option: option[1])[0]
 
 
+def lesser_cell(figures, resolution=RESOLUTION_NA):
+    """The cell whose least current at one corner is lower, or None where the two lie within resolution."""
+    least = {cell: min(figures[cell]["zero"], figures[cell]["code"]) for cell in CELLS}
+    if abs(least["small"] - least["kept"]) <= resolution:
+        return None
+    return min(CELLS, key=lambda cell: least[cell])
+
+
 def second_simulation(extracted_na, schematic_na, tolerance=SECOND_TOLERANCE):
     """The relative gap of the schematic's figure from the extracted one, refused past the tolerance."""
     if extracted_na <= 0 or schematic_na <= 0:
@@ -103,7 +115,7 @@ def collect(folder, signoff, gds, tag, limits, same_design=runs.same_design, foo
         raise MeasureError(f"{commit_file}: '{commit}' is not a run of a commit")
     known = corners(limits)
     names = {cell: [name.format(tag=tag) for name in ARRAYS[cell]] for cell in CELLS}
-    areas = read_report(Path(signoff) / "report.json", [name for cell in CELLS for name in names[cell]])
+    areas = read_report(Path(signoff) / "report.json", [*names["small"], names["kept"][0]])
     sweeps, figures = {}, {}
     for cell in CELLS:
         table = folder / f"{cell}-leakage.rst"
@@ -138,16 +150,16 @@ def choice_paragraph(collected):
     sentences = []
     for temperature in sorted({corner["temp"] for corner in known.values()}):
         here = [name for name, corner in known.items() if corner["temp"] == temperature]
-        small_wins = [name for name in here if least_column({cell: figures[cell][name] for cell in CELLS})[0] == "small"]
-        if not small_wins:
-            sentences.append(f"At {temperature:g} C the kept cell draws the least at all {len(here)} corners.")
-        elif len(small_wins) == len(here):
-            sentences.append(f"At {temperature:g} C the small cell draws the least at all {len(here)} corners, so "
-                             "there the kept cell loses to it.")
-        else:
-            sentences.append(f"At {temperature:g} C the small cell draws the least at {len(small_wins)} of {len(here)} "
-                             f"corners ({', '.join(small_wins)}), where the kept cell loses, and the kept cell at the "
-                             "others.")
+        winners = {name: lesser_cell({cell: figures[cell][name] for cell in CELLS}) for name in here}
+        counts = []
+        for cell in CELLS:
+            names = [name for name in here if winners[name] == cell]
+            if names:
+                counts.append(f"the {cell} cell draws less at {len(names)} ({', '.join(names)})")
+        same = [name for name in here if winners[name] is None]
+        if same:
+            counts.append(f"the two lie within {RESOLUTION_NA:g} nA at {len(same)} ({', '.join(same)})")
+        sentences.append(f"Of the {len(here)} corners at {temperature:g} C, " + ", and ".join(counts) + ".")
     bits, areas = collected["bits"], collected["areas"]
     sentences.append(f"The small cell takes {bits['small']:.3f} um2 a bit against {bits['kept']:.3f} um2, and its "
                      f"sram_16x16 {areas['small']:.1f} um2 against {areas['kept']:.1f} um2.")
@@ -158,10 +170,17 @@ def choice_paragraph(collected):
         listed = " and ".join(f"{ratios[cell][name]:.2f} at {name}" for name in RATIO_CORNERS)
         sentences.append(f"The {cell} cell's ratio of its current at VPW 0 V to that at its chosen code is {listed}, "
                          f"so it {'meets' if meets[cell] else 'misses'} the specification's {SPEC_RATIO:g}x.")
-    advice = ["Choose the kept cell where you bias the p-well and need the specification's ratio." if meets["kept"] else
-              "Neither cell meets the specification's ratio at both ff corners at 125 C.",
-              "Choose the small cell for the least area, and for the least standby current at the temperatures "
-              "where the table marks it."]
+    kept_wins = [name for name in known if lesser_cell({cell: figures[cell][name] for cell in CELLS}) == "kept"]
+    if not meets["kept"]:
+        advice = ["Neither cell meets the specification's ratio at both ff corners at 125 C."]
+    elif not kept_wins:
+        advice = ["The kept cell draws less than the small cell at no corner. Its one gain is the specification's "
+                  "ratio, so choose it where you must meet that ratio, and choose the small cell for the least "
+                  "standby current and the least area."]
+    else:
+        advice = [f"Choose the kept cell where you must meet the specification's ratio or work near "
+                  f"{', '.join(kept_wins)}, where it draws less, and the small cell for the least area and at the "
+                  "corners where the table marks it."]
     return " ".join(sentences + advice)
 
 
@@ -173,9 +192,11 @@ def document(collected):
     for name in known:
         here = {cell: figures[cell][name] for cell in CELLS}
         cell, kind = least_column(here)
+        lesser = lesser_cell(here)
+        note = {"small": " (small cell draws less)", "kept": "", None: f" (both cells within {RESOLUTION_NA:g} nA)"}
         lines.append([name, _nanoamps(here["small"]["zero"]), f"{here['small']['best']}", _nanoamps(here["small"]["code"]),
                       _nanoamps(here["kept"]["zero"]), f"{here['kept']['best']}", _nanoamps(here["kept"]["code"]),
-                      COLUMNS[(cell, kind)] + (" (small cell draws less)" if cell == "small" else "")])
+                      COLUMNS[(cell, kind)] + note[lesser]])
     table = simple_table(["Corner", "Small, 0 V (nA)", "Small code", "Small, code (nA)", "Kept, 0 V (nA)", "Kept code",
                           "Kept, code (nA)", "Least"], lines)
     cells = []
@@ -192,7 +213,8 @@ def document(collected):
         "in that run. The kept cell is attempt 3. Both arrays are swept over VPW on their extracted netlists at "
         "every corner, and dac_5b is loaded by each array's own p-well current. At 0 V is the array alone with VPW "
         "tied to ground and no DAC. At the chosen code the DAC's every current is counted, as in the table of "
-        "chosen codes above. Least names the column of least current.", "",
+        "chosen codes above. Least names the column of least current, and says where the small cell draws less than "
+        f"the kept cell or the two lie within {RESOLUTION_NA:g} nA, the leakage table's resolution.", "",
         table, "",
         "Each cell's footprint a bit, its sram_16x16's drawn area from lvs, and its least margins over the 19 "
         "corners and the benches' biases, in mV, on its extracted sram_2x2.", "",
