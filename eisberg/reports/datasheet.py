@@ -52,6 +52,13 @@ PINS = {ARRAY: [(r"WL(\d+)", "WL", "input", "word line of row N, 0 V in standby"
               (r"VNEG", "VNEG", "supply", "negative reference, -0.6 V, driven whenever VDD is")]}
 
 
+# The cell choice section includes the table that make cell-choice writes from runs of its own
+CELL_CHOICE = ["The compiler builds the kept cell of the leakage study and, through its size inputs, the smaller cell "
+               "of attempt 2. The table below sets them side by side at every corner, each with VPW at 0 V and no DAC "
+               "and at its own chosen code with the DAC counted, so that you can choose.", "",
+               ".. include:: cell-choice.rst"]
+
+
 def _file_hash(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
@@ -401,6 +408,10 @@ def document(figures, plots):
               "which adds to the DAC's devices what the leakage bench, without those resistors, does not.", "",
               simple_table(["Corner", "Code", "Leakage bench (nA)", "This sheet (nA)", "Gap (%)",
                             "DAC devices, leakage bench (nA)", "DAC devices, DAC bench (nA)"], check_rows), ""]
+
+    # Cell choice, from make cell-choice
+    lines += _section("Cell choice")
+    lines += CELL_CHOICE + [""]
 
     # Margins and pattern at the chosen code
     lines += _section("Margins and pattern test at the chosen code")
