@@ -158,7 +158,7 @@ Findings of the review of the views, comparison and crossings plan
      - ``make lib`` runs the extracted array once for tt with the other tt corners' temperature and supply set inside the run, once at ff_125_1v98 alone and once at tt_125_1v62 alone. The ss and the other ff corners are left out for CI's minutes, and their corners in signoff/views.toml name no library. Its comparison holds every figure of that point, the counted current, the power and all 48 capacitances, to the fresh run within 1%, and ``test_stepped_against_fresh_just_inside_and_past_one_percent`` tries 0.9% and 1.1% both ways. doc/ci-minutes.rst records the CI minutes on 2 cores.
    * - W4
      - ``make crossings`` sweeps the p-well at the 14 crossing corners first and passes that table to the DAC bench.
-     - ``make crossings-runs`` on commit 2312a8c swept the p-well at all 14 crossings into build/crossings/pwell-load.csv and ran the DAC bench there with ``--table`` naming it, 14 nominal runs and 560 mismatch samples, none of which failed. doc/crossings.rst gives every figure of that run. ``tests/test_crossings.py`` fails the document's writer when a crossing has no figure, and fails a restated limit that differs from the locked one.
+     - ``make crossings`` on commit 9ce343b swept the p-well at all 14 crossings into build/crossings/pwell-load.csv and ran the DAC bench there with ``--table`` naming it, 14 nominal runs and 560 mismatch samples, none of which failed. doc/crossings.rst gives every figure of that run, and ``make crossings-runs`` on commit 2312a8c, before the cell choice's commits, gave the same figures to every printed digit. ``tests/test_crossings.py`` fails the document's writer when a crossing has no figure, and fails a restated limit that differs from the locked one.
    * - W5
      - The short compare takes each row at tt_27_1v80 where it has that corner and otherwise at its first own corner.
      - Not built yet. signoff/pending lists the schematic against extracted comparison.

@@ -318,7 +318,7 @@ The specification's ranges allow corners that its 19 locked corners leave out. s
 
 ``make crossings-runs`` runs once, outside CI, on CROSSINGS_JOBS cores with one ngspice thread a run. It first sweeps the p-well of the extracted sram_16x16 from 0 to -1.2 V at every crossing and writes build/crossings/pwell-load.csv, which the DAC bench reads through ``--table``. Then it runs the hold, read and write benches of sram_2x2 at VPW 0 and -0.6 V and the DAC bench of dac_5b at every crossing, with 40 mismatch samples for the rows read_snm_mc, dac_inl_mc and dac_dnl_mc, the leakage deck of sram_16x16 driven by dac_5b at the six crossings at 125 C, and the string and mirror benches at the six crossings that set the resistors and capacitors. The pattern bench does not run there. ``make crossings-doc`` then writes doc/crossings.rst, which gives each row's worst figure at every crossing with its margin beside the worst figure of the locked corners from ``make signoff``. It refuses runs on local changes and a sign-off run of another design.
 
-``make crossings-runs`` on commit 2312a8c took 55 minutes on six jobs, about 300 core-minutes, most of them in mismatch samples. signoff also ran samples of the hold and write benches, whose figures no row reads, because one command runs all four benches. Every binding row held at every crossing where it ran. The ratio of leakage_ratio stayed above 2 at ff_125_1v98_rchigh, the one crossing at ff and 125 C, and fell below 1 at fs_125_1v62, fs_125_1v98 and ss_125_1v62_rclow, where code 0 draws the least and no row binds (doc/crossings.rst).
+``make crossings`` on commit 9ce343b took 58 minutes on six jobs, about 320 core-minutes, most of them in mismatch samples. signoff also ran samples of the hold and write benches, whose figures no row reads, because one command runs all four benches. Every binding row held at every crossing where it ran. The ratio of leakage_ratio stayed above 2 at ff_125_1v98_rchigh, the one crossing at ff and 125 C, and fell below 1 at fs_125_1v62, fs_125_1v98 and ss_125_1v62_rclow, where code 0 draws the least and no row binds (doc/crossings.rst).
 
 Layout checks
 -------------
