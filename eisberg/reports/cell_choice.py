@@ -147,10 +147,10 @@ def _nanoamps(value):
 def choice_paragraph(collected):
     """The generated advice: which cell draws the least at each temperature, which is smaller, which meets 2x."""
     figures, known = collected["figures"], collected["known"]
+    winners = {name: lesser_cell({cell: figures[cell][name] for cell in CELLS}) for name in known}
     sentences = []
     for temperature in sorted({corner["temp"] for corner in known.values()}):
         here = [name for name, corner in known.items() if corner["temp"] == temperature]
-        winners = {name: lesser_cell({cell: figures[cell][name] for cell in CELLS}) for name in here}
         counts = []
         for cell in CELLS:
             names = [name for name in here if winners[name] == cell]
@@ -170,7 +170,7 @@ def choice_paragraph(collected):
         listed = " and ".join(f"{ratios[cell][name]:.2f} at {name}" for name in RATIO_CORNERS)
         sentences.append(f"The {cell} cell's ratio of its current at VPW 0 V to that at its chosen code is {listed}, "
                          f"so it {'meets' if meets[cell] else 'misses'} the specification's {SPEC_RATIO:g}x.")
-    kept_wins = [name for name in known if lesser_cell({cell: figures[cell][name] for cell in CELLS}) == "kept"]
+    kept_wins = [name for name in known if winners[name] == "kept"]
     if not meets["kept"]:
         advice = ["Neither cell meets the specification's ratio at both ff corners at 125 C."]
     elif not kept_wins:
@@ -188,12 +188,12 @@ def document(collected):
     """The generated RST text, which the datasheet includes."""
     figures, known, names = collected["figures"], collected["known"], collected["names"]
     run = f"make cell-choice-runs on commit {collected['commit']}"
+    note = {"small": " (small cell draws less)", "kept": "", None: f" (both cells within {RESOLUTION_NA:g} nA)"}
     lines = []
     for name in known:
         here = {cell: figures[cell][name] for cell in CELLS}
         cell, kind = least_column(here)
         lesser = lesser_cell(here)
-        note = {"small": " (small cell draws less)", "kept": "", None: f" (both cells within {RESOLUTION_NA:g} nA)"}
         lines.append([name, _nanoamps(here["small"]["zero"]), f"{here['small']['best']}", _nanoamps(here["small"]["code"]),
                       _nanoamps(here["kept"]["zero"]), f"{here['kept']['best']}", _nanoamps(here["kept"]["code"]),
                       COLUMNS[(cell, kind)] + note[lesser]])
