@@ -6,7 +6,7 @@ VENV := $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all cell-choice cell-choice-runs cell-choice-doc crossings crossings-runs crossings-doc arrays tiles dacs views committed-views pin-table lib lib-runs lib-files signoff-views decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
+.PHONY: all cell-choice cell-choice-runs cell-choice-doc crossings crossings-runs crossings-doc arrays tiles dacs views committed-views pin-table lib lib-runs lib-files lib-check signoff-views decks pictures ring-table wakeup-compare leakage-compare vpw-currents dac-table pattern-compare cells check-files check-grid check-layout check-dummies check-taps check-dnwell check-rings signoff test datasheet margins mc cell-leakage leakage factors clean
 
 # Name the commit that a generated document's figures come from, and any local change to the design
 COMMIT = $(shell $(PYTHON) -m eisberg.reports.runs)
@@ -23,7 +23,7 @@ all: arrays tiles dacs views decks check-files check-grid check-layout check-dum
 arrays:
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 2 --mag --labels 2x2
 	$(PYTHON) -m eisberg.cli --out $(BUILD) --pitch 16 --mag --labels 16x16
-	$(PYTHON) -m eisberg.cli --out $(BUILD) --mag 8x8 32x8
+	$(PYTHON) -m eisberg.cli --out $(BUILD) --mag --labels 8x8 32x8
 
 # Draw the DAC's resistor string and the analog tiles at their default sizes
 tiles:
@@ -49,12 +49,15 @@ committed-views: views
 pin-table:
 	$(PYTHON) -m eisberg.views.pins --out doc/pin-table.rst $(foreach cell,$(VIEW_CELLS),views/lef/$(cell).lef)
 
-# Write the leakage and wake-up decks, which hold the built sram_16x16 and dac_5b, and the pattern
-# deck, which signoff reads from build/benches
+# Write the leakage and wake-up decks, which hold the built sram_16x16 and dac_5b, the pattern deck,
+# and the short pattern decks of sram_8x8 and sram_32x8 that stand in for their logic in signoff/views.toml,
+# which signoff reads from build/benches
 decks: arrays dacs
 	$(PYTHON) -m eisberg.benches.leakage_dac deck --out $(BUILD)/benches/leakage.sp
 	$(PYTHON) -m eisberg.benches.wakeup deck --out $(BUILD)/benches/wakeup.sp
 	$(PYTHON) -m eisberg.benches.pattern deck --out $(BUILD)/benches/pattern.sp
+	$(foreach array,sram_8x8 sram_32x8,$(PYTHON) -m eisberg.benches.pattern deck --array $(array) --short \
+		--out $(BUILD)/benches/pattern_$(subst sram_,,$(array)).sp &&) true
 
 # Draw the DAC's layout for doc/dac.rst
 pictures: dacs
@@ -126,33 +129,58 @@ leakage-compare:
 leakage-compare-%:
 	$(PYTHON) -m eisberg.reports.leakage_compare $(BUILD)/signoff/sram/spec --corner $* --out $(BUILD)/leakage-compare
 
-# Characterise sram_16x16 and dac_5b on the netlists that signoff extract writes, after make signoff, and write
-# one Liberty library a corner under build/lib: one array run for tt with its other corners stepped inside it,
-# ff_125_1v98 alone, tt_125_1v62 alone to hold the stepping to, and one DAC run a corner. Then compare the
-# figures that signoff does not simulate again with a hand sum or a second simulation. The ss and the other ff
-# corners are left out for CI's minutes, and name no library in signoff/views.toml.
-LIB_CORNERS = tt_27_1v80,ff_125_1v98,tt_125_1v62
-LIB_DAC_CORNERS = tt_27_1v80,tt_m40_1v62,tt_m40_1v98,tt_27_1v62,tt_27_1v98,tt_125_1v62,tt_125_1v98,ff_125_1v98
-lib: lib-runs
+# Characterise sram_8x8, sram_16x16, sram_32x8 and dac_5b at every corner on the netlists that signoff extract
+# writes, outside CI, after make signoff on the same design, and write the committed libraries under
+# views/liberty. Each array runs once a process from one of its corners with the others stepped inside the run,
+# sram_16x16 once more at tt_125_1v62 alone to hold the stepping to, and the DAC once a corner, every run a
+# make job with one ngspice thread. build/lib/seconds.csv takes each run's time.
+LIB_JOBS := 6
+LIB_ARRAYS = sram_8x8 sram_16x16 sram_32x8
+LIB_PROCESSES = ss_m40_1v62 tt_27_1v80 ff_125_1v98
+LIB_FRESH = tt_125_1v62
+LIB_CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(corner['name'] for corner in \
+	tomllib.load(open('signoff/sram.limits.toml', 'rb'))['corner']))")
+LIB_RUNS = $(foreach array,$(LIB_ARRAYS),$(foreach corner,$(LIB_PROCESSES),lib-run-lib_$(array)-$(corner))) \
+	lib-run-lib_fresh-$(LIB_FRESH) $(foreach corner,$(LIB_CORNERS),lib-run-lib_dac-$(corner))
+lib:
+	$(PYTHON) -m eisberg.reports.liberty_commit ready
+	signoff extract signoff/sram.toml $(LIB_ARRAYS) dac_5b
+	rm -rf $(BUILD)/lib
+	mkdir -p $(BUILD)/lib/runs
+	$(MAKE) -j $(LIB_JOBS) --output-sync=target lib-runs
 	$(MAKE) lib-files
 
-# The characterisation runs alone, after make, which need no sign-off run; CI starts them while the tests run
-lib-runs:
-	signoff extract signoff/sram.toml sram_16x16 dac_5b
-	rm -rf $(BUILD)/lib
-	signoff sim --out $(BUILD)/lib/runs/array signoff/sweep.toml lib_array --corner $(LIB_CORNERS) --samples 0
-	signoff sim --out $(BUILD)/lib/runs/dac signoff/sweep.toml lib_dac --corner $(LIB_DAC_CORNERS) --samples 0
+lib-runs: $(LIB_RUNS)
 
-# The libraries and their comparisons, from the runs of make lib-runs and the sign-off run of make signoff,
-# whose files are first copied to build/lib/inputs
+lib-run-%:
+	@echo "lib: $* started"
+	@start=$$(date +%s); \
+	signoff sim --out $(BUILD)/lib/runs/$* signoff/sweep.toml $(word 1,$(subst -, ,$*)) \
+		--corner $(word 2,$(subst -, ,$*)) --samples 0 > $(BUILD)/lib/runs/$*.log 2>&1 \
+		|| { tail -n 20 $(BUILD)/lib/runs/$*.log; exit 1; }; \
+	echo "$*,$$(( $$(date +%s) - start ))" >> $(BUILD)/lib/seconds.csv; \
+	echo "lib: $* took $$(( $$(date +%s) - start )) s"
+
+# The libraries from the runs of make lib and the sign-off run of make signoff, whose files are first copied
+# to build/lib/inputs, then the comparisons and the Liberty fault's patch
 lib-files:
 	$(PYTHON) -m eisberg.views.liberty collect --runs $(BUILD)/lib/runs --signoff $(BUILD)/signoff/sram \
 		--extracted $(BUILD)/extracted --out $(BUILD)/lib/inputs
-	$(PYTHON) -m eisberg.views.liberty write --inputs $(BUILD)/lib/inputs --out $(BUILD)/lib
-	$(PYTHON) -m eisberg.reports.liberty_compare --lib $(BUILD)/lib --inputs $(BUILD)/lib/inputs
+	$(PYTHON) -m eisberg.views.liberty write --inputs $(BUILD)/lib/inputs --out views/liberty --commit $(COMMIT)
+	$(PYTHON) -m eisberg.reports.liberty_compare --lib views/liberty --inputs $(BUILD)/lib/inputs --fresh $(LIB_FRESH)
+	$(PYTHON) -m eisberg.views.liberty fault
 
-# Sign off the Liberty libraries that make lib writes
-signoff-views: lib
+# Check the committed libraries against this design and against the sign-off run of make signoff: their commit,
+# then the figures that signoff does not simulate again, held to a hand sum or the sign-off run's leakage deck
+lib-check:
+	signoff extract signoff/sram.toml $(LIB_ARRAYS) dac_5b
+	$(PYTHON) -m eisberg.reports.liberty_commit fresh
+	$(PYTHON) -m eisberg.views.liberty collect --signoff $(BUILD)/signoff/sram --extracted $(BUILD)/extracted \
+		--out $(BUILD)/lib/inputs
+	$(PYTHON) -m eisberg.reports.liberty_compare --lib views/liberty --inputs $(BUILD)/lib/inputs
+
+# Sign off the committed Liberty libraries
+signoff-views: lib-check
 	signoff run signoff/views.toml
 
 # Write doc/datasheet.rst and its plots from the sign-off run of make signoff and the tables of make

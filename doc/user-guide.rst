@@ -210,32 +210,34 @@ Views for a chip integrator
      - views/verilog/CELL.v
      - sram_2x2, sram_8x8, sram_16x16, sram_32x8, dac_5b
    * - Liberty
-     - build/lib/CORNER/eisberg.lib
-     - not committed
-     - sram_16x16 and dac_5b, one library for each of the seven tt corners and ff_125_1v98
+     - written by ``make lib`` outside CI
+     - views/liberty/CORNER/eisberg.lib
+     - sram_8x8, sram_16x16, sram_32x8 and dac_5b, one library for each of the specification's 19 corners
 
 Each LEF is one CLASS BLOCK macro. Its SIZE covers the cell's boundary and every drawn shape, wells included. Its shapes keep the layout's own coordinates, and ORIGIN moves the placement point to the lower left corner of that box. Each port is one PIN that holds every shape of its net on the layer where the port is labelled. A word line runs in poly across its row, so its pin is the two met1 straps at the ends of the row. The bit lines and the supplies are met2 stripes that run the full height of the array's metal, so you reach them at its top or bottom edge. Every other shape on li1, met1, met2 and met3 lies under an OBS rectangle. The writer closes gaps between obstructions only as far as it must to keep the file under 50 KB, and keeps a closed gap half a spacing away from every pin. Each file's second line gives the gap that it closed.
 
 Liberty libraries
 ~~~~~~~~~~~~~~~~~
 
-``make lib`` writes the libraries after ``make signoff``, from ``python3 -m eisberg.views.liberty``. It covers the seven tt corners and ff_125_1v98. The ss corners and the other ff corners do not fit in CI's 60 minutes on two cores. In the CI run on commit 5810c49, which characterised all 19 corners and was stopped in its sram sign-off, the ss run took 458 s and the ff run 720 s while they shared the two cores with the tests (doc/ci-minutes.rst). Their corners in signoff/views.toml name no library, and ``signoff run signoff/views.toml`` notes them as corners with no lib. signoff's help asks for a pending row views:liberty:CORNER/present for each, but its pending check fails such a row in a run that is no release, because nothing fails under it. signoff/pending therefore lists them in the row eisberg:view:liberty, which also names sram_8x8 and sram_32x8, and ``tests/test_liberty.py`` fails when that row leaves out a corner or an array with no library or names one that has a library. To add them, run the bench lib_array from ss_27_1v62 and ff_27_1v98 in place of ff_125_1v98 alone and the bench lib_dac at every corner, and give their corners a lib. It characterises both cells on the netlists that ``signoff extract signoff/sram.toml`` writes, which are the netlists that signoff simulates. Each library holds its corner's supply and temperature, each cell's area from its LEF, its supplies as pg_pins and each input's capacitance and leakage power.
+``make lib`` writes the libraries from ``python3 -m eisberg.views.liberty``, outside CI, after ``make signoff`` on the same design. It refuses a tree with a local change outside views/liberty and a sign-off run whose build/signoff/sram.commit names another design. It characterises sram_8x8, sram_16x16, sram_32x8 and dac_5b at all 19 corners on the netlists that ``signoff extract signoff/sram.toml`` writes, which are the netlists that signoff simulates, and spreads its runs over LIB_JOBS cores with one ngspice thread a run. Each array runs once for each process from one of its corners, with that process's other corners' temperature and supply set inside the run, because each run spends most of its time on the operating points and reading the netlist. sram_16x16 runs once more at tt_125_1v62 alone, and every figure of that corner must lie within 1% of the stepped run's. The DAC runs once a corner. Each library holds its corner's supply and temperature, each cell's area from its LEF, its supplies as pg_pins and each input's capacitance and leakage power. Its header names the commit of the runs.
+
+You commit the libraries together with tests/faults/lib_corner_swapped.patch, the Liberty fault, which ``make lib`` writes from them. CI never characterises. ``make lib-check`` fails when the libraries' commit is no ancestor of the checked-out one, or when the two differ in more than documents, tests, reports, the pending list and views/liberty itself, so a design change lands with ``make lib`` run again.
 
 .. list-table:: What each library holds
    :header-rows: 1
 
    * - Figure
      - Source
-   * - sram_16x16 capacitance of each word line and bit line
-     - charge over swing, each input stepped from its standby level to the other rail and back in turn, in one ngspice run for tt with the other tt corners' temperature and supply set inside it, and one run at ff_125_1v98
-   * - sram_16x16 leakage power
+   * - capacitance of each word line and bit line of each array
+     - charge over swing, each input stepped from its standby level to the other rail and back in turn, in one ngspice run for each process with the process's other corners' temperature and supply set inside it
+   * - leakage power of each array
      - the same runs' operating point in standby at the corner's chosen VPW, with the array's well diodes, counted as the datasheet counts it
    * - dac_5b capacitance of B0 to B4
      - charge over swing of each bit stepped in turn, one run a corner
    * - dac_5b leakage power at each code
      - the codes table that the DAC bench of the same sign-off run writes at that corner, one group a code selected by ``when`` on B0 to B4, with the array's current into OUT left to the array
 
-The chosen code of each corner and its VPW come from the datasheet's table, and the library's VPW voltage is that VPW. VPW is a pwell pg_pin, VNW an nwell pg_pin and VNEG a ground at -0.6 V. Power is each supply's current times its voltage, VPW's at its own voltage. dac_5b's cell leakage is the mean over its codes. Neither cell has logic or timing arcs that Liberty can state, so both are marked dont_use and dont_touch.
+The chosen code of each corner and its VPW come from the datasheet's table, and the library's VPW voltage is that VPW. VPW is a pwell pg_pin, VNW an nwell pg_pin and VNEG a ground at -0.6 V. Power is each supply's current times its voltage, VPW's at its own voltage. dac_5b's cell leakage is the mean over its codes. No cell has logic or timing arcs that Liberty can state, so all four are marked dont_use and dont_touch.
 
 Pins of each macro
 ~~~~~~~~~~~~~~~~~~
@@ -294,11 +296,17 @@ The DAC model takes B0 to B4, B0 the least significant, and leaves OUT undriven,
      - signoff's liberty check: OpenSTA and Yosys read every library, and its voltage, temperature, pins and area agree with the LEF and the Verilog
      - ``signoff run signoff/views.toml`` in ``.ci/run``
    * - Liberty
-     - in place of logic and arcs, the DAC bench's INL and DNL rows on dac_5b at every corner, and the pattern bench on sram_16x16 at the pattern row's three corners at the chosen VPW
+     - in place of logic and arcs, the DAC bench's INL and DNL rows on dac_5b at every corner, the pattern bench on sram_16x16 and the write and first read of every row on sram_8x8 and sram_32x8, each at the pattern row's three corners at the chosen VPW
      - ``signoff run signoff/views.toml`` in ``.ci/run``
    * - Liberty
-     - the project's comparisons: the stepped point tt_125_1v62 against a fresh run there within 1% for every figure, WL0 and BL0 of sram_16x16 and B0 of dac_5b at tt_27_1v80 against a hand sum of gate, junction and extracted capacitance within 30%, and the array's leakage at ff_125_1v98 and tt_27_1v80 and dac_5b's code 31 at ff_125_1v98 against the sign-off run's leakage deck within 5%
-     - ``make lib`` (``python3 -m eisberg.reports.liberty_compare``), tested in tests/test_liberty.py
+     - the stepped point tt_125_1v62 of sram_16x16 against a fresh run there within 1% for every figure
+     - ``make lib`` (``python3 -m eisberg.reports.liberty_compare --fresh``), tested in tests/test_liberty.py
+   * - Liberty
+     - the project's comparisons on the committed libraries: WL0 and BL0 of every array and B0 of dac_5b at tt_27_1v80 against a hand sum of gate, junction and extracted capacitance on CI's own extraction within 30%, and the leakage of sram_16x16 at ff_125_1v98 and tt_27_1v80 and of dac_5b's codes 31 and 16 at ff_125_1v98 against the leakage deck of CI's own sign-off run within 5%
+     - ``make lib-check`` in ``.ci/run`` (``python3 -m eisberg.reports.liberty_compare``), tested in tests/test_liberty.py
+   * - Liberty
+     - the libraries' commit is an ancestor of the checked-out one and holds the same design
+     - ``make lib-check`` in ``.ci/run`` (``python3 -m eisberg.reports.liberty_commit fresh``), tested in tests/test_liberty_commit.py
 
 signoff/sram.toml names the models in ``verilog`` of its library. In a run of ``signoff run signoff/sram.toml --only lef,rebuilt`` with two ports of the built dac_5b model swapped, the lef check passed and only rebuilt failed, so signoff does not hold a model's ports to its cell. The project's tests ``test_array_model_ports_follow_the_subcircuit`` and ``test_dac_model_ports_follow_the_subcircuit`` hold them to the placement model's, which the netlister writes as the subcircuit's ports.
 

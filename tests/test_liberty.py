@@ -24,10 +24,17 @@ def test_views_configuration_restates_the_locked_corners_and_rows(root):
     ('params = {vpw = -0.5992}', 'params = {vpw = -0.6}', "chosen -0.5992"),
     ('name = "dac_inl"\nfigure = "dac.inl_lsb"\nmax = 0.5', 'name = "dac_inl"\nfigure = "dac.inl_lsb"\nmax = 0.6',
      "row dac_inl: max 0.6"),
-    ('lib = ["build/lib/tt_27_1v62/eisberg.lib"]', 'lib = ["build/lib/tt_27_1v98/eisberg.lib"]', "corner tt_27_1v62: lib"),
-    ('name = "ss_27_1v62"\nprocess = "ss"\nvdd = 1.62\ntemp = 27\nres = "high"\ncap = "high"\n',
-     'name = "ss_27_1v62"\nprocess = "ss"\nvdd = 1.62\ntemp = 27\nres = "high"\ncap = "high"\n'
-     'lib = ["build/lib/ss_27_1v98/eisberg.lib"]\n', "corner ss_27_1v62: lib"),
+    ('lib = ["views/liberty/tt_27_1v62/eisberg.lib"]', 'lib = ["views/liberty/tt_27_1v98/eisberg.lib"]',
+     "corner tt_27_1v62: lib"),
+    ('lib = ["views/liberty/ss_27_1v62/eisberg.lib"]', 'lib = ["build/lib/ss_27_1v62/eisberg.lib"]',
+     "corner ss_27_1v62: lib"),
+    ('lib = ["views/liberty/ff_m40_1v62/eisberg.lib"]\n', '', "corner ff_m40_1v62: lib None"),
+    ('name = "pattern_8x8"\nfigure = "pattern_8x8.failures"\nmax = 0', 'name = "pattern_8x8"\nfigure = '
+     '"pattern_8x8.failures"\nmax = 1', "row pattern_8x8: max 1, locked 0"),
+    ('name = "pattern_32x8"\nfigure = "pattern_32x8.failures"', 'name = "pattern_32x8"\nfigure = "pattern.failures"',
+     "row pattern_32x8: figure 'pattern.failures', locked 'pattern_32x8.failures'"),
+    ('cell = "sram_32x8"\ncorners = ["tt_27_1v80", "ss_m40_1v62", "ff_125_1v98"]',
+     'cell = "sram_32x8"\ncorners = ["tt_27_1v80", "ff_125_1v98"]', "row pattern_32x8: corners"),
 ])
 def test_views_configuration_that_differs_fails(root, tmp_path, old, new, says):
     text = (root / VIEWS).read_text()
@@ -101,8 +108,8 @@ class Wells:
 
 def _deck(stepped):
     run_points = [characterise.Point("tt_27_1v80", 27, 1.8, -0.6), characterise.Point("tt_125_1v62", 125, 1.62, -0.599)]
-    return characterise.array_deck("header.spice", "cells.spice", PORTS, Wells(), storage_nodes(1, 1), run_points,
-                                   stepped)
+    return characterise.array_deck("header.spice", "cells.spice", "sram_1x1", PORTS, Wells(), storage_nodes(1, 1),
+                                   run_points, stepped)
 
 
 def test_stepped_deck_sets_each_point_in_place_and_a_fresh_one_does_not():
@@ -115,6 +122,7 @@ def test_stepped_deck_sets_each_point_in_place_and_a_fresh_one_does_not():
     print("each input's slot:", characterise.slots(PORTS))
     assert [slot[0] for slot in characterise.slots(PORTS)] == ["WL0", "WL1", "BL0", "BLB0"]
     assert "= i(vpwell)" in stepped and "i(vpwell_anode)" not in stepped
+    assert "\nXdut wl0 wl1 bl0 blb0 VDD VSS VPW VNW sram_1x1\n" in stepped
 
 
 def _array_output(vdd=1.8, gap=1.8, charge="-2.4e-14", skip=None):
@@ -186,36 +194,79 @@ def test_dac_power_by_hand():
     assert liberty.when(5, 2) == "!B0 & B1 & !B2 & !B3 & !B4"
 
 
-def _library(root, array_power=50.0, wl_cap=42.0):
-    figures = {"counted_na": 30.0, "power_nw": array_power}
-    figures.update({f"cap_ff WL{row}": wl_cap for row in range(16)})
-    figures.update({f"cap_ff {kind}{column}": 13.3 for kind in ("BL", "BLB") for column in range(16)})
+def _lef_pins(root):
+    return {cell: pins.read_pins(root / "views" / "lef" / f"{cell}.lef")[1] for cell in liberty.CELLS}
+
+
+def _array_figures(rows, columns, power, wl_cap):
+    figures = {"counted_na": 30.0, "power_nw": power}
+    figures.update({f"cap_ff WL{row}": wl_cap for row in range(rows)})
+    figures.update({f"cap_ff {kind}{column}": 13.3 for kind in ("BL", "BLB") for column in range(columns)})
+    return figures
+
+
+def _library(root, array_power=50.0, wl_cap=42.0, commit="0123abc"):
+    arrays = {"sram_8x8": _array_figures(8, 8, 12.0, 21.0), "sram_16x16": _array_figures(16, 16, array_power, wl_cap),
+              "sram_32x8": _array_figures(32, 8, 48.0, 80.0)}
     dac = {f"cap_ff B{bit}": 13.2 for bit in range(5)}
     codes = [{"code": code, "vdd_na": 0.002, "vneg_na": 0.007 if code in (0, 31) else 972.0, "load_na": 0.005,
               "pwell_na": 0.0, "nwell_na": 0.0} for code in range(32)]
-    lef_pins = {cell: pins.read_pins(root / "views" / "lef" / f"{cell}.lef")[1] for cell in ("sram_16x16", "dac_5b")}
     corner = corners.locked(root / liberty.LIMITS)["tt_27_1v80"]
-    return liberty.library("tt_27_1v80", corner, -0.6, figures, dac, codes,
-                           {"sram_16x16": 3066.0, "dac_5b": 5290.0}, lef_pins, ["a test"])
+    areas = {"sram_8x8": 900.0, "sram_16x16": 3066.0, "sram_32x8": 2900.0, "dac_5b": 5290.0}
+    return liberty.library("tt_27_1v80", corner, -0.6, arrays, dac, codes, areas, _lef_pins(root), commit, ["a test"])
+
+
+def _deck_reading(vdd_na, vneg_na, load_na, pwell_na, nwell_na):
+    return {"current": {"DACVDD": vdd_na * 1e-9, "VNEG": -vneg_na * 1e-9, "TODAC": load_na * 1e-9,
+                        "DACPWELL": pwell_na * 1e-9, "DACNWELL": nwell_na * 1e-9}}
+
+
+def test_dac_codes_of_the_leakage_deck_by_hand():
+    print("liberty compare: code 16 counts VNEG's whole current, code 31 takes the array's out of it")
+    reading = _deck_reading(1.0, 1000.0, 4.0, 2.0, 0.5)
+    assert compare.dac_power_nw(reading, 1.98, 16) == pytest.approx(1.98 * 1.5 + 0.6 * 1002.0)
+    assert compare.dac_power_nw(reading, 1.98, 31) == pytest.approx(1.98 * 1.5 + 0.6 * 998.0)
+
+
+@pytest.mark.parametrize("factor, passes", [(2.0, False), (0.5, False), (1.049, True), (0.951, True),
+                                            (1.051, False), (0.949, False)])
+def test_dac_code_16_off_the_leakage_deck(factor, passes):
+    second = compare.dac_power_nw(_deck_reading(0.3, 990.0, 0.02, 0.01, 0.0), 1.98, 16)
+    problem = compare.check_leakage(second * factor, second, "dac_5b code 16 at ff_125_1v98")
+    print(f"liberty compare: code 16 at {factor} of the deck: {problem}")
+    assert (problem is None) == passes
+
+
+@pytest.mark.parametrize("rows, columns", [(8, 8), (16, 16), (32, 8)])
+def test_array_levels_of_every_array(rows, columns):
+    levels = compare.array_levels(rows, columns)
+    assert levels[f"BL{columns - 1}"] == 1.8 and f"BL{columns}" not in levels
+    assert levels[f"xrow{rows - 1}_xbit{columns - 1}_q"] in (0.0, 1.8)
+    assert levels["xrow0_xbit0_q"] == 1.8 and levels["xrow0_xbit0_qb"] == 0.0
 
 
 def test_library_reads_back(root, tmp_path):
     path = tmp_path / "eisberg.lib"
     path.write_text(_library(root))
     cells = compare.read_library(path)
+    print("liberty: cells", sorted(cells))
+    assert sorted(cells) == sorted(liberty.CELLS)
     assert cells["sram_16x16"]["capacitance"]["WL3"] == pytest.approx(0.042)
     assert cells["sram_16x16"]["leakage"] == {"": 50.0}
+    assert cells["sram_32x8"]["capacitance"]["BLB7"] == pytest.approx(0.0133)
+    assert cells["sram_8x8"]["leakage"] == {"": 12.0}
     assert len(cells["dac_5b"]["leakage"]) == 32
     assert cells["dac_5b"]["leakage"][liberty.when(5, 31)] == pytest.approx(1.8 * 0.002 + 0.6 * 0.002)
     assert "VPW" not in cells["sram_16x16"]["capacitance"]
+    assert "/* Runs: make lib on commit 0123abc */" in path.read_text().splitlines()[:3]
+    assert liberty.read_leakage(path, "sram_32x8") == 48.0
 
 
 def test_library_without_a_capacitance_fails(root):
-    figures = {"counted_na": 30.0, "power_nw": 50.0}
-    lef_pins = {cell: pins.read_pins(root / "views" / "lef" / f"{cell}.lef")[1] for cell in ("sram_16x16", "dac_5b")}
-    with pytest.raises(MeasureError, match="no capacitance of sram_16x16 pins WL0"):
-        liberty.library("tt_27_1v80", corners.locked(root / liberty.LIMITS)["tt_27_1v80"], -0.6, figures, {},
-                        [], {}, lef_pins, [])
+    arrays = {cell: {"counted_na": 30.0, "power_nw": 50.0} for cell in liberty.ARRAYS}
+    with pytest.raises(MeasureError, match="no capacitance of sram_8x8 pins WL0"):
+        liberty.library("tt_27_1v80", corners.locked(root / liberty.LIMITS)["tt_27_1v80"], -0.6, arrays, {},
+                        [], {}, _lef_pins(root), "0123abc", [])
 
 
 @pytest.mark.parametrize("stepped, fresh, passes", [(100.9, 100.0, True), (101.1, 100.0, False),
@@ -320,55 +371,76 @@ def test_subcircuit_found_through_an_include(tmp_path):
 
 
 def test_corners_left_out_are_those_with_no_lib(root, tmp_path):
-    assert liberty.left_out(root / VIEWS) == {f"ss_{temp}_{vdd}" for temp in ("m40", "27", "125")
-                                              for vdd in ("1v62", "1v98")} | {
-        "ff_m40_1v62", "ff_m40_1v98", "ff_27_1v62", "ff_27_1v98", "ff_125_1v62"}
+    assert liberty.left_out(root / VIEWS) == set()
+    views = tmp_path / "views.toml"
+    text = (root / VIEWS).read_text()
+    views.write_text(text.replace('lib = ["views/liberty/ff_27_1v62/eisberg.lib"]\n', ""))
+    assert liberty.left_out(views) == {"ff_27_1v62"}
     with pytest.raises(MeasureError, match="cannot read"):
         liberty.left_out(tmp_path / "none.toml")
 
 
 def test_writer_needs_every_corner_that_is_not_left_out(root, tmp_path):
     inputs = tmp_path / "inputs"
-    for kind in ("array", "dac"):
+    for kind in [*(f"array/{cell}" for cell in liberty.ARRAYS), "dac"]:
         (inputs / kind).mkdir(parents=True)
         (inputs / kind / "ff_125_1v98.csv").write_text("point,name,value\nff_125_1v98,counted_na,1\n")
     views = tmp_path / "views.toml"
     views.write_text("".join(f'[[corner]]\nname = "{name}"\nlib = ["x"]\n'
                              for name in corners.locked(root / liberty.LIMITS)))
-    with pytest.raises(MeasureError, match="no array characterisation at tt_27_1v80"):
-        liberty.write(inputs, root / "views" / "lef", tmp_path / "lib", root / liberty.LIMITS,
+    with pytest.raises(MeasureError, match="no characterisation of sram_8x8 at tt_27_1v80"):
+        liberty.write(inputs, root / "views" / "lef", tmp_path / "lib", "0123abc", root / liberty.LIMITS,
                       root / liberty.DATASHEET, views)
     views.write_text("".join(f'[[corner]]\nname = "{name}"\n' for name in corners.locked(root / liberty.LIMITS)))
     with pytest.raises(MeasureError, match="ff_125_1v98 is characterised, but"):
-        liberty.write(inputs, root / "views" / "lef", tmp_path / "lib", root / liberty.LIMITS,
+        liberty.write(inputs, root / "views" / "lef", tmp_path / "lib", "0123abc", root / liberty.LIMITS,
                       root / liberty.DATASHEET, views)
 
 
-def test_pending_row_names_every_corner_and_array_with_no_library(root):
+def _views_without(root, tmp_path, corners_left_out=(), cells_left_out=()):
+    text = (root / VIEWS).read_text()
+    for corner in corners_left_out:
+        text = text.replace(f'lib = ["views/liberty/{corner}/eisberg.lib"]\n', "")
+    for cell in cells_left_out:
+        text = text.replace(f'"{cell}", ', "", 1)
+    views = tmp_path / "views.toml"
+    views.write_text(text)
+    return views
+
+
+ROW = ("eisberg:view:liberty  no library at ss_m40_1v62 and ff_27_1v98, and none of sram_32x8, since make lib has "
+       "not run there\n")
+
+
+def test_pending_row_names_every_corner_and_array_with_no_library(root, tmp_path):
     print("liberty: the pending row names exactly the corners and arrays with no library")
     assert liberty.pending_problems(root / "signoff" / "pending", root / VIEWS) == []
+    views = _views_without(root, tmp_path, ("ss_m40_1v62", "ff_27_1v98"), ("sram_32x8",))
+    pending = tmp_path / "pending"
+    pending.write_text(ROW)
+    assert liberty.pending_problems(pending, views) == []
 
 
 @pytest.mark.parametrize("change, message", [
-    (("ff_125_1v62", "tt_27_1v62"), "does not name ff_125_1v62"),
-    (("ss_m40_1v62, ", "ss_m40_1v62, tt_125_1v98, "), "names tt_125_1v98, which has a library"),
-    (("sram_8x8 and ", ""), "does not name sram_8x8"),
-    (("sram_32x8, ", "sram_32x8 and sram_16x16, "), "names sram_16x16, which has a library")])
+    (("ff_27_1v98", "ff_27_1v62"), "does not name ff_27_1v98"),
+    (("ss_m40_1v62 and", "ss_m40_1v62, tt_125_1v98 and"), "names tt_125_1v98, which has a library"),
+    (("sram_32x8", "dac_5b"), "does not name sram_32x8"),
+    (("of sram_32x8", "of sram_32x8 and sram_16x16"), "names sram_16x16, which has a library")])
 def test_pending_row_that_misses_or_adds_a_name_fails(root, tmp_path, change, message):
     print(f"liberty: the pending row with '{change[0]}' made '{change[1]}' must fail")
+    views = _views_without(root, tmp_path, ("ss_m40_1v62", "ff_27_1v98"), ("sram_32x8",))
     pending = tmp_path / "pending"
-    text = (root / "signoff" / "pending").read_text()
-    assert change[0] in text
-    pending.write_text(text.replace(change[0], change[1], 1))
-    assert any(message in problem for problem in liberty.pending_problems(pending, root / VIEWS))
+    pending.write_text(ROW.replace(change[0], change[1], 1))
+    assert any(message in problem for problem in liberty.pending_problems(pending, views))
 
 
 def test_pending_row_missing_or_unreadable_fails(root, tmp_path):
     print("liberty: no pending row, a row without reason or no pending file must fail")
+    views = _views_without(root, tmp_path, ("ss_m40_1v62",))
     pending = tmp_path / "pending"
     pending.write_text("eisberg:check:views  the comparison is not written yet\n")
-    assert liberty.pending_problems(pending, root / VIEWS) == [f"{pending}: no row eisberg:view:liberty"]
+    assert liberty.pending_problems(pending, views) == [f"{pending}: no row eisberg:view:liberty"]
     pending.write_text("eisberg:view:liberty\n")
-    assert liberty.pending_problems(pending, root / VIEWS)
+    assert liberty.pending_problems(pending, views)
     with pytest.raises(MeasureError, match="cannot read"):
-        liberty.pending_problems(tmp_path / "none", root / VIEWS)
+        liberty.pending_problems(tmp_path / "none", views)

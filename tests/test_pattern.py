@@ -7,10 +7,10 @@ from eisberg.spice.readers import MeasureError
 VDD = 1.8
 
 
-def output(tmp_path, differentials=None, nodes=None, drop=None, garble=False, truncate=False):
+def output(tmp_path, differentials=None, nodes=None, drop=None, garble=False, truncate=False, retained=True):
     """A run of a 2x2 array: every read right at 300 mV unless differentials says otherwise."""
     lines = ["Circuit: write and read pattern test"]
-    for name in ("first", "retained"):
+    for name in pattern.passes(retained):
         for row in range(2):
             for column in range(2):
                 value = (differentials or {}).get((name, row, column))
@@ -89,6 +89,36 @@ def test_schedule_in_steps():
     assert times["first"][0] == 50 + 16 * 25
     assert times["retained"][0] == 450 + 16 * 25 + 10 * 25
     assert times["end"] == 1100 + 16 * 25
+
+
+def test_short_schedule_stops_after_the_first_read():
+    # By hand: 2 idle cycles, 32 writes and 32 reads of 25 steps, and one cycle to end
+    times = pattern.schedule(32, retained=False)
+    print(times["write"][0], times["first"][0], times["end"])
+    assert times["first"][0] == 50 + 32 * 25
+    assert times["retained"] == [] and times["end"] == 850 + 32 * 25
+
+
+def test_short_deck_writes_and_reads_every_row_and_column_once():
+    ports = [f"WL{row}" for row in range(32)] + [f"BL{column}" for column in range(8)]
+    ports += [f"BLB{column}" for column in range(8)] + ["VDD", "VSS", "VPW", "VNW"]
+    text = pattern.deck(ports, 32, 8, "sram_32x8", retained=False)
+    print(f"short deck: {text.count('pattern sense first')} first reads, {text.count('pattern sense retained')} retained")
+    assert " sram_32x8\n" in text and "pattern test of sram_32x8" in text
+    assert text.count("echo \"pattern sense first") == 32 * 8
+    assert "pattern sense retained" not in text
+    assert text.count("echo \"pattern node written") == 32 * 8
+    assert text.count("\nVwl") == 32 and text.count("\nVdata") == 8
+
+
+def test_short_run_reads_without_retention_and_a_retained_line_fails(tmp_path):
+    path = output(tmp_path, retained=False)
+    assert pattern.failures(*pattern.read_output(path, 2, 2, retained=False), VDD)[0] == 0
+    with pytest.raises(MeasureError, match="no sense at 4 places"):
+        pattern.read_output(path, 2, 2)
+    path = output(tmp_path)
+    with pytest.raises(MeasureError, match="sense 'retained' at row 0, column 0 is unknown"):
+        pattern.read_output(path, 2, 2, retained=False)
 
 
 def post_log(tmp_path, name, failures, least):

@@ -1,4 +1,4 @@
-"""Characterisation of sram_16x16 and dac_5b for the Liberty libraries: standby current and pin charge."""
+"""Characterisation of the arrays and dac_5b for the Liberty libraries: standby current and pin charge."""
 import argparse
 import os
 import re
@@ -7,13 +7,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eisberg.benches.leakage import (DNWELL_DIODE, GMIN, LEAST_SEPARATION, NWELL_DIODE, NWELL_MODEL, NWELL_PARAMETERS,
-                                     PWELL_DIODE, check_cross_coupled, counted, storage_nodes, subcircuit_lines)
+                                     PWELL_DIODE, check_cross_coupled, counted, shape_of, storage_nodes,
+                                     subcircuit_lines)
 from eisberg.benches.wells import block_wells
 from eisberg.checks.blocks import LayoutProblem
 from eisberg.spice import corners, ngspice
 from eisberg.spice.readers import MeasureError, number, print_figures, require_signoff, tagged_lines
 
-ARRAY = "sram_16x16"
 DAC = "dac_5b"
 LIMITS = "signoff/sram.limits.toml"
 DATASHEET = "doc/datasheet.rst"
@@ -96,21 +96,21 @@ def transient_lines(steps):
     return lines
 
 
-def array_deck(header, netlist, ports, wells, nodes, run_points, stepped):
+def array_deck(header, netlist, cell, ports, wells, nodes, run_points, stepped):
     """The deck of one array run: at each point an operating point in standby at the chosen bias, then a
     transient that steps every word line and bit line in turn. A stepped run sets each point's temperature
     and supply in place; a fresh run keeps the header's own."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     steps = slots(ports)
     supplies = {"VDD": "VDD", "VSS": "VSS", "VPW": "VPW", "VNW": "VNW"}
-    lines = [f"* characterisation of {ARRAY} for its Liberty libraries, written by eisberg.benches.characterise",
+    lines = [f"* characterisation of {cell} for its Liberty libraries, written by eisberg.benches.characterise",
              f".include {header}", f".include {netlist}", f".include {root / NWELL_MODEL}",
              ".param " + " ".join(NWELL_PARAMETERS),
              "* The default gmin of 1e-12 S would add currents of the order of a cell's own",
              f".option gmin={GMIN:g}",
              "* KLU solves the extracted array's matrix in about half the time of ngspice's default solver",
              ".options klu",
-             f"Xdut {' '.join(supplies.get(port, _pin(port)) for port in ports)} {ARRAY}",
+             f"Xdut {' '.join(supplies.get(port, _pin(port)) for port in ports)} {cell}",
              "Vvdd VDD 0 {vdd}", "Vvnw VNW 0 {vdd}", "Vvss VSS 0 0", "Vvpw VPW 0 0",
              "* Well junctions as the leakage bench draws them, each read by a 0 V source at its cathode",
              "Vdnwell VNW dnwell_k 0",
@@ -225,22 +225,22 @@ def write_figures(folder, rows_by_point, name=FIGURES):
     return path
 
 
-def run_array(header, netlist, base, fresh, folder, gds=GDS, check=False):
-    """Run one array deck and write its figures: a fresh run's as the stepped runs' check when check is set,
-    else as a corner of the libraries."""
+def run_array(header, netlist, cell, base, fresh, folder, gds=GDS):
+    """Run one array deck of sram_RxC and write its figures: a fresh run's as the stepped runs' check, else
+    every corner of the base corner's process."""
     run_points = points(base, fresh)
-    nodes = storage_nodes(16, 16)
-    ports, _ = subcircuit_lines(netlist, ARRAY)
-    check_cross_coupled(netlist, ARRAY, nodes)
+    nodes = storage_nodes(*shape_of(cell))
+    ports, _ = subcircuit_lines(netlist, cell)
+    check_cross_coupled(netlist, cell, nodes)
     try:
-        wells = block_wells(gds, ARRAY)
+        wells = block_wells(gds, cell)
     except LayoutProblem as error:
         raise MeasureError(str(error)) from None
-    text = array_deck(header, Path(netlist).resolve(), ports, wells, nodes, run_points, stepped=not fresh)
+    text = array_deck(header, Path(netlist).resolve(), cell, ports, wells, nodes, run_points, stepped=not fresh)
     output = ngspice.run(folder, DECK, text, OUTPUT)
     readings = read_array(output, run_points, ports, nodes)
     rows = {point.name: array_figures(readings[point.name], point) for point in run_points}
-    return write_figures(folder, rows, FRESH if check else FIGURES)
+    return write_figures(folder, rows, FRESH if fresh else FIGURES)
 
 
 def dac_deck(header, netlist, ports):
@@ -286,23 +286,20 @@ def require_same(netlist, extracted, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="eisberg.benches.characterise", description=__doc__)
-    parser.add_argument("cell", choices=("array", "dac"))
-    parser.add_argument("extracted", help="build/extracted/CELL.spice, which signoff extract writes")
-    parser.add_argument("--fresh-at", default="", help="a corner whose run takes its own point alone, nothing "
-                        "stepped, to check the stepped runs")
-    parser.add_argument("--alone", default="", help="corners, split by commas, that the libraries take from a run "
-                        "of their own point alone")
+    parser.add_argument("extracted", help="build/extracted/CELL.spice, which signoff extract writes, of sram_RxC "
+                        "or dac_5b")
+    parser.add_argument("--fresh", action="store_true", help="take the run's own corner alone, nothing stepped, "
+                        "to check the stepped runs")
     args = parser.parse_args(argv)
     try:
         require_signoff("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
         corner, folder = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        print(f"characterise: {args.cell} from {corner} in {folder}", flush=True)
-        require_same(netlist, args.extracted, ARRAY if args.cell == "array" else DAC)
-        if args.cell == "array":
-            check = corner == args.fresh_at
-            fresh = check or corner in args.alone.split(",")
-            path = run_array(os.environ["SIGNOFF_HEADER"], netlist, corner, fresh, folder, check=check)
+        cell = Path(args.extracted).stem
+        print(f"characterise: {cell} from {corner} in {folder}", flush=True)
+        require_same(netlist, args.extracted, cell)
+        if cell != DAC:
+            path = run_array(os.environ["SIGNOFF_HEADER"], netlist, cell, corner, args.fresh, folder)
         else:
             path = run_dac(os.environ["SIGNOFF_HEADER"], netlist, corner,
                            number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD"), folder)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from eisberg.benches import characterise, leakage_dac
-from eisberg.benches.leakage import storage_nodes
+from eisberg.benches.leakage import shape_of, storage_nodes
 from eisberg.spice import corners
 from eisberg.spice.readers import MeasureError
 from eisberg.views import liberty
@@ -17,8 +17,12 @@ HAND = 0.30
 LEAKAGE = 0.05
 
 HAND_CORNER = "tt_27_1v80"
+LEAKAGE_ARRAY = "sram_16x16"
 LEAKAGE_CORNERS = ("ff_125_1v98", "tt_27_1v80")
 DAC_CORNER = "ff_125_1v98"
+
+# Code 31 ties OUT to VNEG; code 16's string current stands for every code from 1 to 30
+DAC_CODES = (31, 16)
 VDD = 1.8
 VNEG = -0.6
 
@@ -150,8 +154,8 @@ def hand_capacitance(netlist, net, levels, vdd, vpw):
     return total * 1e15
 
 
-def array_levels(rows=16, columns=16, vdd=VDD):
-    """The nets of sram_16x16 that hold still while one line swings: supplies, bit lines and the checkerboard."""
+def array_levels(rows, columns, vdd=VDD):
+    """The nets of sram_RxC that hold still while one line swings: supplies, bit lines and the checkerboard."""
     levels = {"VDD": vdd, "VSS": 0.0, "VNW": vdd}
     levels.update({f"BL{column}": vdd for column in range(columns)})
     levels.update({f"BLB{column}": vdd for column in range(columns)})
@@ -174,13 +178,13 @@ def array_power_nw(reading, vdd, vneg=VNEG):
     return characterise.power_nw(reading["current"], vdd, vneg)
 
 
-def dac_power_nw(reading, vdd):
-    """The DAC's own power in nW at the leakage deck's code 31, counted by the Liberty writer's rule for the
-    last code, which takes the array's current into OUT out of VNEG's."""
+def dac_power_nw(reading, vdd, code, last=31):
+    """The DAC's own power in nW at one code of the leakage deck, counted by the Liberty writer's rule, which
+    at the last code takes the array's current into OUT out of VNEG's."""
     current = {name: abs(value) * 1e9 for name, value in reading["current"].items()}
     row = {"vdd_na": current["DACVDD"], "vneg_na": current["VNEG"], "load_na": current["TODAC"],
            "pwell_na": current["DACPWELL"], "nwell_na": current["DACNWELL"]}
-    return liberty.dac_power_nw(row, vdd, last=True)
+    return liberty.dac_power_nw(row, vdd, last=code == last)
 
 
 def check_leakage(found_nw, second_nw, what, tolerance=LEAKAGE):
@@ -190,68 +194,70 @@ def check_leakage(found_nw, second_nw, what, tolerance=LEAKAGE):
     return None
 
 
-def compare(lib, inputs, point, limits=liberty.LIMITS):
+def compare(lib, inputs, fresh=None, limits=liberty.LIMITS):
     """Rows of (what, Liberty, second, unit) and problem lines of every comparison, from the libraries in lib
-    and the files that eisberg.views.liberty collect copied into inputs."""
+    and the files that eisberg.views.liberty collect copied into inputs. fresh names the corner of the fresh
+    run, whose figures only make lib has."""
     rows, problems = [], []
     inputs = Path(inputs)
 
     # Hold the stepped point to its fresh run
-    stepped = liberty.gather(inputs / "array")
-    fresh = liberty.gather(inputs / "fresh")
-    if point not in stepped or point not in fresh:
-        raise MeasureError(f"no stepped or no fresh figures at {point}")
-    problems += stepped_against_fresh(stepped[point], fresh[point])
-    rows.append((f"counted current at {point}, stepped and fresh", stepped[point]["counted_na"],
-                 fresh[point]["counted_na"], "nA"))
+    if fresh:
+        stepped = liberty.gather(inputs / "array" / LEAKAGE_ARRAY)
+        again = liberty.gather(inputs / "fresh" / LEAKAGE_ARRAY)
+        if fresh not in stepped or fresh not in again:
+            raise MeasureError(f"no stepped or no fresh figures at {fresh}")
+        problems += stepped_against_fresh(stepped[fresh], again[fresh])
+        rows.append((f"{LEAKAGE_ARRAY} counted current at {fresh}, stepped and fresh", stepped[fresh]["counted_na"],
+                     again[fresh]["counted_na"], "nA"))
 
-    # Hold three pin capacitances to their hand sums
+    # Hold WL0 and BL0 of every array and B0 of the DAC to their hand sums
     cells = read_library(Path(lib) / HAND_CORNER / liberty.LIBRARY)
     vpw = -0.6
-    array_netlist, dac_netlist = inputs / "netlists" / "sram_16x16.spice", inputs / "netlists" / "dac_5b.spice"
-    dac_levels = {"VDD": VDD, "VSS": 0.0}
-    for cell, pin, netlist, levels in (("sram_16x16", "WL0", array_netlist, array_levels()),
-                                       ("sram_16x16", "BL0", array_netlist, array_levels()),
-                                       ("dac_5b", "B0", dac_netlist, dac_levels)):
+    pins = [(array, pin, array_levels(*shape_of(array))) for array in liberty.ARRAYS for pin in ("WL0", "BL0")]
+    pins.append((liberty.DAC, "B0", {"VDD": VDD, "VSS": 0.0}))
+    for cell, pin, levels in pins:
         if pin not in cells.get(cell, {}).get("capacitance", {}):
             raise MeasureError(f"{lib}: no capacitance of {cell} {pin} at {HAND_CORNER}")
         found = cells[cell]["capacitance"][pin] * 1000
-        hand = hand_capacitance(netlist, pin, levels, VDD, vpw)
+        hand = hand_capacitance(inputs / "netlists" / f"{cell}.spice", pin, levels, VDD, vpw)
         rows.append((f"{cell} {pin} at {HAND_CORNER}, hand sum", found, hand, "fF"))
         problems.append(check_hand(found, hand, f"{cell} {pin}"))
 
-    # Hold the array's leakage and one DAC code to the sign-off run's leakage deck
-    nodes = storage_nodes(16, 16)
+    # Hold the array's leakage and two DAC codes to the sign-off run's leakage deck
+    nodes = storage_nodes(*shape_of(LEAKAGE_ARRAY))
     locked = corners.locked(limits)
     for corner in LEAKAGE_CORNERS:
         vdd = locked[corner]["vdd"]
         readings = leakage_dac.read_output(inputs / "leakage" / f"{corner}.log", nodes, vdd)
         cells = read_library(Path(lib) / corner / liberty.LIBRARY)
-        found = cells["sram_16x16"]["leakage"].get("")
+        found = cells.get(LEAKAGE_ARRAY, {}).get("leakage", {}).get("")
         if found is None:
-            raise MeasureError(f"{lib}: no leakage of sram_16x16 at {corner}")
+            raise MeasureError(f"{lib}: no leakage of {LEAKAGE_ARRAY} at {corner}")
         second = array_power_nw(readings["bias"], vdd)
-        rows.append((f"sram_16x16 leakage at {corner}, leakage deck", found, second, "nW"))
-        problems.append(check_leakage(found, second, f"sram_16x16 at {corner}"))
-        if corner == DAC_CORNER:
-            condition = liberty.when(5, 31)
-            if condition not in cells["dac_5b"]["leakage"]:
-                raise MeasureError(f"{lib}: no leakage of dac_5b at code 31 at {corner}")
-            found = cells["dac_5b"]["leakage"][condition]
-            second = dac_power_nw(readings["code31"], vdd)
-            rows.append((f"dac_5b code 31 leakage at {corner}, leakage deck", found, second, "nW"))
-            problems.append(check_leakage(found, second, f"dac_5b code 31 at {corner}"))
+        rows.append((f"{LEAKAGE_ARRAY} leakage at {corner}, leakage deck", found, second, "nW"))
+        problems.append(check_leakage(found, second, f"{LEAKAGE_ARRAY} at {corner}"))
+        if corner != DAC_CORNER:
+            continue
+        for code in DAC_CODES:
+            condition = liberty.when(5, code)
+            if condition not in cells.get(liberty.DAC, {}).get("leakage", {}):
+                raise MeasureError(f"{lib}: no leakage of {liberty.DAC} at code {code} at {corner}")
+            found = cells[liberty.DAC]["leakage"][condition]
+            second = dac_power_nw(readings[f"code{code}"], vdd, code)
+            rows.append((f"{liberty.DAC} code {code} leakage at {corner}, leakage deck", found, second, "nW"))
+            problems.append(check_leakage(found, second, f"{liberty.DAC} code {code} at {corner}"))
     return rows, [problem for problem in problems if problem]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="eisberg.reports.liberty_compare", description=__doc__)
-    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--lib", default=liberty.FOLDER)
     parser.add_argument("--inputs", default="build/lib/inputs", help="the folder that eisberg.views.liberty collect wrote")
-    parser.add_argument("--point", default="tt_125_1v62", help="the corner of the fresh run")
+    parser.add_argument("--fresh", help="the corner of make lib's fresh run, whose stepped point is held to it")
     args = parser.parse_args(argv)
     try:
-        rows, problems = compare(args.lib, args.inputs, args.point)
+        rows, problems = compare(args.lib, args.inputs, args.fresh)
     except MeasureError as error:
         print(f"liberty compare: {error}", file=sys.stderr)
         return 1

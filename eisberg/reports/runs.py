@@ -7,12 +7,13 @@ from eisberg.spice.readers import MeasureError
 
 # Documents, their generators, the tests, the p-well load table and the pending list do not change
 # what a run measures, so their edits do not make another design
-OUTSIDE_DESIGN = ("doc", "README.md", "tests", "eisberg/reports/datasheet.py", "eisberg/reports/crossings.py", "benches/pwell-load.csv", "signoff/pending")
+OUTSIDE_DESIGN = ("doc", "README.md", "tests", "eisberg/reports/datasheet.py", "eisberg/reports/crossings.py",
+                  "benches/pwell-load.csv", "signoff/pending", "views/liberty")
 LOCAL = " with local changes"
 RUN = re.compile(r"\bon commit ([0-9a-f]{7,40})((?: with local changes)?)")
 
 
-def _git(arguments, folder=None):
+def git(arguments, folder=None):
     try:
         return subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -25,10 +26,10 @@ def _design_paths():
 
 def describe(folder=None):
     """The short commit of HEAD, with ' with local changes' where the design differs from it."""
-    head = _git(["rev-parse", "--short", "HEAD"], folder)
+    head = git(["rev-parse", "--short", "HEAD"], folder)
     if head.returncode != 0:
         raise MeasureError(f"no commit to name: {head.stderr.strip()}")
-    changed = _git(["diff", "--quiet", "HEAD", *_design_paths()], folder)
+    changed = git(["diff", "--quiet", "HEAD", *_design_paths()], folder)
     if changed.returncode not in (0, 1):
         raise MeasureError(f"git diff failed: {changed.stderr.strip()}")
     return head.stdout.strip() + (LOCAL if changed.returncode == 1 else "")
@@ -36,7 +37,7 @@ def describe(folder=None):
 
 def same_design(first, second, folder=None):
     """True where two commits differ only outside the design."""
-    result = _git(["diff", "--quiet", first, second, *_design_paths()], folder)
+    result = git(["diff", "--quiet", first, second, *_design_paths()], folder)
     if result.returncode not in (0, 1):
         raise MeasureError(f"cannot compare commits {first} and {second}: {result.stderr.strip()}")
     return result.returncode == 0

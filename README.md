@@ -39,10 +39,10 @@ Neighbouring rows are mirrored and share the diffusion and contacts of their bit
 | make | the four arrays, res_string_5b, the analog tiles and dac_5b under build/gds, build/mag and build/spice, their LEF and Verilog views under build/lef and build/verilog, each array's record under build/records, and the file, grid, same-layout, dummy, tap, dnwell and ring checks |
 | make views | the LEF of every block and tile under build/lef and the Verilog model of each array and of dac_5b under build/verilog, written from the placement model (part of make) |
 | make committed-views | the same files copied to views/lef and views/verilog, where they are committed |
-| make lib | after `make signoff`, make lib-runs and make lib-files |
-| make lib-runs | after `make`, the characterisation of sram_16x16 and dac_5b on the netlists of `signoff extract` under build/lib/runs |
-| make lib-files | the runs' figures and the sign-off run's tables copied to build/lib/inputs, one Liberty library a corner under build/lib, and the comparison of its figures with a hand sum and the sign-off run's leakage deck |
-| make signoff-views | make lib, then `signoff run signoff/views.toml` on the libraries |
+| make lib | outside CI, after `make signoff` on the same design and on a tree with no local change outside views/liberty, the characterisation of sram_8x8, sram_16x16, sram_32x8 and dac_5b at all 19 corners on the netlists of `signoff extract` on LIB_JOBS cores (6 unless you set it), then make lib-files |
+| make lib-files | the runs' figures and the sign-off run's tables copied to build/lib/inputs, one Liberty library a corner under views/liberty, where they are committed, the comparisons with a fresh run, a hand sum and the sign-off run's leakage deck, and the Liberty fault's patch |
+| make lib-check | after `make signoff`, the committed libraries held to the checked-out design and their figures to a hand sum on this extraction and to this sign-off run's leakage deck |
+| make signoff-views | make lib-check, then `signoff run signoff/views.toml` on the committed libraries |
 | make pin-table | the pin table of every macro in doc/pin-table.rst, from the committed LEF files |
 | make pictures | the picture of dac_5b's layout in doc/dac-5b.png |
 | make signoff | signoff run on signoff/sram.toml and on signoff/tiles.toml, each run's commit written to build/signoff/sram.commit and build/signoff/tiles.commit |
@@ -88,6 +88,8 @@ A module imports only from its own line of this table or the lines above it, and
 
 ## Views
 
-The committed views are views/lef/CELL.lef and views/verilog/CELL.v. `make lib`, after `make signoff`, writes one Liberty library of sram_16x16 and dac_5b under build/lib, which are not committed, for 8 of the specification's 19 corners: the seven tt corners and ff_125_1v98. CI on two cores has no room for the other eleven, whose corners in signoff/views.toml name no library. The pending row eisberg:view:liberty names them and sram_8x8 and sram_32x8, which have no library either. Each file's first line names its generator. signoff's lef check judges every LEF file that signoff/sram.toml and signoff/tiles.toml name, and its rebuilt check holds each committed LEF and Verilog file equal to what make builds. Beyond that, only the liberty check of signoff/views.toml reads the models of sram_16x16 and dac_5b, to hold their pins to the libraries'. The project's own tests in tests/test_views.py run them in iverilog (the pattern bench's sequence against the transistor-level reads, random words on every array, two word lines, a low VDD, floating bit lines, and the DAC model at every code against the DAC table), hold their ports to the subcircuits' and have yosys read them. `signoff run signoff/views.toml` judges the libraries: OpenSTA and Yosys read them, their voltage, temperature, pins and area must agree with the LEF and Verilog, and since neither cell has logic that Liberty can state, the DAC bench's INL and DNL rows and the pattern bench stand in for logic and arcs. signoff does not simulate the pin capacitances or the leakage again in that case, so those figures are the project's own comparison, not signoff's: `make lib` holds a stepped corner to a fresh run within 1%, three pin capacitances to a hand sum within 30% and the array's and the DAC's leakage to the sign-off run's leakage deck within 5% (`python3 -m eisberg.reports.liberty_compare`). The user guide's section for a chip integrator gives each macro's pins, what each library holds and how to drive the bit lines.
+The committed views are views/lef/CELL.lef, views/verilog/CELL.v and views/liberty/CORNER/eisberg.lib. Each file's first line names its generator. signoff's lef check judges every LEF file that signoff/sram.toml and signoff/tiles.toml name, and its rebuilt check holds each committed LEF and Verilog file equal to what make builds. The project's own tests in tests/test_views.py run the Verilog models in iverilog (the pattern bench's sequence against the transistor-level reads, random words on every array, two word lines, a low VDD, floating bit lines, and the DAC model at every code against the DAC table), hold their ports to the subcircuits' and have yosys read them.
+
+Each Liberty library holds sram_8x8, sram_16x16, sram_32x8 and dac_5b at one of the specification's 19 corners. Characterising them all takes more than CI's 60 minutes on two cores, so `make lib` writes them outside CI from runs of one commit, which each library's header names, and they are committed. CI never characterises. `make lib-check` fails when the libraries' commit is no ancestor of the checked-out one, or when the two differ in more than documents, tests, reports, the pending list and views/liberty. A design change therefore lands with `make lib` run again. `signoff run signoff/views.toml` judges the libraries: OpenSTA and Yosys read them, and their voltage, temperature, pins and area must agree with the LEF and Verilog. No cell has logic that Liberty can state, so the DAC bench's INL and DNL rows and the pattern benches stand in for logic and arcs, the whole pattern test for sram_16x16 and the write and first read of every row for sram_8x8 and sram_32x8. signoff does not simulate the pin capacitances or the leakage again in that case, so those figures are the project's own comparison, not signoff's (`python3 -m eisberg.reports.liberty_compare`). `make lib` holds a stepped corner to a fresh run within 1%. In CI, `make lib-check` holds WL0 and BL0 of every array and B0 of the DAC to a hand sum on CI's own extraction within 30%, and the leakage of sram_16x16 and of the DAC's codes 31 and 16 to the leakage deck of CI's own sign-off run within 5%. The user guide's section for a chip integrator gives each macro's pins, what each library holds and how to drive the bit lines.
 
 See doc/datasheet.rst for the blocks' figures, doc/user-guide.rst for the cells and their layout, doc/margins.rst for the margin benches and their figures, doc/leakage-study.rst for the standby leakage study, doc/dac.rst for the DAC and its resistor string, doc/tiles.rst for the analog tiles, doc/design_review.rst for the project's review table and doc/ci-minutes.rst for the time of each CI stage.
