@@ -45,9 +45,36 @@ CI minutes
 
 The limit is 60 minutes on two cores, and this run took 52 minutes. The pattern deck's KLU solver took the sram sign-off from 2694 s in the run on commit 1f5e191 under the same conditions to 1996 s. A run on commit 90ae24f, with the LEF and Verilog views and no Liberty, took 3451 s, with 2811 s of sram sign-off, while other simulations ran on the machine's other cores.
 
-A run on commit 5810c49 characterised all 19 corners: the stepped runs of tt, ss and ff and the run at tt_125_1v62 alone, with the DAC at every corner. Its test stage took 620 s beside that characterisation, whose array runs took 922 s for tt, 458 s for ss, 720 s for ff and 115 s for the lone point, sharing the two cores with the tests and then with the sram sign-off. It was stopped after 49 minutes, still in its sram sign-off, with the views sign-off and the comparisons, about 8 minutes in the run above, still to come. The ss corners and the ff corners other than ff_125_1v98 are therefore left out of the libraries.
+A run on commit 5810c49 characterised all 19 corners: the stepped runs of tt, ss and ff and the run at tt_125_1v62 alone, with the DAC at every corner. Its test stage took 620 s beside that characterisation, whose array runs took 922 s for tt, 458 s for ss, 720 s for ff and 115 s for the lone point, sharing the two cores with the tests and then with the sram sign-off. It was stopped after 49 minutes, still in its sram sign-off, with the views sign-off and the comparisons, about 8 minutes in the run above, still to come. The libraries are therefore made outside CI (section Liberty characterisation).
 
 Earlier records: the run on commit 305ab48 took 2710 s with 232 s of tests and 2160 s of sram sign-off, beside a second CI run on other cores. The sram sign-off took 1730 s on commit 74f3b8b, with other jobs on the other cores. Earlier runs took 1944 s on commit 74f3b8b and 2134 s on commit 4fa5efc, with the wake-up comparison, 989 s on commit edab9db, before the DAC, 1096 s on commit d966a6d, with dac_5b signed off, 1302 s on commit 82fdc6d, with the DAC bench, 1922 s on commit 375782d, with the leakage deck that holds the DAC, 2203 s on commit 0b708fc, with the pattern bench, and 2200 s on commit 1edd1fa, with the decap, PNP and pfet mirror tiles. The DAC bench spent 105 s of one core on its 19 corners in ``make dac-table`` on commit dc8934e, about 5 s a run. The leakage deck with the DAC spends about 80 s expanding the array and 30 s on each of its five operating points. The read deck of a run on commit 3dfe55c at tt, 27 C and 1.8 V with VPW at 0 V, rerun alone on one core with signoff's start-up file, took 3.1 s, and 0.5 s without its two sweeps of 401 points.
+
+Liberty characterisation
+------------------------
+
+``make lib`` runs outside CI. It ran on commit 1072b32 with LIB_JOBS at 6 on a machine of 8 cores, after ``make signoff`` on the same commit, whose last minutes overlapped its first. Each run is one ngspice thread, so its seconds are core-seconds. All 29 runs took 2857 core-seconds, about 48 core-minutes, in 518 s of wall time, and ``make lib-files`` took a few seconds more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corners
+     - Seconds
+   * - sram_8x8, ss, tt and ff
+     - 6, 7 and 6, stepped
+     - 31, 36 and 28
+   * - sram_16x16, ss, tt and ff
+     - 6, 7 and 6, stepped
+     - 412, 518 and 504
+   * - sram_32x8, ss, tt and ff
+     - 6, 7 and 6, stepped
+     - 385, 425 and 369
+   * - sram_16x16 at tt_125_1v62 alone
+     - 1
+     - 77
+   * - dac_5b, one run a corner
+     - 19
+     - 3 to 5 each, 73 in all
 
 Setup on a system Python
 ------------------------

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7, its Review of the shared-diffusion change, S1 to S5, its Review of the well accounting and the out-of-reach claim, T1 to T4, its Review of the fixed Standby plan, U1 to U4, its Review of the bias DAC plan, V1 to V5, and its Review of the views, comparison and crossings plan, W1 to W5) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
+This table follows the findings of the design review of the architecture (Design review of the architecture, R1 to R7, its Review of the shared-diffusion change, S1 to S5, its Review of the well accounting and the out-of-reach claim, T1 to T4, its Review of the fixed Standby plan, U1 to U4, its Review of the bias DAC plan, V1 to V5, and its Review of the views, comparison and crossings plan, W1 to W5, and its Review of the committed Liberty, CI minutes and sizes plan, X1 to X5) and the cases of the second review of the plan. Each line names the test or run that covers the finding today, or says plainly that its part is not built yet.
 
 Findings of the design review
 -----------------------------
@@ -149,13 +149,13 @@ Findings of the review of the views, comparison and crossings plan
      - Covered by
    * - W1
      - Liberty pin capacitances and leakage are compared with a hand sum and with the sram run's benches, each with a case a factor of 2 off.
-     - ``python3 -m eisberg.reports.liberty_compare``, the last step of ``make lib`` in ``.ci/run``, reads the written libraries and holds WL0 and BL0 of sram_16x16 and B0 of dac_5b at tt_27_1v80 to a hand sum of gate, junction and extracted capacitance within 30%, and the array's leakage at ff_125_1v98 and tt_27_1v80 and dac_5b's code 31 at ff_125_1v98 to the sign-off run's leakage deck within 5%. ``tests/test_liberty.py`` fails each comparison a factor of 2 off both ways, just past its tolerance in both orders, and on a library written with twice the array's leakage and capacitance.
+     - ``python3 -m eisberg.reports.liberty_compare``, the last step of ``make lib-check`` in ``.ci/run``, reads the committed libraries and holds WL0 and BL0 of sram_8x8, sram_16x16 and sram_32x8 and B0 of dac_5b at tt_27_1v80 to a hand sum of gate, junction and extracted capacitance on CI's own extraction within 30%, and the leakage of sram_16x16 at ff_125_1v98 and tt_27_1v80 and dac_5b's codes 31 and 16 at ff_125_1v98 to the leakage deck of CI's own sign-off run within 5%. ``tests/test_liberty.py`` fails each comparison a factor of 2 off both ways, just past its tolerance in both orders, and on a library written with twice the array's leakage and capacitance.
    * - W2
      - ``make lib`` measures the array's standby current itself at each corner's chosen bias.
-     - The bench lib_array of signoff/sweep.toml solves the extracted sram_16x16 in standby at every characterised corner, the seven tt corners and ff_125_1v98, at the VPW of the datasheet's chosen code, with the array's well diodes, and fails a cell whose nodes end less than 0.8 VDD apart (``tests/test_liberty.py``). The array's leakage at ff_125_1v98 and tt_27_1v80 is held to the leakage deck as W1 says.
+     - The benches lib_sram_8x8, lib_sram_16x16 and lib_sram_32x8 of signoff/sweep.toml solve each extracted array in standby at all 19 corners, at the VPW of the datasheet's chosen code, with the array's well diodes, and fail a cell whose nodes end less than 0.8 VDD apart (``tests/test_liberty.py``). The leakage of sram_16x16 at ff_125_1v98 and tt_27_1v80 is held to the leakage deck as W1 says.
    * - W3
      - One ngspice run a process for ``make lib``, checked against a fresh run at one point within 1%.
-     - ``make lib`` runs the extracted array once for tt with the other tt corners' temperature and supply set inside the run, once at ff_125_1v98 alone and once at tt_125_1v62 alone. The ss and the other ff corners are left out for CI's minutes, and their corners in signoff/views.toml name no library. Its comparison holds every figure of that point, the counted current, the power and all 48 capacitances, to the fresh run within 1%, and ``test_stepped_against_fresh_just_inside_and_past_one_percent`` tries 0.9% and 1.1% both ways. doc/ci-minutes.rst records the CI minutes on 2 cores.
+     - ``make lib`` runs each extracted array once for each process with that process's other corners' temperature and supply set inside the run, and sram_16x16 once more at tt_125_1v62 alone. Its comparison holds every figure of that point, the counted current, the power and all 48 capacitances, to the fresh run within 1%, and ``test_stepped_against_fresh_just_inside_and_past_one_percent`` tries 0.9% and 1.1% both ways. doc/ci-minutes.rst records the core-minutes of each run.
    * - W4
      - ``make crossings`` sweeps the p-well at the 14 crossing corners first and passes that table to the DAC bench.
      - ``make crossings`` on commit 9ce343b swept the p-well at all 14 crossings into build/crossings/pwell-load.csv and ran the DAC bench there with ``--table`` naming it, 14 nominal runs and 560 mismatch samples, none of which failed. doc/crossings.rst gives every figure of that run, and ``make crossings-runs`` on commit 2312a8c, before the cell choice's commits, gave the same figures to every printed digit. ``tests/test_crossings.py`` fails the document's writer when a crossing has no figure, and fails a restated limit that differs from the locked one.
@@ -171,6 +171,32 @@ Findings of the review of the views, comparison and crossings plan
    * - Rings
      - A guard ring holds no device, so it is no tile of its own. One generator draws every ring, and lvs, drc and pex of the tile that it guards sign it off, its tap on the body net of the tile's devices. The ring check covers the opens that lvs cannot see.
      - ``signoff run signoff/tiles.toml`` signs off res_string_5b, pair_nfet, mirror_nfet, diode_pnp (p+ rings) and mirror_pfet (n+ ring) with SIGNOFF PASS on commit eb2eb7d (doc/tiles.rst). ``tests/test_tiles.py::test_string_ring_comes_from_the_one_ring_generator`` holds the string's ring to the generator's shapes, and ``test_ring_opened_fault_is_caught`` opens the generator's rings and requires the ring check to fail all five guarded tiles, as the [[fault]] of signoff/tiles.toml does with ``make check-rings``.
+
+Findings of the review of the committed Liberty, CI minutes and sizes plan
+--------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Finding
+     - Fix in the design
+     - Covered by
+   * - X1
+     - signoff/views.toml names the committed libraries views/liberty/CORNER/eisberg.lib, and the Liberty fault is a patch to a committed library that CI's own comparison must fail.
+     - ``tests/test_liberty.py::test_views_configuration_that_differs_fails`` fails a corner whose lib names build/lib or another corner, or has no lib. The [[fault]] of signoff/views.toml applies tests/faults/lib_corner_swapped.patch, which ``make lib`` writes, giving sram_16x16 in the ff_125_1v98 library its tt_125_1v98 leakage, and requires ``python3 -m eisberg.reports.liberty_compare`` to print "FAIL sram_16x16 at ff_125_1v98" on the leakage deck of CI's own sign-off run, in every run of ``.ci/run``. ``tests/test_liberty_commit.py::test_fault_patch_writes_the_tt_leakage_into_the_ff_library`` applies the writer's patch to a copy with patch -p1.
+   * - X2
+     - views/liberty and the reports lie outside the design for the libraries' rule, the libraries' commit must be an ancestor of HEAD, and ``make lib`` refuses local changes outside views/liberty and a sign-off run of another design.
+     - ``python3 -m eisberg.reports.liberty_commit fresh`` in ``make lib-check`` in ``.ci/run``. ``tests/test_liberty_commit.py`` passes libraries of the same design and of a commit that later changed only a document and a report, and fails libraries of a commit whose bench changed, of a local bench change, of a side branch that is no ancestor, of two commits, of an unknown commit, and a missing or garbled header. ``test_make_lib_refuses_local_changes_and_a_sign_off_run_of_another_design`` covers the refusals of ``python3 -m eisberg.reports.liberty_commit ready``.
+   * - X3
+     - The storage labels move into the row cells, and the benches probe them by hierarchical name.
+     - Not built yet. sram_8x8 and sram_32x8 now carry their storage labels in the top cell as sram_16x16 does, which the characterisation needs, and the file check passes their GDS at 13,968 and 42,078 bytes. sram_32x32 is not built.
+   * - X4
+     - CI also holds dac_5b's code 16 at ff_125_1v98 to the code 16 that the leakage deck solves, within 5%.
+     - ``python3 -m eisberg.reports.liberty_compare`` in ``make lib-check`` in ``.ci/run``. ``tests/test_liberty.py::test_dac_code_16_off_the_leakage_deck`` fails code 16 a factor of 2 off both ways and just past 5% both ways, and ``test_dac_codes_of_the_leakage_deck_by_hand`` holds the counting of codes 16 and 31 to a hand sum.
+   * - X5
+     - The specification's rows bind sram_16x16 and dac_5b only, and every other size is reported in doc/sizes.rst with its misses.
+     - Not built yet.
 
 Cases of the second review
 --------------------------
@@ -220,12 +246,12 @@ Findings of the project's own work
      - Copies of all six pattern runs of that sign-off run printed every sense and node voltage within 1e-13 V of the default solver's (doc/margins.rst). The characterisation's operating points are held to the leakage deck within 5% by ``make lib`` (W1).
    * - Inputs of a planted fault
      - signoff copies the project and its build for each [[fault]], but leaves out the contents of its own run folders, build/signoff/*/spec and build/lib/runs among them, and ``needs`` did not bring them back. The Liberty fault's command then failed on the clean copy.
-     - ``python3 -m eisberg.views.liberty collect`` copies the characterisation's figures, the sign-off run's codes tables and leakage outputs and the extracted netlists into build/lib/inputs, and the writer and the comparisons read only that folder.
+     - ``python3 -m eisberg.views.liberty collect`` copies the sign-off run's leakage outputs and the extracted netlists into build/lib/inputs, and in ``make lib`` also the characterisation's figures and the sign-off run's codes tables. The writer and the comparisons read only that folder, and the Liberty fault names the netlists in ``needs``.
      - The [[fault]] of tests/faults/lib_corner_swapped.patch in signoff/views.toml, in every run of ``.ci/run``.
    * - Liberty corners under no pending row
      - With ``views:liberty:ss_m40_1v62/present`` added to signoff/pending on commit ee78f58, ``signoff run signoff/views.toml --only liberty`` printed "nothing fails under the pending row views:liberty:ss_m40_1v62/present: remove the row", because a corner with no lib is printed as a note and not as a failed item. The eleven corners without a library and sram_8x8 and sram_32x8 then stood in no pending row.
-     - The row eisberg:view:liberty of signoff/pending names every corner of signoff/views.toml that has no library and every array of the specification that has none, with the reason why the views:liberty key cannot hold them.
-     - ``tests/test_liberty.py::test_pending_row_names_every_corner_and_array_with_no_library`` reads the row against signoff/views.toml, and ``test_pending_row_that_misses_or_adds_a_name_fails`` fails a row that leaves out a corner or an array or names one that has a library.
+     - A corner of signoff/views.toml with no library, or an array of the specification with none, stands in the row eisberg:view:liberty of signoff/pending, which names it with the reason why the views:liberty key cannot hold it. Every corner and all four cells now have a library, so the row is gone.
+     - ``tests/test_liberty.py::test_pending_row_names_every_corner_and_array_with_no_library`` reads signoff/pending against signoff/views.toml and a row against a copy of views.toml with two corners and sram_32x8 left out, and ``test_pending_row_that_misses_or_adds_a_name_fails`` fails a row that leaves out a corner or an array or names one that has a library.
    * - The p-well diode read at its anode
      - The first characterisation deck read the array's p-well diode at the source on its anode, which the kit's series resistance of about 1e-9 ohm leaves at 0 A. At tt_125_1v62 it counted 61.06 nA, where the leakage sweep of ``make leakage`` on commit abdbea6 gives 62.95 nA at -0.6 V, the difference being that diode's 1.9 nA under bias.
      - The deck reads the diode at its cathode, as the leakage bench does, and counts it twice under bias as the datasheet does.

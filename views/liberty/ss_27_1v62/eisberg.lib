@@ -1,0 +1,1021 @@
+/* ss_27_1v62: sram_8x8, sram_16x16, sram_32x8 and dac_5b, written by python3 -m eisberg.views.liberty write, which make lib runs */
+/* Runs: make lib on commit 1072b32 */
+/* Chosen codes: make leakage on commit abdbea6, through doc/datasheet.rst */
+/* Chosen codes: signoff run signoff/sram.toml on commit abdbea6, through doc/datasheet.rst */
+/* Arrays: the benches lib_sram_8x8, lib_sram_16x16 and lib_sram_32x8 of signoff/sweep.toml */
+/* DAC pins: the bench lib_dac of signoff/sweep.toml */
+/* DAC leakage: the codes table of the bench dac of the sign-off run of signoff/sram.toml */
+library (eisberg_ss_27_1v62) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_temperature : 27;
+  nom_voltage : 1.62;
+  voltage_map (VDD, 1.62);
+  voltage_map (VSS, 0);
+  voltage_map (VNW, 1.62);
+  voltage_map (VPW, -0.6);
+  voltage_map (VNEG, -0.6);
+  operating_conditions (ss_27_1v62) {
+    process : 1;
+    temperature : 27;
+    voltage : 1.62;
+  }
+  default_operating_conditions : ss_27_1v62;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  cell (sram_8x8) {
+    area : 1131.2616;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0.0847009;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      value : 0.0847009;
+    }
+    pin (WL0) {
+      direction : input;
+      capacitance : 0.020724;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL1) {
+      direction : input;
+      capacitance : 0.020717;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL2) {
+      direction : input;
+      capacitance : 0.020717;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL3) {
+      direction : input;
+      capacitance : 0.020714;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL4) {
+      direction : input;
+      capacitance : 0.020714;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL5) {
+      direction : input;
+      capacitance : 0.020717;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL6) {
+      direction : input;
+      capacitance : 0.020717;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL7) {
+      direction : input;
+      capacitance : 0.020724;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL0) {
+      direction : inout;
+      capacitance : 0.007965;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL1) {
+      direction : inout;
+      capacitance : 0.007951;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL2) {
+      direction : inout;
+      capacitance : 0.007951;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL3) {
+      direction : inout;
+      capacitance : 0.007951;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL4) {
+      direction : inout;
+      capacitance : 0.007951;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL5) {
+      direction : inout;
+      capacitance : 0.007951;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL6) {
+      direction : inout;
+      capacitance : 0.007951;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL7) {
+      direction : inout;
+      capacitance : 0.007965;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB0) {
+      direction : inout;
+      capacitance : 0.007943;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB1) {
+      direction : inout;
+      capacitance : 0.007943;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB2) {
+      direction : inout;
+      capacitance : 0.007942;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB3) {
+      direction : inout;
+      capacitance : 0.007942;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB4) {
+      direction : inout;
+      capacitance : 0.007942;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB5) {
+      direction : inout;
+      capacitance : 0.007942;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB6) {
+      direction : inout;
+      capacitance : 0.007943;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB7) {
+      direction : inout;
+      capacitance : 0.007943;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (sram_16x16) {
+    area : 3066.7672;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0.274019;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      value : 0.274019;
+    }
+    pin (WL0) {
+      direction : input;
+      capacitance : 0.040971;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL1) {
+      direction : input;
+      capacitance : 0.040938;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL2) {
+      direction : input;
+      capacitance : 0.040934;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL3) {
+      direction : input;
+      capacitance : 0.040925;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL4) {
+      direction : input;
+      capacitance : 0.040923;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL5) {
+      direction : input;
+      capacitance : 0.040920;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL6) {
+      direction : input;
+      capacitance : 0.040916;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL7) {
+      direction : input;
+      capacitance : 0.040916;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL8) {
+      direction : input;
+      capacitance : 0.040916;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL9) {
+      direction : input;
+      capacitance : 0.040916;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL10) {
+      direction : input;
+      capacitance : 0.040920;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL11) {
+      direction : input;
+      capacitance : 0.040923;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL12) {
+      direction : input;
+      capacitance : 0.040925;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL13) {
+      direction : input;
+      capacitance : 0.040934;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL14) {
+      direction : input;
+      capacitance : 0.040938;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL15) {
+      direction : input;
+      capacitance : 0.040970;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL0) {
+      direction : inout;
+      capacitance : 0.013894;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL1) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL2) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL3) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL4) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL5) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL6) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL7) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL8) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL9) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL10) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL11) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL12) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL13) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL14) {
+      direction : inout;
+      capacitance : 0.013876;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL15) {
+      direction : inout;
+      capacitance : 0.013893;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB0) {
+      direction : inout;
+      capacitance : 0.013862;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB1) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB2) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB3) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB4) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB5) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB6) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB7) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB8) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB9) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB10) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB11) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB12) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB13) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB14) {
+      direction : inout;
+      capacitance : 0.013861;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB15) {
+      direction : inout;
+      capacitance : 0.013862;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (sram_32x8) {
+    area : 3105.2472;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0.290139;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VPW) {
+      voltage_name : VPW;
+      pg_type : pwell;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNW) {
+      voltage_name : VNW;
+      pg_type : nwell;
+      physical_connection : device_layer;
+    }
+    leakage_power () {
+      value : 0.290139;
+    }
+    pin (WL0) {
+      direction : input;
+      capacitance : 0.020454;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL1) {
+      direction : input;
+      capacitance : 0.020717;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL2) {
+      direction : input;
+      capacitance : 0.020715;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL3) {
+      direction : input;
+      capacitance : 0.020711;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL4) {
+      direction : input;
+      capacitance : 0.020710;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL5) {
+      direction : input;
+      capacitance : 0.020708;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL6) {
+      direction : input;
+      capacitance : 0.020706;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL7) {
+      direction : input;
+      capacitance : 0.020706;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL8) {
+      direction : input;
+      capacitance : 0.020706;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL9) {
+      direction : input;
+      capacitance : 0.020709;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL10) {
+      direction : input;
+      capacitance : 0.020709;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL11) {
+      direction : input;
+      capacitance : 0.020712;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL12) {
+      direction : input;
+      capacitance : 0.020713;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL13) {
+      direction : input;
+      capacitance : 0.020723;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL14) {
+      direction : input;
+      capacitance : 0.020728;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL15) {
+      direction : input;
+      capacitance : 0.020218;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL16) {
+      direction : input;
+      capacitance : 0.020218;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL17) {
+      direction : input;
+      capacitance : 0.020728;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL18) {
+      direction : input;
+      capacitance : 0.020723;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL19) {
+      direction : input;
+      capacitance : 0.020713;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL20) {
+      direction : input;
+      capacitance : 0.020712;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL21) {
+      direction : input;
+      capacitance : 0.020709;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL22) {
+      direction : input;
+      capacitance : 0.020709;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL23) {
+      direction : input;
+      capacitance : 0.020706;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL24) {
+      direction : input;
+      capacitance : 0.020706;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL25) {
+      direction : input;
+      capacitance : 0.020706;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL26) {
+      direction : input;
+      capacitance : 0.020708;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL27) {
+      direction : input;
+      capacitance : 0.020710;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL28) {
+      direction : input;
+      capacitance : 0.020711;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL29) {
+      direction : input;
+      capacitance : 0.020715;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL30) {
+      direction : input;
+      capacitance : 0.020717;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (WL31) {
+      direction : input;
+      capacitance : 0.020724;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL0) {
+      direction : inout;
+      capacitance : 0.026533;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL1) {
+      direction : inout;
+      capacitance : 0.026502;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL2) {
+      direction : inout;
+      capacitance : 0.026502;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL3) {
+      direction : inout;
+      capacitance : 0.026502;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL4) {
+      direction : inout;
+      capacitance : 0.026502;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL5) {
+      direction : inout;
+      capacitance : 0.026502;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL6) {
+      direction : inout;
+      capacitance : 0.026502;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BL7) {
+      direction : inout;
+      capacitance : 0.026533;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB0) {
+      direction : inout;
+      capacitance : 0.026474;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB1) {
+      direction : inout;
+      capacitance : 0.026474;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB2) {
+      direction : inout;
+      capacitance : 0.026472;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB3) {
+      direction : inout;
+      capacitance : 0.026472;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB4) {
+      direction : inout;
+      capacitance : 0.026472;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB5) {
+      direction : inout;
+      capacitance : 0.026472;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB6) {
+      direction : inout;
+      capacitance : 0.026474;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (BLB7) {
+      direction : inout;
+      capacitance : 0.026474;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (dac_5b) {
+    area : 5295.6150;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 496.571;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pg_pin (VNEG) {
+      voltage_name : VNEG;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & !B2 & !B3 & !B4";
+      value : 0.0014742;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & !B2 & !B3 & !B4";
+      value : 529.674;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & !B2 & !B3 & !B4";
+      value : 529.674;
+    }
+    leakage_power () {
+      when : "B0 & B1 & !B2 & !B3 & !B4";
+      value : 529.674;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & B2 & !B3 & !B4";
+      value : 529.674;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & B2 & !B3 & !B4";
+      value : 529.674;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & B2 & !B3 & !B4";
+      value : 529.674;
+    }
+    leakage_power () {
+      when : "B0 & B1 & B2 & !B3 & !B4";
+      value : 529.674;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & !B2 & B3 & !B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & !B2 & B3 & !B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & !B2 & B3 & !B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "B0 & B1 & !B2 & B3 & !B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & B2 & B3 & !B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & B2 & B3 & !B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & B2 & B3 & !B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "B0 & B1 & B2 & B3 & !B4";
+      value : 529.676;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & !B2 & !B3 & B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & !B2 & !B3 & B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & !B2 & !B3 & B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "B0 & B1 & !B2 & !B3 & B4";
+      value : 529.675;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & B2 & !B3 & B4";
+      value : 529.676;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & B2 & !B3 & B4";
+      value : 529.676;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & B2 & !B3 & B4";
+      value : 529.676;
+    }
+    leakage_power () {
+      when : "B0 & B1 & B2 & !B3 & B4";
+      value : 529.676;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & !B2 & B3 & B4";
+      value : 529.676;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & !B2 & B3 & B4";
+      value : 529.677;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & !B2 & B3 & B4";
+      value : 529.677;
+    }
+    leakage_power () {
+      when : "B0 & B1 & !B2 & B3 & B4";
+      value : 529.677;
+    }
+    leakage_power () {
+      when : "!B0 & !B1 & B2 & B3 & B4";
+      value : 529.677;
+    }
+    leakage_power () {
+      when : "B0 & !B1 & B2 & B3 & B4";
+      value : 529.677;
+    }
+    leakage_power () {
+      when : "!B0 & B1 & B2 & B3 & B4";
+      value : 529.677;
+    }
+    leakage_power () {
+      when : "B0 & B1 & B2 & B3 & B4";
+      value : 0.0019374;
+    }
+    pin (B0) {
+      direction : input;
+      capacitance : 0.012558;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B1) {
+      direction : input;
+      capacitance : 0.012534;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B2) {
+      direction : input;
+      capacitance : 0.012501;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B3) {
+      direction : input;
+      capacitance : 0.012499;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (B4) {
+      direction : input;
+      capacitance : 0.012511;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUT) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+}
