@@ -1,4 +1,5 @@
 """LEF abstracts and behavioural models: hand-made cells, iverilog runs of every model, yosys reads."""
+import re
 import shutil
 import subprocess
 
@@ -330,9 +331,12 @@ def test_yosys_reads_each_model(root, name):
 
 
 def test_every_view_names_its_generator(root):
-    for path in sorted((root / ROOT_VIEWS).glob("*/*")):
+    paths = sorted(path for path in (root / ROOT_VIEWS).rglob("*") if path.is_file())
+    print(f"views: {len(paths)} committed files, each naming its generator on its first line")
+    assert any(path.suffix == ".lib" for path in paths)
+    for path in paths:
         first = path.read_text().splitlines()[0]
-        assert "written by eisberg.views." in first, path
+        assert re.search(r"written by (python3 -m )?eisberg\.views\.", first), path
 
 
 def test_views_of_an_unknown_cell_and_a_bad_record_fail(tmp_path, capsys):
