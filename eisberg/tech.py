@@ -86,7 +86,6 @@ RULES = {
     "met1_enclose_via_end": 85,
     "met2_enclose_via": 55,
     "met2_enclose_via_end": 85,
-    "met2_width": 140,
     "met2_space": 140,
     "nwell_width": 840,
     "nwell_space": 1270,
