@@ -52,29 +52,35 @@ Earlier records: the run on commit 305ab48 took 2710 s with 232 s of tests and 2
 Liberty characterisation
 ------------------------
 
-``make lib`` runs outside CI. It ran on commit 1072b32 with LIB_JOBS at 6 on a machine of 8 cores, after ``make signoff`` on the same commit, whose last minutes overlapped its first. Each run is one ngspice thread, so its seconds are core-seconds. All 29 runs took 2857 core-seconds, about 48 core-minutes, in 518 s of wall time, and ``make lib-files`` took a few seconds more.
+``make lib`` runs outside CI. Each run is one ngspice thread, so its seconds are core-seconds. The committed libraries come from ``make lib`` on commit 2693a52, whose runs start ngspice in the kit's compatibility mode. It ran with LIB_JOBS at 4 on cores that it shared with ``make signoff`` of the same commit, while a CI run held two other cores, so its times run long. Its 29 runs took 3803 core-seconds in 1068 s of wall time. The run on commit 1072b32, without the mode, ran with LIB_JOBS at 6 on a machine of 8 cores with only the end of its ``make signoff`` beside it, and took 2857 core-seconds in 518 s. Every one of the 3458 figures of the 19 libraries is the same to its printed digits in both runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Corners
-     - Seconds
+     - Seconds on 2693a52
+     - Seconds on 1072b32
    * - sram_8x8, ss, tt and ff
      - 6, 7 and 6, stepped
+     - 50, 64 and 58
      - 31, 36 and 28
    * - sram_16x16, ss, tt and ff
      - 6, 7 and 6, stepped
+     - 609, 739 and 685
      - 412, 518 and 504
    * - sram_32x8, ss, tt and ff
      - 6, 7 and 6, stepped
+     - 559, 459 and 410
      - 385, 425 and 369
    * - sram_16x16 at tt_125_1v62 alone
      - 1
+     - 88
      - 77
    * - dac_5b, one run a corner
      - 19
-     - 3 to 5 each, 73 in all
+     - 82 in all
+     - 73 in all
 
 Setup on a system Python
 ------------------------

@@ -232,6 +232,10 @@ Findings of the project's own work
      - The leakage deck at tt, 27 C and 1.8 V, run with reltol 1e-5 and vntol 1e-9, failed every gmin and source step, took ngspice's transient operating point, and read 62 uA out of VPW with every storage node still at its rail, so the storage-node check passed it. In the string bench on commit 3a22baf, 8 of 40 mismatch samples reached their operating point the same way.
      - The runner ``eisberg.spice.ngspice`` fails every run whose output or log holds ngspice's note that the transient operating point started, and the leakage, wake-up and pattern post steps fail such a run of signoff's own. The string bench shunts every node with 1000 TOhm, as the DAC bench does.
      - ``tests/test_ngspice.py`` runs the refusal on a log that holds the note and on one that does not, for the runner and each post step.
+   * - Own runs outside the kit's mode
+     - ``eisberg.spice.ngspice`` started ngspice with no compatibility mode, while signoff's runs select the kit's mode and print "Compatibility modes selected: hs a". The project's own benches, the characterisation among them, then read the kit's models another way than the sign-off runs that they are held to.
+     - The runner writes ``set ngbehavior=hsa`` into the run folder's .spiceinit and fails a run whose output does not print that mode.
+     - ``tests/test_ngspice.py`` fails a run that prints another mode, passes one that prints the kit's, and runs a divider in real ngspice in the kit's mode. The libraries of ``make lib`` on commit 2693a52, in the mode, equal those of commit 1072b32, without it, in all 3458 figures to their printed digits (doc/ci-minutes.rst).
    * - Two leakage benches that disagreed at tt
      - At tt, 27 C and 1.8 V with VPW at -0.6 V, the sign-off's leakage deck read 82.08 pA out of VPW and the sweep bench 8.6 pA, and the sweep's column did not follow the bias. The reading followed the element that joined VPW to its source, not the array (the Leakage study, section The current out of VPW at tt).
      - Both benches hold VPW at ground and return every other source to a node at minus the bias, set by a parameter that moves the .nodeset values with it, so that VPW is at 0 V where its current is read. The deck's open switches are 1 POhm.

@@ -1,5 +1,5 @@
 /* ff_27_1v62: sram_8x8, sram_16x16, sram_32x8 and dac_5b, written by python3 -m eisberg.views.liberty write, which make lib runs */
-/* Runs: make lib on commit 1072b32 */
+/* Runs: make lib on commit 2693a52 */
 /* Chosen codes: make leakage on commit abdbea6, through doc/datasheet.rst */
 /* Chosen codes: signoff run signoff/sram.toml on commit abdbea6, through doc/datasheet.rst */
 /* Arrays: the benches lib_sram_8x8, lib_sram_16x16 and lib_sram_32x8 of signoff/sweep.toml */
