@@ -1,7 +1,7 @@
 CI minutes
 ==========
 
-``.ci/run`` prints the time of each stage. The table below records one run of it on commit bb86c7a, in a fresh clone with an empty HOME, a copy of the shared folder beside it and the process held to two cores with ``taskset -c 0,1``, with nothing else running on the machine. All three sign-offs ended in SIGNOFF PASS. The Liberty characterisation starts in the background before the tests and shares the two cores with them, and the wake-up comparison runs in the background from the end of the sram sign-off, so their minutes fall in the stages around them.
+``.ci/run`` prints the time of each stage. The table below records one run of it on commit e21fc3d, in a fresh clone with an empty HOME and the process held to two cores with ``taskset -c 0,1``, with nothing else running on the machine. All four sign-offs ended in SIGNOFF PASS. CI no longer characterises: it checks the committed Liberty libraries, and the wake-up comparison runs in the background from the end of the sram sign-off, so its minutes fall in the stages around it.
 
 .. list-table::
    :header-rows: 1
@@ -11,25 +11,25 @@ CI minutes
      - Seconds
    * - setup
      - apt-get for make, rsync, patch and python3-venv, iverilog and yosys where missing, the project's .venv with requirements.txt, and a look for magic, ngspice, signoff, iverilog, vvp, yosys and the kit
-     - 20
+     - 23
    * - build
      - the four arrays, res_string_5b, the analog tiles and dac_5b as GDS, SPICE and Magic views, their LEF and Verilog views, the leakage, wake-up and pattern decks, and the file, grid, same-layout, dummy, tap, dnwell and ring checks
-     - 13
+     - 20
    * - test
-     - pytest, 696 tests, among them the iverilog runs of the Verilog models and the Liberty writer's and comparisons' cases; beside it ``make lib-runs``, the array's stepped tt run, its runs at ff_125_1v98 and tt_125_1v62 alone and the DAC's eight runs
-     - 531
+     - pytest, 785 tests, among them the iverilog runs of the Verilog models and the Liberty writer's, commit check's and comparisons' cases
+     - 252
    * - signoff sram
      - ``signoff run signoff/sram.toml``: the lock, DRC, LVS, extraction and LEF of the four arrays and dac_5b, the margin benches at 19 corners with 80 mismatch runs of the read bench, the leakage deck with the DAC at three corners, the pattern bench at three corners and two biases, the wake-up bench at two corners, the DAC bench at 19 corners and 40 mismatch samples, the area bench, the rebuilt views and the faults
-     - 1996
+     - 2111
    * - signoff tiles
      - ``signoff run signoff/tiles.toml``: the lock, DRC with the density rules of decap_mim, LVS, extraction and LEF of the tiles, their benches, their goals, the rebuilt LEF files and two faults; beside it the wake-up comparison
-     - 52
-   * - lib
-     - ``make lib-files``: the inputs collected, eight libraries written and their seven comparisons
-     - 1
+     - 56
+   * - lib check
+     - ``make lib-check``: the four cells extracted, the libraries' commit held to the design, and eleven comparisons with hand sums and the sign-off run's leakage deck
+     - 8
    * - signoff views
-     - ``signoff run signoff/views.toml``: the lock, the liberty check of the eight libraries, the DAC bench at 19 corners and the pattern bench at three corners at the chosen VPW in place of logic and arcs, and the Liberty fault
-     - 322
+     - ``signoff run signoff/views.toml``: the lock, the liberty check of the 19 libraries, the DAC bench at 19 corners and the pattern benches of sram_8x8, sram_16x16 and sram_32x8 at three corners each at the chosen VPW in place of logic and arcs, and the Liberty fault
+     - 647
    * - load check
      - the DAC loaded by the extracted array against the DAC loaded by the table, from the sign-off run, at both corners of 125 C
      - 1
@@ -37,13 +37,15 @@ CI minutes
      - the wait for the background run: one transient of the extracted sram_16x16 under an ideal step and one of dac_5b alone into its lumped load, at ff_125_1v62
      - 0
    * - leakage comparison
-     - the sweep bench at 0 V and -0.6 V on the sign-off run's cells at tt_27_1v80 and ff_125_1v98, a corner a core
-     - 157
+     - the sweep bench at 0 V and -0.6 V on the sign-off run's cells at tt_27_1v80 and ff_125_1v98, a corner a core, in the kit's compatibility mode
+     - 50
    * - all
      - the whole of ``.ci/run``
-     - 3093
+     - 3168
 
-The limit is 60 minutes on two cores, and this run took 52 minutes. The pattern deck's KLU solver took the sram sign-off from 2694 s in the run on commit 1f5e191 under the same conditions to 1996 s. A run on commit 90ae24f, with the LEF and Verilog views and no Liberty, took 3451 s, with 2811 s of sram sign-off, while other simulations ran on the machine's other cores.
+The limit is 60 minutes on two cores, and this run took 53 minutes. The sram sign-off still dominates, and within it the leakage deck's operating points, which set every storage node by .nodeset, a cost that has not been cut yet. The views sign-off grew from 322 s to 647 s with the eleven new libraries and the pattern benches of sram_8x8 and sram_32x8. The test stage fell from 531 s to 252 s without the characterisation beside it, and the leakage comparison, whose runs now start in the kit's compatibility mode, from 157 s to 50 s.
+
+The run on commit bb86c7a, which characterised sram_16x16 and dac_5b at eight corners beside the tests, took 3093 s: setup 20, build 13, test 531, sram sign-off 1996, tiles 52, libraries 1, views 322, load check 1, leakage comparison 157. In that run the pattern deck's KLU solver took the sram sign-off from 2694 s in the run on commit 1f5e191 under the same conditions to 1996 s. A run on commit 90ae24f, with the LEF and Verilog views and no Liberty, took 3451 s, with 2811 s of sram sign-off, while other simulations ran on the machine's other cores.
 
 A run on commit 5810c49 characterised all 19 corners: the stepped runs of tt, ss and ff and the run at tt_125_1v62 alone, with the DAC at every corner. Its test stage took 620 s beside that characterisation, whose array runs took 922 s for tt, 458 s for ss, 720 s for ff and 115 s for the lone point, sharing the two cores with the tests and then with the sram sign-off. It was stopped after 49 minutes, still in its sram sign-off, with the views sign-off and the comparisons, about 8 minutes in the run above, still to come. The libraries are therefore made outside CI (section Liberty characterisation).
 
