@@ -26,8 +26,14 @@ def library_commit(path):
     return found[0].group(1)
 
 
-def _outside():
-    return (*runs.OUTSIDE_DESIGN, *OUTSIDE_LIBRARIES)
+def design_changes(*commits, folder=None):
+    """The design files, by the libraries' rule, that differ between two commits, or between a commit and the
+    working tree."""
+    outside = (*runs.OUTSIDE_DESIGN, *OUTSIDE_LIBRARIES)
+    changed = runs.git(["diff", "--name-only", *commits, *runs.design_paths(outside)], folder)
+    if changed.returncode != 0:
+        raise MeasureError(f"cannot compare commit {commits[0]}: {changed.stderr.strip()}")
+    return changed.stdout.split()
 
 
 def fresh_problems(paths, folder=None):
@@ -45,10 +51,7 @@ def fresh_problems(paths, folder=None):
         return [f"the libraries' commit {commit} is no ancestor of HEAD"]
     if ancestor.returncode != 0:
         raise MeasureError(f"cannot place commit {commit}: {ancestor.stderr.strip()}")
-    changed = runs.git(["diff", "--name-only", commit, "--", ".", *(f":!{path}" for path in _outside())], folder)
-    if changed.returncode != 0:
-        raise MeasureError(f"cannot compare commit {commit}: {changed.stderr.strip()}")
-    names = changed.stdout.split()
+    names = design_changes(commit, folder=folder)
     if names:
         return [f"the libraries' commit {commit} is another design: {', '.join(names[:5])}"
                 + (f" and {len(names) - 5} more" if len(names) > 5 else "")]
@@ -68,12 +71,9 @@ def ready_problems(signoff_commit, folder=None):
     named = path.read_text().strip()
     if not re.fullmatch(r"[0-9a-f]{7,40}", named):
         return problems + [f"{path}: '{named}' is no commit of a clean tree"]
-    changed = runs.git(["diff", "--name-only", named, "HEAD", "--", ".", *(f":!{item}" for item in _outside())], folder)
-    if changed.returncode != 0:
-        raise MeasureError(f"cannot compare commit {named}: {changed.stderr.strip()}")
-    if changed.stdout.split():
-        problems.append(f"{path}: the sign-off run of commit {named} is another design: "
-                        f"{', '.join(changed.stdout.split()[:5])}")
+    names = design_changes(named, "HEAD", folder=folder)
+    if names:
+        problems.append(f"{path}: the sign-off run of commit {named} is another design: {', '.join(names[:5])}")
     return problems
 
 
@@ -85,8 +85,11 @@ def main(argv=None):
     commands.add_parser("fresh", help="fail where the libraries of signoff/views.toml are not of this design")
     args = parser.parse_args(argv)
     try:
-        paths = liberty.library_paths()
-        problems = ready_problems(args.commit_file) if args.command == "ready" else fresh_problems(paths)
+        if args.command == "ready":
+            problems = ready_problems(args.commit_file)
+        else:
+            paths = liberty.library_paths()
+            problems = fresh_problems(paths)
     except MeasureError as error:
         print(f"liberty commit: {error}", file=sys.stderr)
         return 1

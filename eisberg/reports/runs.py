@@ -20,8 +20,9 @@ def git(arguments, folder=None):
         raise MeasureError(f"git {' '.join(arguments)} could not run: {error}") from None
 
 
-def _design_paths():
-    return ["--", ".", *(f":!{path}" for path in OUTSIDE_DESIGN)]
+def design_paths(outside=OUTSIDE_DESIGN):
+    """git's pathspec of every path of the project but those outside the design."""
+    return ["--", ".", *(f":!{path}" for path in outside)]
 
 
 def describe(folder=None):
@@ -29,7 +30,7 @@ def describe(folder=None):
     head = git(["rev-parse", "--short", "HEAD"], folder)
     if head.returncode != 0:
         raise MeasureError(f"no commit to name: {head.stderr.strip()}")
-    changed = git(["diff", "--quiet", "HEAD", *_design_paths()], folder)
+    changed = git(["diff", "--quiet", "HEAD", *design_paths()], folder)
     if changed.returncode not in (0, 1):
         raise MeasureError(f"git diff failed: {changed.stderr.strip()}")
     return head.stdout.strip() + (LOCAL if changed.returncode == 1 else "")
@@ -37,7 +38,7 @@ def describe(folder=None):
 
 def same_design(first, second, folder=None):
     """True where two commits differ only outside the design."""
-    result = git(["diff", "--quiet", first, second, *_design_paths()], folder)
+    result = git(["diff", "--quiet", first, second, *design_paths()], folder)
     if result.returncode not in (0, 1):
         raise MeasureError(f"cannot compare commits {first} and {second}: {result.stderr.strip()}")
     return result.returncode == 0
